@@ -1,0 +1,31 @@
+# Baysonde build, tests and sign-off
+
+PYTHON ?= python3
+CONFIG := signoff/baysonde.toml
+
+.PHONY: all build test whole signoff clean
+
+all: build
+
+build: build/trim_fsm.vvp build/cmfb/baysonde_cut.spice
+
+build/trim_fsm.vvp: rtl/trim_fsm.sv rtl/trim_fsm_cosim.sv
+	@mkdir -p build
+	iverilog -g2012 -Wall -s trim_fsm_cosim -o $@ $^
+
+build/cmfb/baysonde_cut.spice: spice/baysonde.spice benches/cut_cmfb.py
+	$(PYTHON) benches/cut_cmfb.py $< $@
+
+test: build
+	$(PYTHON) -m pytest -q tests
+	bash tests/logic/run.sh build/logic
+
+# the main job: the whole circuit at the typical corner
+whole: build
+	signoff sim $(CONFIG) whole --corner tt
+
+signoff: build
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

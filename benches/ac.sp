@@ -1,0 +1,23 @@
+* Baysonde ac: gain at 1 kHz from the gates and -3 dB point into 10 pF
+.include ../spice/baysonde.spice
+.include dut.inc
+
+.include code.inc
+vhold hold 0 0
+
+* sensor across the inputs
+vsig sense inn dc 0 ac 1
+rloss sense sloss 3k
+csensor sloss inp 1n
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+op
+ac dec 40 10 10meg
+let gates = v(inp)-v(inn)
+let vod = v(outp)-v(outn)
+wrdata ac.dat gates vod
+.endc
+.end

@@ -1,0 +1,52 @@
+* Baysonde cmfb: CMFB loop gain by a Tian probe in cmfb_ctrl, with no load and with 10 pF a side
+.include ../build/cmfb/baysonde_cut.spice
+.include code.inc
+vhold hold 0 0
+
+vdd vdd 0 {vdd}
+xdut vdd 0 inp inn outp outn latch_clk cmp hold code0 code1 code2 code3 code4 code5 drive ctrl baysonde_cut
+cloadp outp 0 10p
+cloadn outn 0 10p
+vsig sense inn 0
+rloss sense sloss 3k
+csensor sloss inp 1n
+
+* probe: ctrl - drive is the injected voltage, and the current goes into ctrl
+vprobe ctrl drive dc 0 ac 0
+iprobe 0 ctrl dc 0 ac 0
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+op
+
+* 10 pF a side
+alter vprobe acmag=1
+alter iprobe acmag=0
+ac dec 20 100 100meg
+let vdrive = v(drive)
+let vctrl = v(ctrl)
+wrdata cmfb_10p_voltage.dat vdrive vctrl
+alter vprobe acmag=0
+alter iprobe acmag=1
+ac dec 20 100 100meg
+let idrive = i(vprobe)
+wrdata cmfb_10p_current.dat idrive
+
+* no load
+alter cloadp c=1e-18
+alter cloadn c=1e-18
+alter vprobe acmag=1
+alter iprobe acmag=0
+ac dec 20 100 100meg
+let vdrive = v(drive)
+let vctrl = v(ctrl)
+wrdata cmfb_0p_voltage.dat vdrive vctrl
+alter vprobe acmag=0
+alter iprobe acmag=1
+ac dec 20 100 100meg
+let idrive = i(vprobe)
+wrdata cmfb_0p_current.dat idrive
+.endc
+.end

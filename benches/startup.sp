@@ -1,0 +1,27 @@
+* Baysonde startup: bias settling after a supply ramp of ramp_us
+.include ../spice/baysonde.spice
+.include code.inc
+
+* in reset, so hold is high
+bhold hold 0 v=v(vdd)
+.param ramp_us=1
+
+vdd vdd 0 pwl(0 0 {ramp_us*1u} {vdd})
+xdut vdd 0 inp inn outp outn latch_clk cmp hold code0 code1 code2 code3 code4 code5 baysonde
+cloadp outp 0 10p
+cloadn outn 0 10p
+vsig sense inn 0
+rloss sense sloss 3k
+csensor sloss inp 1n
+
+.tran 0.2u {ramp_us*1u+100u} 0 0.5u
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+run
+let supply = -i(vdd)
+wrdata startup.dat supply
+.endc
+.end

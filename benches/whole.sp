@@ -1,0 +1,36 @@
+* Baysonde whole: supply ramp, trim search with the FSM, then a 1 kHz tone through the sensor
+.include ../spice/baysonde.spice
+.param ramp_us=1
+.param reset_us=200
+.param t_release={(ramp_us+reset_us)*1u}
+.param t_tone={t_release+500u}
+.param tone=1m
+
+vdd vdd 0 pwl(0 0 {ramp_us*1u} {vdd})
+xdut vdd 0 inp inn outp outn latch_clk cmp hold code0 code1 code2 code3 code4 code5 baysonde
+cloadp outp 0 10p
+cloadn outn 0 10p
+.include fsm.inc
+
+* sensor, its tone starting after the search
+vsig sense inn sin(0 {tone} 1k {t_tone})
+rloss sense sloss 3k
+csensor sloss inp 1n
+
+.tran 0.1u {t_tone+2.2m} 0 2u
+.save v(vdd) v(outp) v(outn) v(inp) v(inn) v(clk) v(rst_n) v(done) v(hold) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+run
+let vod = v(outp)-v(outn)
+let gates = v(inp)-v(inn)
+let clock = v(clk)
+let release = v(rst_n)
+let finished = v(done)
+let code = (32*v(code5)+16*v(code4)+8*v(code3)+4*v(code2)+2*v(code1)+v(code0))/(v(vdd)+1e-6)
+wrdata whole.dat vod gates clock release finished code
+.endc
+.end

@@ -1,0 +1,77 @@
+* Constant-gm bias on the load's unit resistor, with start-up and references
+.subckt bias vdd vss tail_bias cas_bias top_bias dac_bias dac_cas cmfb_bias vicm vocm
+
+* beta multiplier, 2.5 uA a branch at the pair's current density
+xmb1 pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=336 l=6 nf=8 ad=97.44 as=97.44 pd=676.64 ps=676.64  $ pair density, 1/32 of a pair side
+xmb2a nb pb rbx rbx sky130_fd_pr__pfet_01v8 w=735 l=6 nf=15 ad=213.15 as=213.15 pd=1478.7 ps=1478.7  $ K = 8.75 in four quarters, own well
+xmb2b nb pb rbx rbx sky130_fd_pr__pfet_01v8 w=735 l=6 nf=15 ad=213.15 as=213.15 pd=1478.7 ps=1478.7
+xmb2c nb pb rbx rbx sky130_fd_pr__pfet_01v8 w=735 l=6 nf=15 ad=213.15 as=213.15 pd=1478.7 ps=1478.7
+xmb2d nb pb rbx rbx sky130_fd_pr__pfet_01v8 w=735 l=6 nf=15 ad=213.15 as=213.15 pd=1478.7 ps=1478.7
+xrb vdd rbx vss sky130_fd_pr__res_high_po w=1 l=146  $ one load unit, gm = ln(K)/R
+xnb1a pb nb nb1_s vss sky130_fd_pr__nfet_01v8 w=8 l=20 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ NMOS mirror unit, 2.5 uA, long for low 1/f, two in series
+xnb1b nb1_s nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=20 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xnb2a nb nb nb2_s vss sky130_fd_pr__nfet_01v8 w=8 l=20 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xnb2b nb2_s nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=20 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* start-up
+xms1a stm vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ weak pull-up, two in series
+xms1b st vss stm vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xms2 st nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ holds st low once running
+xms3 pb st vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ pulls pb down from zero
+
+* tail and replica bias, 5 uA
+xnta tail_bias nb nt_s vss sky130_fd_pr__nfet_01v8 w=16 l=20 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ 5 uA, two in series
+xntb nt_s nb vss vss sky130_fd_pr__nfet_01v8 w=16 l=20 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xpt tail_bias tail_bias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=8 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ 1/32 of the tail, long for low 1/f
+
+* cascode replica, 1/20 of a fold side
+xpr1 cas_bias tail_bias vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=8 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ Ic/20
+xpr2 fold_rep tail_bias vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=8 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58  $ I1/20
+xnr cas_bias cas_bias fold_rep vss sky130_fd_pr__nfet_01v8 w=50 l=10 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58  $ 1/20 of a cascode
+xrr0 fold_rep rr1 vss sky130_fd_pr__res_high_po w=1 l=64  $ 4 in series, 20 x R_F
+xrr1 rr1 rr2 vss sky130_fd_pr__res_high_po w=1 l=64
+xrr2 rr2 rr3 vss sky130_fd_pr__res_high_po w=1 l=64
+xrr3 rr3 vss vss sky130_fd_pr__res_high_po w=1 l=64
+
+* top source bias, 1/10 of the fixed part
+xntopa top_bias nb ntop_s vss sky130_fd_pr__nfet_01v8 w=11 l=20 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58  $ 3.4 uA, two in series
+xntopb ntop_s nb vss vss sky130_fd_pr__nfet_01v8 w=11 l=20 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58
+xptop top_bias top_bias vdd vdd sky130_fd_pr__pfet_01v8 w=12.5 l=20 nf=1 ad=3.62 as=3.62 pd=25.58 ps=25.58  $ deep strong inversion
+
+* DAC source and cascode bias, 2.5 uA each
+xnd1a dac_bias nb nd1_s vss sky130_fd_pr__nfet_01v8 w=8 l=20 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ NMOS unit, two in series
+xnd1b nd1_s nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=20 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpd1_0 dac_bias dac_bias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 16 DAC units, 0.156 uA each
+xpd1_1 dac_bias dac_bias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpd1_2 dac_bias dac_bias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpd1_3 dac_bias dac_bias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpd1_4 dac_bias dac_bias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpd1_5 dac_bias dac_bias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpd1_6 dac_bias dac_bias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpd1_7 dac_bias dac_bias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpd1_8 dac_bias dac_bias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpd1_9 dac_bias dac_bias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpd1_10 dac_bias dac_bias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpd1_11 dac_bias dac_bias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpd1_12 dac_bias dac_bias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpd1_13 dac_bias dac_bias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpd1_14 dac_bias dac_bias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpd1_15 dac_bias dac_bias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnd2a dac_cas nb nd2_s vss sky130_fd_pr__nfet_01v8 w=8 l=20 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xnd2b nd2_s nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=20 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpd2 dac_cas dac_cas vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ sets cascode headroom
+
+* CMFB tail bias
+xnc cmfb_bias cmfb_bias vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ diode, 2.5 uA, as the CMFB tail
+xpc cmfb_bias pb vdd vdd sky130_fd_pr__pfet_01v8 w=336 l=6 nf=8 ad=97.44 as=97.44 pd=676.64 ps=676.64  $ copy of mb1
+
+* input common mode: pair replica below a headroom drop
+xrm vdd vm vss sky130_fd_pr__res_high_po w=1 l=270  $ 0.35 V for the tail
+xpm vicm vicm vm vm sky130_fd_pr__pfet_01v8 w=540 l=6 nf=12 ad=156.6 as=156.6 pd=1086.96 ps=1086.96  $ pair density at 4 uA
+xnma vicm nb nm_s vss sky130_fd_pr__nfet_01v8 w=12.8 l=20 nf=1 ad=3.71 as=3.71 pd=26.18 ps=26.18  $ 4 uA sink, two in series
+xnmb nm_s nb vss vss sky130_fd_pr__nfet_01v8 w=12.8 l=20 nf=1 ad=3.71 as=3.71 pd=26.18 ps=26.18
+
+* output common mode at half supply
+xro1 vdd vocm vss sky130_fd_pr__res_high_po w=1 l=920
+xro2 vocm vss vss sky130_fd_pr__res_high_po w=1 l=920
+.ends bias

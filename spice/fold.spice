@@ -1,0 +1,28 @@
+* Tail source, resistive fold, NMOS cascodes and PMOS top sources
+.subckt fold vdd vss tail foldp foldn outp outn tail_bias cas_bias top_bias cmfb_ctrl
+
+xptaila tail tail_bias vdd vdd sky130_fd_pr__pfet_01v8 w=640 l=8 nf=16 ad=185.6 as=185.6 pd=1289.28 ps=1289.28  $ 160 uA, 32 x bias, two halves
+xptailb tail tail_bias vdd vdd sky130_fd_pr__pfet_01v8 w=640 l=8 nf=16 ad=185.6 as=185.6 pd=1289.28 ps=1289.28
+
+* folding resistors, 5 units in parallel, about 4.2 kOhm
+xrfp0 foldp vss vss sky130_fd_pr__res_high_po w=1 l=64  $ no 1/f noise
+xrfp1 foldp vss vss sky130_fd_pr__res_high_po w=1 l=64
+xrfp2 foldp vss vss sky130_fd_pr__res_high_po w=1 l=64
+xrfp3 foldp vss vss sky130_fd_pr__res_high_po w=1 l=64
+xrfp4 foldp vss vss sky130_fd_pr__res_high_po w=1 l=64
+xrfn0 foldn vss vss sky130_fd_pr__res_high_po w=1 l=64
+xrfn1 foldn vss vss sky130_fd_pr__res_high_po w=1 l=64
+xrfn2 foldn vss vss sky130_fd_pr__res_high_po w=1 l=64
+xrfn3 foldn vss vss sky130_fd_pr__res_high_po w=1 l=64
+xrfn4 foldn vss vss sky130_fd_pr__res_high_po w=1 l=64
+
+* cascodes, 40 uA, weak inversion
+xncp outp cas_bias foldp vss sky130_fd_pr__nfet_01v8 w=1000 l=10 nf=20 ad=290 as=290 pd=2011.6 ps=2011.6  $ 20 x replica, low 1/f
+xncn outn cas_bias foldn vss sky130_fd_pr__nfet_01v8 w=1000 l=10 nf=20 ad=290 as=290 pd=2011.6 ps=2011.6
+
+* top sources: fixed part and CMFB part
+xptp outp top_bias vdd vdd sky130_fd_pr__pfet_01v8 w=125 l=20 nf=5 ad=36.25 as=36.25 pd=252.9 ps=252.9  $ 28.5 uA, low gm
+xptn outn top_bias vdd vdd sky130_fd_pr__pfet_01v8 w=125 l=20 nf=5 ad=36.25 as=36.25 pd=252.9 ps=252.9
+xpcp outp cmfb_ctrl vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ 2 x CMFB load
+xpcn outn cmfb_ctrl vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+.ends fold
