@@ -15,6 +15,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 op
+* output common mode against vocm, for the record
+let out_cm_error_mv = ((v(outp)+v(outn))/2-v(xdut.vocm))*1e3
+print out_cm_error_mv
 ac dec 40 10 10meg
 let gates = v(inp)-v(inn)
 let vod = v(outp)-v(outn)

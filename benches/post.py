@@ -9,13 +9,16 @@ from pathlib import Path
 import numpy as np
 
 from measure import (MeasureError, amplitude_at, corner_frequency, density_at, emit, gain_db, mean_between, phase_margin,
-                     read_table, settle_time, worst, zero_crossing)
+                     null_input, read_table, settle_time, worst, zero_crossing)
 
 FOLDER = Path(os.environ.get("SIGNOFF_DIR", "."))
 NOISE_CODES = (0, 31, 63)
+TRIM_SWEEP_US = (320, 510)
 
 # Typical supply current of the parent with its bias running; a dead bias draws a few uA.
 DESIGN_SUPPLY_A = 280e-6
+# beta multiplier branch (spice/bias.spice)
+DESIGN_BIAS_A = 2.5e-6
 
 
 def table(name):
@@ -85,17 +88,21 @@ def cmfb():
 
 
 def startup():
+    """Settling of the bias current, the beta multiplier's branch, after the supply ramp."""
     data = table("startup.dat")
     ramp = float(os.environ.get("SIGNOFF_RAMP_US", "nan")) * 1e-6
     if not math.isfinite(ramp):
         raise MeasureError("SIGNOFF_RAMP_US is not set, so the end of the ramp is unknown")
-    final = data["supply"][-1]
-    if abs(final) < DESIGN_SUPPLY_A / 2:
+    final = data["ibias"][-1]
+    if final < DESIGN_BIAS_A / 2:
         # A bias that never starts fails the row with no number, rather than crashing the bench.
-        print(f"startup: supply current {final * 1e6:.3g} uA is under half of {DESIGN_SUPPLY_A * 1e6:.3g} uA")
+        print(f"startup: bias current {final * 1e6:.3g} uA is under half of {DESIGN_BIAS_A * 1e6:.3g} uA")
         print("settle_us = nan")
         return
-    emit("settle_us", settle_time(data["time"], data["supply"], ramp, 0.01, DESIGN_SUPPLY_A) * 1e6)
+    emit("settle_us", settle_time(data["time"], data["ibias"], ramp, 0.01, DESIGN_BIAS_A) * 1e6)
+    emit("bias_ua", final * 1e6)
+    # the whole circuit, gates and vicm included, for the record
+    emit("supply_settle_us", settle_time(data["time"], data["supply"], ramp, 0.01, DESIGN_SUPPLY_A) * 1e6)
 
 
 def logged(name):
@@ -107,9 +114,22 @@ def logged(name):
 
 
 def trim():
+    """Residual offset: the gate voltage that nulls the output, from the sweep after the search."""
     if logged("search_done") < 0.5:
         raise MeasureError("the search never raised done")
-    emit("residual_mv", abs(offset_at("trim.dat")) * 1e3)
+    data = table("trim.dat")
+    time = data["time"]
+    level = data["release"].max() / 2
+    release = zero_crossing(time, data["release"] - level, rising=True)
+    finished = zero_crossing(time, data["finished"] - level, rising=True)
+    # trim.inc holds the sensor at -sweep from 310 us after the release and ramps it 310 to 510 us
+    start, stop = release + TRIM_SWEEP_US[0] * 1e-6, release + TRIM_SWEEP_US[1] * 1e-6
+    if finished > start - 60e-6:
+        raise MeasureError(f"done rose {(finished - release) * 1e6:.1f} us after the release, too late for the sweep")
+    if time[-1] < stop:
+        raise MeasureError("the record ends before the sweep")
+    within = (time >= start) & (time <= stop)
+    emit("residual_mv", abs(null_input(data["gates"][within], data["vod"][within], least_slope=10)) * 1e3)
 
 
 def whole():
@@ -131,8 +151,8 @@ def whole():
     emit("gain_db", 20 * math.log10(gain))
 
     before = release - 20e-6, release
-    emit("offset_before_mv", (mean_between(time, vod, *before) / gain - mean_between(time, gates, *before)) * 1e3)
-    emit("offset_after_mv", (mean_between(time, vod, start, stop) / gain - mean_between(time, gates, start, stop)) * 1e3)
+    emit("offset_before_mv", abs(mean_between(time, vod, *before) / gain - mean_between(time, gates, *before)) * 1e3)
+    emit("offset_after_mv", abs(mean_between(time, vod, start, stop) / gain - mean_between(time, gates, start, stop)) * 1e3)
     emit("code_reached", data["code"][-1])
 
 

@@ -14,7 +14,11 @@ vsig sense inn 0
 rloss sense sloss 3k
 csensor sloss inp 1n
 
-.tran 0.2u {ramp_us*1u+100u} 0 0.5u
+.tran 0.2u {ramp_us*1u+300u} 0 0.5u
+* a copy of R_b on 10 uA gives its value at this corner
+xrref rref 0 0 sky130_fd_pr__res_high_po w=1 l=146
+iref 0 rref 10u
+.save v(vdd) v(xdut.xbias.rbx) v(rref) i(vdd)
 
 .control
 set num_threads=1
@@ -22,6 +26,8 @@ set wr_singlescale
 set wr_vecnames
 run
 let supply = -i(vdd)
-wrdata startup.dat supply
+* the beta multiplier's current, from its drop across R_b
+let ibias = (v(vdd)-v(xdut.xbias.rbx))*10u/v(rref)
+wrdata startup.dat supply ibias
 .endc
 .end

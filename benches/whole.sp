@@ -1,7 +1,7 @@
 * Baysonde whole: supply ramp, trim search with the FSM, then a 1 kHz tone through the sensor
 .include ../spice/baysonde.spice
 .param ramp_us=1
-.param reset_us=200
+.param reset_us=100
 .param t_release={(ramp_us+reset_us)*1u}
 .param t_tone={t_release+500u}
 .param tone=1m

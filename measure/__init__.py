@@ -4,7 +4,7 @@ from .checks import MeasureError
 from .report import emit, worst
 from .spectrum import corner_frequency, density_at, gain_db, phase_margin
 from .table import Table, read_table
-from .waveform import amplitude_at, mean_between, settle_time, zero_crossing
+from .waveform import amplitude_at, mean_between, null_input, settle_time, zero_crossing
 
 __all__ = [
     "MeasureError",
@@ -15,6 +15,7 @@ __all__ = [
     "emit",
     "gain_db",
     "mean_between",
+    "null_input",
     "phase_margin",
     "read_table",
     "settle_time",

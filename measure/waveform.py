@@ -137,3 +137,23 @@ def amplitude_at(time, value, frequency, start, stop):
     basis = np.column_stack((np.sin(angle), np.cos(angle), np.ones_like(angle))) * root[:, None]
     (sine, cosine, _), *_ = np.linalg.lstsq(basis, values * root, rcond=None)
     return float(math.hypot(sine, cosine)), float(math.degrees(math.atan2(cosine, sine)))
+
+
+def null_input(x, y, least_slope=0.0):
+    """x at which a straight line fitted to y(x) by least squares crosses zero.
+
+    The input is taken over a window that may hold the null or lie beside it; the slope's
+    sign is kept, and a slope at or under least_slope in magnitude fails.
+    """
+    x = np.asarray(x, dtype=float)
+    y = series(y, x.size, "y")
+    if x.ndim != 1 or x.size < 3:
+        raise MeasureError(f"{x.size} points are too few for a line")
+    if not np.all(np.isfinite(x)):
+        raise MeasureError("x holds a value that is not finite")
+    if np.ptp(x) == 0:
+        raise MeasureError("x does not move")
+    slope, intercept = np.polyfit(x, y, 1)
+    if not abs(slope) > least_slope:
+        raise MeasureError(f"slope {slope:g} is not above {least_slope:g}")
+    return float(-intercept / slope)

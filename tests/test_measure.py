@@ -14,6 +14,7 @@ from measure import (
     emit,
     gain_db,
     mean_between,
+    null_input,
     phase_margin,
     read_table,
     settle_time,
@@ -391,3 +392,33 @@ def test_emit_raises(capsys, name, value):
     with pytest.raises(MeasureError):
         emit(name, value)
     assert capsys.readouterr().out == ""
+
+
+def test_null_input_known_line():
+    # a gain of 100 and an input offset of +0.25 mV, swept on one side of the null only
+    x = np.linspace(-1.2e-3, -0.4e-3, 41)
+    assert null_input(x, 100 * (x - 0.25e-3)) == pytest.approx(0.25e-3, rel=1e-9)
+    # the inverted output gives the same null, so the sign comes from the line, not from a guess
+    assert null_input(x, -100 * (x - 0.25e-3)) == pytest.approx(0.25e-3, rel=1e-9)
+    assert null_input(x, 100 * (x + 0.25e-3)) == pytest.approx(-0.25e-3, rel=1e-9)
+
+
+def test_null_input_ignores_noise_average():
+    rng = np.random.default_rng(3)
+    x = np.linspace(-1e-3, 1e-3, 401)
+    y = 50 * (x + 0.1e-3) + rng.normal(0, 1e-3, x.size)
+    assert null_input(x, y) == pytest.approx(-0.1e-3, abs=2e-6)
+
+
+def test_null_input_fails_on_bad_input():
+    x = np.linspace(-1e-3, 1e-3, 11)
+    with pytest.raises(MeasureError, match="slope"):
+        null_input(x, np.full(x.size, 0.2), least_slope=1)
+    with pytest.raises(MeasureError, match="too few"):
+        null_input(x[:2], x[:2])
+    with pytest.raises(MeasureError, match="does not move"):
+        null_input(np.zeros(5), np.arange(5.0))
+    with pytest.raises(MeasureError):
+        null_input(x, x[:5])
+    with pytest.raises(MeasureError):
+        null_input(x, np.where(x > 0, np.nan, x))
