@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIG := signoff/baysonde.toml
 
-.PHONY: all build test whole signoff clean
+.PHONY: all build test whole signoff oppoint clean
 
 all: build
 
@@ -23,6 +23,10 @@ test: build
 # the main job: the whole circuit at the typical corner
 whole: build
 	signoff sim $(CONFIG) whole --corner tt
+
+# operating point and noise shares at tt, for doc/design_notes.md
+oppoint:
+	$(PYTHON) benches/op_point.py tt > doc/op_point.md
 
 signoff: build
 	signoff run $(CONFIG)

@@ -10,11 +10,19 @@ vsig sense inn dc 0 ac 1
 rloss sense sloss 3k
 csensor sloss inp 1n
 
+* copy of one folding resistor unit on 10 uA gives R_F at this corner
+xrfref rfref 0 0 sky130_fd_pr__res_high_po w=1 l=64
+irfref 0 rfref 10u
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 op
+* share of the pair's signal current that the cascode carries, alpha = gm R_F / (1 + gm R_F)
+let gm_r = @m.xdut.xfold.xncp.msky130_fd_pr__nfet_01v8[gm]*v(rfref)/10u/5
+let alpha = gm_r/(1+gm_r)
+print alpha
 * output common mode against vocm, for the record
 let out_cm_error_mv = ((v(outp)+v(outn))/2-v(xdut.vocm))*1e3
 print out_cm_error_mv

@@ -1,0 +1,90 @@
+# Baysonde
+
+Baysonde is a fully differential low-noise preamplifier for a piezoelectric hydrophone on a
+SKY130 sonar sensor chip. The sensor (1 nF with 3 kOhm of loss) sits across the two gates of a
+large PMOS pair in weak inversion. Resistive folding carries the pair's current through NMOS
+cascodes into a bridge of two res_high_po loads between the outputs, and the gain is gm times R.
+A constant-gm beta multiplier built on the same resistor holds that product over corners. The
+bridge's midpoint senses the output common mode for the CMFB loop. At power-up a 6-bit current
+DAC, a StrongARM latch and a successive-approximation FSM null the offset in nine clocks of
+50 kHz, while a switch holds each gate at its bias.
+
+This is the first cut: every block is transistors on the schematic, and nothing is drawn yet.
+
+## Block diagram
+
+```
+          sensor: 1 nF + 3 kOhm between inp and inn
+   inp o---------------------------------------o inn
+       |  gate_bias: pseudo-resistor to vicm, switch to vicm while hold
+   +---+---------------- core -------------------------------+
+   |  PMOS pair, 11 units a side             -> foldp, foldn  |
+   |  load bridge  outp -- R_L -- cm_sense -- R_L -- outn     |
+   |  DAC: 63 unit sources steered to outp or outn,           |
+   |  half-step unit while hold, bias filter                  |
+   +---+----------------+-----------------+------------------+
+       | tail           | foldp, foldn    | outp, outn
+   fold: tail source, R_F to vss, NMOS cascodes, PMOS top sources (fixed and CMFB parts)
+                                          ^ cmfb_ctrl
+   cmfb: degenerated pair, compares cm_sense with vocm
+   outp, outn -> latch -> cmp -> trim_fsm -> code[5:0], hold -> dac_drive -> core
+   bias: beta multiplier on the load's unit resistor, start-up, mirrors, vicm, vocm
+```
+
+## Ports
+
+| port | direction | function |
+|---|---|---|
+| vdd, vss | supply | 1.7 to 1.9 V |
+| inp, inn | input | sensor across the gates, biased at vicm (0.44 V at tt) |
+| outp, outn | output | differential output, common mode at vdd/2, 10 pF load each |
+| latch_clk | input | latch clock from trim_fsm, latches on its rising edge |
+| cmp | output | latch decision |
+| hold | input | high from reset until the trim is done |
+| code0 to code5 | input | DAC code from trim_fsm |
+
+trim_fsm (rtl/trim_fsm.sv) takes clk (50 kHz), rst_n and cmp, and drives code[5:0], latch_clk,
+hold and done. rst_n must stay low for at least 100 us after the supply is valid, so that vicm,
+the gates and the DAC filter settle before the first decision.
+
+## Results
+
+Every figure is from the schematic (no layout exists yet), from `signoff run
+signoff/baysonde.toml` (run RUN1), which runs every bench below at every corner of the locked
+limits. Corners: tt (1.8 V, 27 C), ss_cold (1.7 V, -20 C), ss_hot (1.7 V, 85 C), ff_hot (1.9 V,
+85 C). The noise is the small-signal .noise figure.
+
+RESULTS_TABLE
+
+Rows that are not met, and what is not built yet, are listed in signoff/pending, which CI prints.
+
+## Running
+
+The main job, the whole circuit at tt (supply ramp, reset, trim search, then a 1 kHz tone):
+
+    make whole
+
+The tests (measurement code, the loss-noise check and the FSM's own Icarus testbench):
+
+    make test
+
+The project needs ngspice, Icarus Verilog, Python 3 with numpy and pytest, and `signoff`, the
+sign-off command installed on this machine. CI (.ci/run) builds everything, runs `make test`, runs
+`signoff run` on each configuration in signoff/ and prints signoff/pending. Only a run whose last
+line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the
+pending list.
+
+Other targets: `make signoff` (the whole sign-off run), `make oppoint` (writes doc/op_point.md,
+the operating point and noise shares at tt).
+
+## Files
+
+| path | contents |
+|---|---|
+| spice/ | one subcircuit per block, and the parent baysonde.spice |
+| rtl/ | trim_fsm.sv, and trim_fsm_cosim.sv, its wrapper for d_cosim |
+| benches/ | ngspice decks, post.py (figures from each deck's data), latch offset search |
+| measure/ | measurement functions used by post.py |
+| tests/ | pytest tests, test cases, the FSM testbench, planted faults |
+| signoff/ | the configuration, the locked limits and the pending list |
+| doc/ | design review, design notes, operating point |

@@ -1,0 +1,125 @@
+# Design notes
+
+## First operating point
+
+These figures are simulated on the schematic at tt with the DAC at its reset code 32, by
+`make oppoint` (benches/op_point.py), which writes the full table to doc/op_point.md. They
+replace the plan's estimates.
+
+| quantity | simulated | plan |
+|---|---|---|
+| pair side current | 81 uA (11 units of 7.4 uA) | 80 uA |
+| pair gm/Id | 17.4 /V | about 17 /V |
+| pair side gm | 1.41 mS | |
+| cascode current, gm/Id | 43.7 uA, 20.8 /V | 40 uA |
+| alpha, cascode share of the signal current | 0.794 (ac bench, 0.785 to 0.795 over corners) | about 0.83 |
+| fixed top source, CMFB part | 34.7 uA and 3.9 uA a side | |
+| gate capacitance, each gate | 228 pF | |
+| sensor-to-gate division, 1 nF / (1 nF + Cgg/2) | 0.898 | 0.83 to 0.91 |
+| supply current | 290.5 uA (supply bench, transient) | 287 uA |
+| output common mode against vocm | +54 mV (ac bench) | |
+
+At code 32 the input noise is 8.2 nV/rtHz at 1 kHz. Its output noise power divides as follows
+(from .noise, the same run).
+
+| block | share |
+|---|---|
+| pair | 42.0% |
+| top sources, CMFB part | 18.4% |
+| top sources, fixed | 15.8% |
+| cascodes | 8.9% |
+| folding resistors | 7.3% |
+| DAC and its filter | 7.0% |
+| load bridge | 0.5% |
+
+The pair is in weak inversion as planned. The top sources are the second largest source. Both
+are long devices already, so the next step on noise is to degenerate them (see the noise row
+below).
+
+## Design failures met on the way
+
+### Pseudo-resistor below the gmin floor
+The pseudo bench printed a resistance set by ngspice's gmin rather than by the devices. The diode-connected pfets had their wells on vdd, so the
+well-to-drain junction leaked into the gate. We put the wells of both pfets on vicm and gave the
+NMOS switch an isolated body on vicm too. pseudo now reads 34 to 500 GOhm over the corners.
+
+### DAC filter nodes floating in DC
+DC sweeps of the dac bench with hold low took minutes and failed in gmin stepping. With the
+bypass open, bias_f and cas_f hang on a pseudo-resistor alone. The dac bench now steps its sweep
+in 1 mV and holds the code fixed, and every run converges.
+
+### Mirror widths outside the model bins
+Early mirror devices at some widths fell outside the kit's width bins, and ngspice stopped with a
+bin error. All NMOS mirror devices now share one unit (W=8 L=20, two in series)
+and scale by width within one bin.
+
+### CMFB at its limit
+The CMFB part of the top sources ran out of range and the outputs sat far from vocm.
+The fixed top sources carried too little of the cascode current. We set their bias mirror (ntop)
+to 11/20, which leaves the CMFB part about 4 uA a side at tt.
+
+### DAC not monotonic
+With one wide device for each bit, the binary weights did not match and the DAC was not
+monotonic. Every DAC unit is now its own instance of one unit
+source with its own cascode and steering pair, so bit k is 2^k equal units.
+
+### End-code noise from the bias chain
+At codes 0 and 63 the noise bench read above 12 nV/rtHz, because the bias chain's noise reached
+the pair. We made the mirror stacks long (L=20, two in series) and raised
+the beta multiplier's ratio to K = 8.75. The figure fell to 10.7 to 11.4 nV/rtHz, except at
+ss_hot (see the open rows).
+
+### Start-up device outside the model's range
+The weak pull-up (pfet 0.42/20) failed the kit's model check at ss. It is now two 0.42/8 devices
+in series, which give the same weak current.
+
+### Amplifier saturated at the end codes
+At code 0 or 63 the DAC alone puts about 9 mV at the input and the outputs hit the rails, so .noise
+linearised a saturated stage. The noise bench now finds the gate voltage that nulls the outputs
+(a DC sweep at each code) and applies it through noiseless 1 GOhm resistors, as the die's own
+offset would.
+
+### Trim DC sweep after the search
+The trim bench first ran a DC sweep after the transient search. ngspice restarts d_cosim for
+a new analysis and stops with "This VVP simulation has already run and can not be reused". The
+trim bench now stays in one transient. After done it steps the sensor to -2 mV, ramps it to +2 mV
+over 200 us, and post.py fits a line to the output against the gate voltage. The residual is
+where that line crosses zero. Run: `signoff sim signoff/baysonde.toml trim --corner tt`.
+
+### Start-up figure read the whole circuit
+The startup bench first timed the supply current, which settled 89 us after a 1 us ramp at tt,
+against the row's 20 us. The beta multiplier itself settles in 6.8 us. The rest is the gates and
+vicm. During the ramp the gates follow the pair's well up to about 1.7 V, and vicm's 4 uA
+sink then needs about 80 us to bring them back down to 0.44 V. The row concerns the bias
+current, so the bench now reads the beta multiplier's branch current (the drop across R_b over
+a copy of R_b) and prints the supply's own settling as supply_settle_us for the record (107 to
+185 us over the corners). Run: `signoff sim signoff/baysonde.toml startup --corner tt --at ramp_us=1,1000`.
+
+### Search started before the inputs settled
+Because of that slow settling, a search released 40 us after a 1 us ramp kept a wrong first
+decision. With 8% skew it ended at code 3 instead of 4 at tt and at code 32 with 11.9 mV left at
+ss_cold. 60 us was enough at every corner. We state a minimum rst_n low time of 100 us after the
+supply is valid, and the trim and whole benches release rst_n exactly then. Runs:
+`signoff sim signoff/baysonde.toml trim_skew --corner tt,ss_cold,ss_hot,ff_hot --at skew=8,-8 --at reset_us=40,60,100,150,400 --at ramp_us=1`.
+
+### CMFB margin with no external load
+With no external load the CMFB loop crossed near 4 MHz and kept 46 degrees at tt (49 at ff_hot).
+Above 100 kHz the loop gain flattened at about 5, so only the output capacitance brought it down.
+We degenerated the CMFB pair with one 100 um res_high_po unit on each source, which divides its
+gm by about 3.3. The DC loop gain is now 7 to 13 and the lower margin 85 degrees (ff_hot, no
+load). The output common mode stays within 100 mV of vocm. Run:
+`signoff sim signoff/baysonde.toml cmfb`.
+
+## Open rows
+
+### Noise at ss_hot
+en_1k_nv is 12.76 nV/rtHz at ss_hot against 12 (code 0 and 63; code 31 gives 9.4). At an end code
+the nulled pair is unbalanced by about 17%, so the tail current's noise, mirrored 32 times
+from the bias chain, turns differential. Recorded attempts on this row:
+
+| attempt | change | ss_hot en_1k_nv |
+|---|---|---|
+| 1 | long mirror stacks (L=20, two in series) and K = 8.75 | 12.76 (the figure above); earlier figures were not kept |
+
+Next we try degenerating the top sources and filtering the tail bias line with a bypass that
+closes while hold is high.
