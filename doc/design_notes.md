@@ -102,6 +102,19 @@ ss_cold. 60 us was enough at every corner. We state a minimum rst_n low time of 
 supply is valid, and the trim and whole benches release rst_n exactly then. Runs:
 `signoff sim signoff/baysonde.toml trim_skew --corner tt,ss_cold,ss_hot,ff_hot --at skew=8,-8 --at reset_us=40,60,100,150,400 --at ramp_us=1`.
 
+### Gates not settled differentially at the first decision
+The trim bench with 20 samples left 0.382 mV at ss_hot (sample 20), over a whole DAC step of
+0.31 mV. That sample ended at code 32 with 0.40 mV of offset. Its gate voltages showed why. While
+the gates come down from their well after a 1 us ramp, unequal coupling leaves up to 41 mV between
+them at 80 us, and the two 0.42 um gate switches, with the sensor's 1 nF across the gates, return
+it with a 14.5 us time constant. The first decisions were taken with 0.4 to 0.8 mV still between
+the gates. We widened the switches to 4 um. The difference now stays under 6 mV and is gone by
+100 us, and the worst residual at ss_hot fell to 0.167 mV. The off switches leak more at 85 C, so
+the pseudo bench now reads 14.7 GOhm there (34 GOhm before). Before finding this we enlarged the DAC
+units from 1/8 to 2/16 um, on the guess that unit mismatch at the 31-to-32 carry caused it. That
+alone left the worst sample at 0.400 mV, but it halves the unit mismatch, so we kept it. Runs:
+`signoff sim signoff/baysonde.toml trim --corner ss_hot`, before and after each change.
+
 ### CMFB margin with no external load
 With no external load the CMFB loop crossed near 4 MHz and kept 46 degrees at tt (49 at ff_hot).
 Above 100 kHz the loop gain flattened at about 5, so only the output capacitance brought it down.
