@@ -3,7 +3,7 @@
 Runs ngspice on spice/baysonde.spice at the typical corner with the DAC at code 32 (reset value),
 and prints a Markdown report: branch currents, gm/Id, the gate capacitance and the
 capacitive division, and the share of each block in the output noise at 1 kHz.
-Usage: python3 benches/op_point.py [corner] > doc/op_point.md
+Usage: python3 benches/op_point.py [process] > doc/op_point.md (process: tt, ss, ff, sf, fs)
 """
 
 import os
@@ -74,7 +74,9 @@ def run(corner):
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"op_{corner}.sp"
     path.write_text(deck(corner))
-    done = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, timeout=600)
+    # the kit's models need HSPICE-style parameter handling, as in the sign-off runs
+    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=600)
     if done.returncode != 0:
         sys.exit(f"ngspice failed:\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
     return done.stdout
@@ -152,4 +154,6 @@ def report(corner, devices, values):
 
 if __name__ == "__main__":
     corner = sys.argv[1] if len(sys.argv) > 1 else "tt"
+    if corner not in ("tt", "ss", "ff", "sf", "fs"):
+        sys.exit(f"{corner}: give a process section of the kit, such as tt or ss")
     report(corner, *parse(run(corner)))

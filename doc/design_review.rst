@@ -69,9 +69,10 @@ the README's results table.
      - At ss_hot and code 63 the bias noise alone reached 13 nV/rtHz at the sensor.
      - blocks noise
      - dac_bias and dac_cas are filtered below 1 Hz in the core, with a bypass closed while hold is
-       high. The noise bench runs codes 0, 31 and 63 and reports the worst.
-     - ``noise`` en_1k_nv. Still open at ss_hot (12.76 nV/rtHz), from tail-current noise that the
-       nulled pair turns differential (see the design notes)
+       high. The noise bench runs codes 0, 31 and 63 and reports the worst. The simulations showed
+       the same mechanism on the tail current, so the tail bias line now has a filter of its own
+       with the same bypass.
+     - ``noise`` en_1k_nv (8.1 to 9.5 nV/rtHz over the corners)
    * - R8
      - Planted faults could push CI past its aim.
      - A fault caught by the trim row reruns 80 runs.

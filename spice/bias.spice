@@ -1,5 +1,5 @@
 * Constant-gm bias on the load's unit resistor, with start-up and references
-.subckt bias vdd vss tail_bias cas_bias top_bias dac_bias dac_cas cmfb_bias vicm vocm
+.subckt bias vdd vss tail_bias cas_bias top_bias dac_bias dac_cas cmfb_bias vicm vocm dh
 
 * beta multiplier, 2.5 uA a branch at the pair's current density
 xmb1 pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=336 l=6 nf=8 ad=97.44 as=97.44 pd=676.64 ps=676.64  $ pair density, 1/32 of a pair side
@@ -20,9 +20,16 @@ xms2 st nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 
 xms3 pb st vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ pulls pb down from zero
 
 * tail and replica bias, 5 uA
-xnta tail_bias nb nt_s vss sky130_fd_pr__nfet_01v8 w=16 l=20 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ 5 uA, two in series
+xnta tail_raw nb nt_s vss sky130_fd_pr__nfet_01v8 w=16 l=20 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ 5 uA, two in series
 xntb nt_s nb vss vss sky130_fd_pr__nfet_01v8 w=16 l=20 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xpt tail_bias tail_bias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=8 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ 1/32 of the tail, long for low 1/f
+xpt tail_raw tail_raw vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=8 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ 1/32 of the tail, long for low 1/f
+
+* tail bias filter, bypassed while hold is high
+* Bias noise turns differential when the trim unbalances the pair. The tail gates, about
+* 50 pF, are the capacitor; wells and p-well sit on the driven side.
+xpft1 ftm ftm tail_raw tail_raw sky130_fd_pr__pfet_01v8 w=2.5 l=1 nf=1 ad=0.72 as=0.72 pd=5.58 ps=5.58  $ pseudo-resistor, as in gate_bias
+xpft2 ftm ftm tail_bias tail_raw sky130_fd_pr__pfet_01v8 w=2.5 l=1 nf=1 ad=0.72 as=0.72 pd=5.58 ps=5.58  $ back to back
+xnft tail_bias dh tail_raw tail_raw sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ start-up charge path
 
 * cascode replica, 1/20 of a fold side
 xpr1 cas_bias tail_bias vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=8 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ Ic/20

@@ -19,22 +19,21 @@ replace the plan's estimates.
 | supply current | 290.5 uA (supply bench, transient) | 287 uA |
 | output common mode against vocm | +54 mV (ac bench) | |
 
-At code 32 the input noise is 8.2 nV/rtHz at 1 kHz. Its output noise power divides as follows
+At code 32 the input noise is 8.06 nV/rtHz at 1 kHz. Its output noise power divides as follows
 (from .noise, the same run).
 
 | block | share |
 |---|---|
-| pair | 42.0% |
-| top sources, CMFB part | 18.4% |
-| top sources, fixed | 15.8% |
-| cascodes | 8.9% |
-| folding resistors | 7.3% |
-| DAC and its filter | 7.0% |
+| pair | 43.7% |
+| top sources, CMFB part | 19.1% |
+| top sources, fixed | 16.4% |
+| cascodes | 9.2% |
+| folding resistors | 7.6% |
+| DAC and its filter | 3.5% |
 | load bridge | 0.5% |
 
-The pair is in weak inversion as planned. The top sources are the second largest source. Both
-are long devices already, so the next step on noise is to degenerate them (see the noise row
-below).
+The pair is in weak inversion as planned. The top sources come second. Both are long devices
+already, so degenerating them is the next step if the extracted core needs more noise margin.
 
 ## Design failures met on the way
 
@@ -67,7 +66,7 @@ source with its own cascode and steering pair, so bit k is 2^k equal units.
 At codes 0 and 63 the noise bench read above 12 nV/rtHz, because the bias chain's noise reached
 the pair. We made the mirror stacks long (L=20, two in series) and raised
 the beta multiplier's ratio to K = 8.75. The figure fell to 10.7 to 11.4 nV/rtHz, except at
-ss_hot (see the open rows).
+ss_hot (next note).
 
 ### Start-up device outside the model's range
 The weak pull-up (pfet 0.42/20) failed the kit's model check at ss. It is now two 0.42/8 devices
@@ -123,16 +122,23 @@ gm by about 3.3. The DC loop gain is now 7 to 13 and the lower margin 85 degrees
 load). The output common mode stays within 100 mV of vocm. Run:
 `signoff sim signoff/baysonde.toml cmfb`.
 
-## Open rows
+### End-code noise from the tail current
+After the long stacks, en_1k_nv still read 12.74 nV/rtHz at ss_hot, at codes 0 and 63 alone (code
+31 gave 9.4). At an end code the noise bench nulls the DAC's offset with about 5 mV on each gate,
+so the pair is unbalanced by about 17% and the tail current's noise turns differential. A
+breakdown of .noise at code 0, ss_hot, put 42% of the output noise power in the bias chain (the
+nb2 mirror 23%, xpt 6%, R_b 4%, nt 5%), all of it under 0.01% at code 31. The tail line needs the
+same treatment as the DAC bias line.
 
-### Noise at ss_hot
-en_1k_nv is 12.76 nV/rtHz at ss_hot against 12 (code 0 and 63; code 31 gives 9.4). At an end code
-the nulled pair is unbalanced by about 17%, so the tail current's noise, mirrored 32 times
-from the bias chain, turns differential. Recorded attempts on this row:
-
-| attempt | change | ss_hot en_1k_nv |
+| attempt | change | en_1k_nv at ss_hot |
 |---|---|---|
-| 1 | long mirror stacks (L=20, two in series) and K = 8.75 | 12.76 (the figure above); earlier figures were not kept |
+| 1 | long mirror stacks (L=20, two in series), K = 8.75 | 12.74 |
+| 2 | pseudo-resistor filter on the tail gates in fold, bypassed while hold is high | 10.22 |
+| 3 | the same filter in bias, after the xpt diode, so that it also covers the cascode replica | 9.54 |
 
-Next we try degenerating the top sources and filtering the tail bias line with a bypass that
-closes while hold is high.
+We kept attempt 3. Attempt 2 left about 5% of the noise from nb2 and xpt, which reached the pair
+through cas_bias. The filter's pseudo-resistor has the gate_bias sizing (2.5/1 um, back to back)
+and the tail gates (about 50 pF) are its capacitor. An NMOS bypass driven by dh shorts it while
+hold is high, so the tail bias starts as fast as before (startup 11.6 us at ss_hot). The bias
+cell gains the port dh for it. The corners now read 8.1 to 9.5 nV/rtHz, and code 31 alone is
+unchanged. Runs: `signoff sim signoff/baysonde.toml noise` after each attempt.

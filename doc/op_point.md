@@ -6,37 +6,37 @@
 | pair unit (one of 11 a side) | 7.37 | 128.0 | 17.4 | 0.995 | 0.906 |
 | tail half | 81.09 | 838.5 | 10.3 | 1.210 | 0.366 |
 | cascode | 43.72 | 911.0 | 20.8 | 0.676 | 0.433 |
-| top source, fixed | 34.69 | 163.8 | 4.7 | 1.452 | 0.839 |
-| top source, CMFB part | 3.94 | 41.7 | 10.6 | 1.198 | 0.839 |
+| top source, fixed | 34.69 | 163.8 | 4.7 | 1.452 | 0.838 |
+| top source, CMFB part | 3.94 | 41.7 | 10.6 | 1.198 | 0.838 |
 | beta multiplier mb1 | 2.59 | 45.0 | 17.3 | 0.996 | 0.996 |
 
 | quantity | value |
 |---|---|
-| supply current | 304.5 uA (operating point) |
+| supply current | 290.4 uA (operating point) |
 | pair side: current, gm | 81.1 uA, 1.41 mS |
 | gate capacitance, each gate (Cgg) | 228 pF |
 | capacitive division alpha = Cs / (Cs + Cgg/2) | 0.898 |
 | v(xdut.tail) | 1.434 V |
 | v(xdut.foldp) | 0.528 V |
-| v(outp) | 0.961 V |
-| v(outn) | 0.947 V |
+| v(outp) | 0.962 V |
+| v(outn) | 0.948 V |
 | v(xdut.vicm) | 0.440 V |
-| v(xdut.cm_sense) | 0.954 V |
+| v(xdut.cm_sense) | 0.955 V |
 | v(xdut.cmfb_ctrl) | 0.602 V |
 
-Noise at 1 kHz, from .noise: 8.21 nV/rtHz at the sensor, 735 nV/rtHz at the output; the shares below sum to 735.
+Noise at 1 kHz, from .noise: 8.06 nV/rtHz at the sensor, 722 nV/rtHz at the output; the shares below sum to 722.
 
 | block | share of output noise power |
 |---|---|
-| pair | 42.0% |
-| top sources, CMFB part | 18.4% |
-| top sources, fixed | 15.8% |
-| cascodes | 8.9% |
-| folding resistors | 7.3% |
-| DAC and its filter | 7.0% |
+| pair | 43.7% |
+| top sources, CMFB part | 19.1% |
+| top sources, fixed | 16.4% |
+| cascodes | 9.2% |
+| folding resistors | 7.6% |
+| DAC and its filter | 3.5% |
 | load bridge | 0.5% |
 | bias | 0.0% |
 | CMFB amplifier | 0.0% |
-| other | 0.0% |
 | tail source | 0.0% |
+| other | 0.0% |
 | gate bias | 0.0% |
