@@ -38,7 +38,7 @@ This is the first cut: every block is transistors on the schematic, and nothing 
 | vdd, vss | supply | 1.7 to 1.9 V |
 | inp, inn | input | sensor across the gates, biased at vicm (0.44 V at tt) |
 | outp, outn | output | differential output, common mode at vdd/2, 10 pF load each |
-| latch_clk | input | latch clock from trim_fsm, latches on its rising edge |
+| latch_clk | input | latch clock from trim_fsm: precharge while low, decide on the rising edge |
 | cmp | output | latch decision |
 | hold | input | high from reset until the trim is done |
 | code0 to code5 | input | DAC code from trim_fsm |
@@ -50,11 +50,29 @@ the gates and the DAC filter settle before the first decision.
 ## Results
 
 Every figure is from the schematic (no layout exists yet), from `signoff run
-signoff/baysonde.toml` (run RUN1), which runs every bench below at every corner of the locked
+signoff/baysonde.toml` (the run of the commit that holds this table, 336 s for the spec check), which runs every bench below at every corner of the locked
 limits. Corners: tt (1.8 V, 27 C), ss_cold (1.7 V, -20 C), ss_hot (1.7 V, 85 C), ff_hot (1.9 V,
 85 C). The noise is the small-signal .noise figure.
 
-RESULTS_TABLE
+| figure | limit | schematic, worst (range) | bench |
+|---|---|---|---|
+| noise at 1 kHz, input-referred (.noise, worst of codes 0, 31, 63) | at most 12 nV/rtHz | 9.39 at ss_hot (7.95 to 9.39) | noise |
+| gain | 39 to 41 dB | 39.52 at ss_hot (39.52 to 40.01) | ac |
+| -3 dB bandwidth | at least 80 kHz | 133.9 at ss_hot (133.9 to 184.9) | ac |
+| residual offset after trim, 20 mismatch samples a corner | at most 0.4 mV | 0.322 at ss_cold, sample 8 | trim |
+| residual offset with a 5% or 8% folding-resistor skew | at most 0.4 mV | 0.239 at ss_hot, 1 us ramp, -8% | trim_skew |
+| CMFB phase margin, lower of no load and 10 pF | at least 55 deg | 85.0 at ff_hot (85.0 to 130.2) | cmfb |
+| calibration time | at most 10 clocks | 9 at every corner, 1 us and 1000 us ramps | whole |
+| supply current | at most 360 uA | 290.6 at tt | supply |
+| whole circuit: gain after calibration, 1 kHz tone | 39 to 41 dB | 39.99 at tt; 39.52 to 40.01 over the corners and both ramps | whole |
+| bias start-up | at most 20 us | 11.63 at ss_hot, 1 us ramp | startup |
+| gate pseudo-resistance | at least 1 GOhm | 14.7 at ss_hot (14.7 to 500) | pseudo |
+| DAC span, each direction | at least 6 mV | 7.54 at ss_cold (7.54 to 10.28) | dac |
+| latch offset, 20 mismatch samples a corner | at most 8.5 mV | 3.20 at ss_cold, sample 8 | latch |
+
+Not built yet, and listed in signoff/pending: the drawn and extracted core, the Verilog-A model
+(model_agreement, THD), the logic bench and reset test, and the OpenROAD flow on trim_fsm. The
+stretch noise goal of 8 nV/rtHz is missed at ss_cold and both hot corners (9.39 at ss_hot).
 
 Rows that are not met, and what is not built yet, are listed in signoff/pending, which CI prints.
 

@@ -140,5 +140,7 @@ We kept attempt 3. Attempt 2 left about 5% of the noise from nb2 and xpt, which 
 through cas_bias. The filter's pseudo-resistor has the gate_bias sizing (2.5/1 um, back to back)
 and the tail gates (about 50 pF) are its capacitor. An NMOS bypass driven by dh shorts it while
 hold is high, so the tail bias starts as fast as before (startup 11.6 us at ss_hot). The bias
-cell gains the port dh for it. The corners now read 8.1 to 9.5 nV/rtHz, and code 31 alone is
-unchanged. Runs: `signoff sim signoff/baysonde.toml noise` after each attempt.
+cell gains the port dh for it. Code 31 alone is unchanged. Runs: `signoff sim signoff/baysonde.toml noise` after each attempt.
+With the wider gate switches and larger DAC units of the next note the whole configuration
+(`signoff run signoff/baysonde.toml`, schematic) reads 7.95 to 9.39 nV/rtHz over the corners,
+ss_hot the worst, so the row is met.
