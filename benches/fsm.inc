@@ -18,21 +18,13 @@ afsm [clk_d rst_n_d cmp_d] [c5_d c4_d c3_d c2_d c1_d c0_d latch_clk_d hold_d don
 aout [c5_d c4_d c3_d c2_d c1_d c0_d latch_clk_d hold_d done_d] [c5 c4 c3 c2 c1 c0 lclk h dn] to_analog
 .model to_analog dac_bridge(out_low=0 out_high=1 t_rise=5n t_fall=5n)
 
-* Logic levels follow the ramping supply. With dcmode at 1 a DC analysis takes the code from the
-* dc sources instead, since the FSM itself sits in reset at every operating point.
-vdcmode dcmode 0 0
-vdc5 dc5 0 0
-vdc4 dc4 0 0
-vdc3 dc3 0 0
-vdc2 dc2 0 0
-vdc1 dc1 0 0
-vdc0 dc0 0 0
-bcode5 code5 0 v=v(vdd)*(v(c5)*(1-v(dcmode))+v(dc5)*v(dcmode))
-bcode4 code4 0 v=v(vdd)*(v(c4)*(1-v(dcmode))+v(dc4)*v(dcmode))
-bcode3 code3 0 v=v(vdd)*(v(c3)*(1-v(dcmode))+v(dc3)*v(dcmode))
-bcode2 code2 0 v=v(vdd)*(v(c2)*(1-v(dcmode))+v(dc2)*v(dcmode))
-bcode1 code1 0 v=v(vdd)*(v(c1)*(1-v(dcmode))+v(dc1)*v(dcmode))
-bcode0 code0 0 v=v(vdd)*(v(c0)*(1-v(dcmode))+v(dc0)*v(dcmode))
-blclk latch_clk 0 v=v(vdd)*v(lclk)*(1-v(dcmode))
-bhold hold 0 v=v(vdd)*v(h)*(1-v(dcmode))
+* Logic levels follow the ramping supply.
+bcode5 code5 0 v=v(vdd)*v(c5)
+bcode4 code4 0 v=v(vdd)*v(c4)
+bcode3 code3 0 v=v(vdd)*v(c3)
+bcode2 code2 0 v=v(vdd)*v(c2)
+bcode1 code1 0 v=v(vdd)*v(c1)
+bcode0 code0 0 v=v(vdd)*v(c0)
+blclk latch_clk 0 v=v(vdd)*v(lclk)
+bhold hold 0 v=v(vdd)*v(h)
 bdone done 0 v=v(vdd)*v(dn)

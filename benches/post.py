@@ -122,7 +122,7 @@ def trim():
     level = data["release"].max() / 2
     release = zero_crossing(time, data["release"] - level, rising=True)
     finished = zero_crossing(time, data["finished"] - level, rising=True)
-    # trim.inc holds the sensor at -sweep from 310 us after the release and ramps it 310 to 510 us
+    # trim.inc holds the sensor at -sweep 270 to 310 us after the release and ramps it 310 to 510 us
     start, stop = release + TRIM_SWEEP_US[0] * 1e-6, release + TRIM_SWEEP_US[1] * 1e-6
     if finished > start - 60e-6:
         raise MeasureError(f"done rose {(finished - release) * 1e6:.1f} us after the release, too late for the sweep")

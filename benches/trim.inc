@@ -1,18 +1,9 @@
 * Trim body: supply ramp, the FSM's search, then a slow sweep of the sensor at the code reached.
 * One transient in one session, so the mismatch draw and the code stay those of the search.
-.include ../spice/baysonde.spice
-.param ramp_us=1
-.param reset_us=100
-.param t_release={(ramp_us+reset_us)*1u}
+.include power_up.inc
 * post.py trim reads the sweep 320 us to 510 us after the release
 .param t_sweep={t_release+250u}
 .param sweep=2m
-
-vdd vdd 0 pwl(0 0 {ramp_us*1u} {vdd})
-xdut vdd 0 inp inn outp outn latch_clk cmp hold code0 code1 code2 code3 code4 code5 baysonde
-cloadp outp 0 10p
-cloadn outn 0 10p
-.include fsm.inc
 
 * sensor: quiet through the search, then -sweep, held, and a 200 us ramp to +sweep
 vsig sense inn pwl(0 0 {t_sweep} 0 {t_sweep+20u} {-sweep} {t_sweep+60u} {-sweep} {t_sweep+260u} {sweep})
@@ -28,9 +19,9 @@ set wr_singlescale
 set wr_vecnames
 run
 let last = length(time)-1
-let finished = v(done)[last]/v(vdd)[last]
+let done_end = v(done)[last]/v(vdd)[last]
 let reached = (32*v(code5)[last]+16*v(code4)[last]+8*v(code3)[last]+4*v(code2)[last]+2*v(code1)[last]+v(code0)[last])/v(vdd)[last]
-echo "search_done = $&finished"
+echo "search_done = $&done_end"
 echo "code_reached = $&reached"
 let vod = v(outp)-v(outn)
 let gates = v(inp)-v(inn)

@@ -1,16 +1,7 @@
 * Baysonde whole: supply ramp, trim search with the FSM, then a 1 kHz tone through the sensor
-.include ../spice/baysonde.spice
-.param ramp_us=1
-.param reset_us=100
-.param t_release={(ramp_us+reset_us)*1u}
+.include power_up.inc
 .param t_tone={t_release+500u}
 .param tone=1m
-
-vdd vdd 0 pwl(0 0 {ramp_us*1u} {vdd})
-xdut vdd 0 inp inn outp outn latch_clk cmp hold code0 code1 code2 code3 code4 code5 baysonde
-cloadp outp 0 10p
-cloadn outn 0 10p
-.include fsm.inc
 
 * sensor, its tone starting after the search
 vsig sense inn sin(0 {tone} 1k {t_tone})
