@@ -72,7 +72,7 @@ the README's results table.
        high. The noise bench runs codes 0, 31 and 63 and reports the worst. The simulations showed
        the same mechanism on the tail current, so the tail bias line now has a filter of its own
        with the same bypass.
-     - ``noise`` en_1k_nv (7.95 to 9.39 nV/rtHz over the corners, schematic)
+     - ``noise`` en_1k_nv (7.95 to 9.39 nV/rtHz over the corners, schematic, ``signoff run signoff/baysonde.toml``)
    * - R8
      - Planted faults could push CI past its aim.
      - A fault caught by the trim row reruns 80 runs.

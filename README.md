@@ -50,7 +50,8 @@ the gates and the DAC filter settle before the first decision.
 ## Results
 
 Every figure is from the schematic (no layout exists yet), from `signoff run
-signoff/baysonde.toml` (the run of the commit that holds this table, 336 s for the spec check), which runs every bench below at every corner of the locked
+signoff/baysonde.toml`, run on 2026-12-23 at commit 2254c63 (later commits change no circuit,
+and the benches' netlists only in form). It runs every bench below at every corner of the locked
 limits. Corners: tt (1.8 V, 27 C), ss_cold (1.7 V, -20 C), ss_hot (1.7 V, 85 C), ff_hot (1.9 V,
 85 C). The noise is the small-signal .noise figure.
 
