@@ -11,7 +11,7 @@ rloss sense sloss 3k
 csensor sloss inp 1n
 
 * copy of one folding resistor unit on 10 uA gives R_F at this corner
-xrfref rfref 0 0 sky130_fd_pr__res_high_po w=1 l=64
+xrfref rfref 0 0 sky130_fd_pr__res_high_po_1p41 l=90.7
 irfref 0 rfref 10u
 
 .control

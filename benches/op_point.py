@@ -30,7 +30,7 @@ DEVICES = {
 GROUPS = [
     ("pair", r"xcore\.xmp[ab]"),
     ("load bridge", r"xcore\.xrl"),
-    ("DAC and its filter", r"xcore\."),
+    ("DAC and its filter", r"xcore\.|xfilter\."),
     ("tail source", r"xfold\.xptail"),
     ("folding resistors", r"xfold\.xrf"),
     ("cascodes", r"xfold\.xnc"),

@@ -16,7 +16,7 @@ csensor sloss inp 1n
 
 .tran 0.2u {ramp_us*1u+300u} 0 0.5u
 * a copy of R_b on 10 uA gives its value at this corner
-xrref rref 0 0 sky130_fd_pr__res_high_po w=1 l=146
+xrref rref 0 0 sky130_fd_pr__res_high_po_1p41 l=206.4
 iref 0 rref 10u
 .save v(vdd) v(xdut.xbias.rbx) v(rref) i(vdd)
 

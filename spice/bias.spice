@@ -7,7 +7,7 @@ xmb2a nb pb rbx rbx sky130_fd_pr__pfet_01v8 w=735 l=6 nf=15 ad=213.15 as=213.15 
 xmb2b nb pb rbx rbx sky130_fd_pr__pfet_01v8 w=735 l=6 nf=15 ad=213.15 as=213.15 pd=1478.7 ps=1478.7
 xmb2c nb pb rbx rbx sky130_fd_pr__pfet_01v8 w=735 l=6 nf=15 ad=213.15 as=213.15 pd=1478.7 ps=1478.7
 xmb2d nb pb rbx rbx sky130_fd_pr__pfet_01v8 w=735 l=6 nf=15 ad=213.15 as=213.15 pd=1478.7 ps=1478.7
-xrb vdd rbx vss sky130_fd_pr__res_high_po w=1 l=146  $ one load unit, gm = ln(K)/R
+xrb vdd rbx vss sky130_fd_pr__res_high_po_1p41 l=206.4  $ one load unit, gm = ln(K)/R
 xnb1a pb nb nb1_s vss sky130_fd_pr__nfet_01v8 w=8 l=20 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ NMOS mirror unit, 2.5 uA, long for low 1/f, two in series
 xnb1b nb1_s nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=20 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xnb2a nb nb nb2_s vss sky130_fd_pr__nfet_01v8 w=8 l=20 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -29,16 +29,16 @@ xpt tail_raw tail_raw vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=8 nf=1 ad=11.6 as=1
 * 50 pF, are the capacitor; wells and p-well sit on the driven side.
 xpft1 ftm ftm tail_raw tail_raw sky130_fd_pr__pfet_01v8 w=2.5 l=1 nf=1 ad=0.72 as=0.72 pd=5.58 ps=5.58  $ pseudo-resistor, as in gate_bias
 xpft2 ftm ftm tail_bias tail_raw sky130_fd_pr__pfet_01v8 w=2.5 l=1 nf=1 ad=0.72 as=0.72 pd=5.58 ps=5.58  $ back to back
-xnft tail_bias dh tail_raw tail_raw sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ start-up charge path
+xnft tail_bias dh tail_raw tail_raw sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ start-up charge path, isolated p-well in deep n-well on tail_raw
 
 * cascode replica, 1/20 of a fold side
 xpr1 cas_bias tail_bias vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=8 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ Ic/20
 xpr2 fold_rep tail_bias vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=8 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58  $ I1/20
 xnr cas_bias cas_bias fold_rep vss sky130_fd_pr__nfet_01v8 w=50 l=10 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58  $ 1/20 of a cascode
-xrr0 fold_rep rr1 vss sky130_fd_pr__res_high_po w=1 l=64  $ 4 in series, 20 x R_F
-xrr1 rr1 rr2 vss sky130_fd_pr__res_high_po w=1 l=64
-xrr2 rr2 rr3 vss sky130_fd_pr__res_high_po w=1 l=64
-xrr3 rr3 vss vss sky130_fd_pr__res_high_po w=1 l=64
+xrr0 fold_rep rr1 vss sky130_fd_pr__res_high_po_1p41 l=90.7  $ 4 in series, 20 x R_F
+xrr1 rr1 rr2 vss sky130_fd_pr__res_high_po_1p41 l=90.7
+xrr2 rr2 rr3 vss sky130_fd_pr__res_high_po_1p41 l=90.7
+xrr3 rr3 vss vss sky130_fd_pr__res_high_po_1p41 l=90.7
 
 * top source bias, 1/10 of the fixed part
 xntopa top_bias nb ntop_s vss sky130_fd_pr__nfet_01v8 w=11 l=20 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58  $ 3.4 uA, two in series
@@ -73,12 +73,12 @@ xnc cmfb_bias cmfb_bias vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 nf=1 ad=2.32 as=
 xpc cmfb_bias pb vdd vdd sky130_fd_pr__pfet_01v8 w=336 l=6 nf=8 ad=97.44 as=97.44 pd=676.64 ps=676.64  $ copy of mb1
 
 * input common mode: pair replica below a headroom drop
-xrm vdd vm vss sky130_fd_pr__res_high_po w=1 l=270  $ 0.35 V for the tail
+xrm vdd vm vss sky130_fd_pr__res_high_po_1p41 l=381.3  $ 0.35 V for the tail
 xpm vicm vicm vm vm sky130_fd_pr__pfet_01v8 w=540 l=6 nf=12 ad=156.6 as=156.6 pd=1086.96 ps=1086.96  $ pair density at 4 uA
 xnma vicm nb nm_s vss sky130_fd_pr__nfet_01v8 w=12.8 l=20 nf=1 ad=3.71 as=3.71 pd=26.18 ps=26.18  $ 4 uA sink, two in series
 xnmb nm_s nb vss vss sky130_fd_pr__nfet_01v8 w=12.8 l=20 nf=1 ad=3.71 as=3.71 pd=26.18 ps=26.18
 
 * output common mode at half supply
-xro1 vdd vocm vss sky130_fd_pr__res_high_po w=1 l=920
-xro2 vocm vss vss sky130_fd_pr__res_high_po w=1 l=920
+xro1 vdd vocm vss sky130_fd_pr__res_high_po_1p41 l=1298
+xro2 vocm vss vss sky130_fd_pr__res_high_po_1p41 l=1298
 .ends bias

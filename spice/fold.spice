@@ -5,16 +5,16 @@ xptaila tail tail_bias vdd vdd sky130_fd_pr__pfet_01v8 w=640 l=8 nf=16 ad=185.6 
 xptailb tail tail_bias vdd vdd sky130_fd_pr__pfet_01v8 w=640 l=8 nf=16 ad=185.6 as=185.6 pd=1289.28 ps=1289.28
 
 * folding resistors, 5 units in parallel, about 4.2 kOhm
-xrfp0 foldp vss vss sky130_fd_pr__res_high_po w=1 l=64  $ no 1/f noise
-xrfp1 foldp vss vss sky130_fd_pr__res_high_po w=1 l=64
-xrfp2 foldp vss vss sky130_fd_pr__res_high_po w=1 l=64
-xrfp3 foldp vss vss sky130_fd_pr__res_high_po w=1 l=64
-xrfp4 foldp vss vss sky130_fd_pr__res_high_po w=1 l=64
-xrfn0 foldn vss vss sky130_fd_pr__res_high_po w=1 l=64
-xrfn1 foldn vss vss sky130_fd_pr__res_high_po w=1 l=64
-xrfn2 foldn vss vss sky130_fd_pr__res_high_po w=1 l=64
-xrfn3 foldn vss vss sky130_fd_pr__res_high_po w=1 l=64
-xrfn4 foldn vss vss sky130_fd_pr__res_high_po w=1 l=64
+xrfp0 foldp vss vss sky130_fd_pr__res_high_po_1p41 l=90.7  $ no 1/f noise
+xrfp1 foldp vss vss sky130_fd_pr__res_high_po_1p41 l=90.7
+xrfp2 foldp vss vss sky130_fd_pr__res_high_po_1p41 l=90.7
+xrfp3 foldp vss vss sky130_fd_pr__res_high_po_1p41 l=90.7
+xrfp4 foldp vss vss sky130_fd_pr__res_high_po_1p41 l=90.7
+xrfn0 foldn vss vss sky130_fd_pr__res_high_po_1p41 l=90.7
+xrfn1 foldn vss vss sky130_fd_pr__res_high_po_1p41 l=90.7
+xrfn2 foldn vss vss sky130_fd_pr__res_high_po_1p41 l=90.7
+xrfn3 foldn vss vss sky130_fd_pr__res_high_po_1p41 l=90.7
+xrfn4 foldn vss vss sky130_fd_pr__res_high_po_1p41 l=90.7
 
 * cascodes, 40 uA, weak inversion
 xncp outp cas_bias foldp vss sky130_fd_pr__nfet_01v8 w=1000 l=10 nf=20 ad=290 as=290 pd=2011.6 ps=2011.6  $ 20 x replica, low 1/f
