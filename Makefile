@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIG := signoff/baysonde.toml
 
-.PHONY: all build test whole signoff oppoint clean
+.PHONY: all deps build test whole signoff oppoint crossings clean
 
 all: build
 
@@ -16,20 +16,32 @@ build/trim_fsm.vvp: rtl/trim_fsm.sv rtl/trim_fsm_cosim.sv
 build/cmfb/baysonde_cut.spice: spice/baysonde.spice benches/cut_cmfb.py
 	$(PYTHON) benches/cut_cmfb.py $< $@
 
-test: build
+# Python packages, pinned in requirements.txt
+deps: build/.deps
+
+build/.deps: requirements.txt
+	@mkdir -p build
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r $<
+	touch $@
+
+test: deps build
 	$(PYTHON) -m pytest -q tests
 	bash tests/logic/run.sh build/logic
 
 # the main job: the whole circuit at the typical corner
-whole: build
+whole: deps build
 	signoff sim $(CONFIG) whole --corner tt
 
 # operating point and noise shares at tt, for doc/design_notes.md
 oppoint:
 	$(PYTHON) benches/op_point.py tt > doc/op_point.md
 
-signoff: build
+signoff: deps build
 	signoff run $(CONFIG)
+
+# each block's shortest bench at the crossings, outside CI; writes doc/crossings.md
+crossings: deps build
+	$(PYTHON) crossings/run.py
 
 clean:
 	rm -rf build

@@ -23,9 +23,10 @@ op
 let gm_r = @m.xdut.xfold.xncp.msky130_fd_pr__nfet_01v8[gm]*v(rfref)/10u/5
 let alpha = gm_r/(1+gm_r)
 print alpha
-* output common mode against vocm, for the record
-let out_cm_error_mv = ((v(outp)+v(outn))/2-v(xdut.vocm))*1e3
-print out_cm_error_mv
+* output common mode against vocm, signed and in magnitude
+let out_cm_shift_mv = ((v(outp)+v(outn))/2-v(xdut.vocm))*1e3
+let out_cm_error_mv = abs(out_cm_shift_mv)
+print out_cm_shift_mv out_cm_error_mv
 ac dec 40 10 10meg
 let gates = v(inp)-v(inn)
 let vod = v(outp)-v(outn)

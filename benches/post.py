@@ -8,12 +8,16 @@ from pathlib import Path
 
 import numpy as np
 
-from measure import (MeasureError, amplitude_at, corner_frequency, density_at, emit, gain_db, mean_between, phase_margin,
-                     null_input, read_table, settle_time, worst, zero_crossing)
+from measure import (MeasureError, amplitude_at, corner_frequency, density_at, drift_before, emit, gain_db, mean_between,
+                     null_input, phase_margin, read_table, rising_edges, settle_time, step_per_code, worst, zero_crossing)
 
 FOLDER = Path(os.environ.get("SIGNOFF_DIR", "."))
 NOISE_CODES = (0, 31, 63)
 TRIM_SWEEP_US = (320, 510)
+SEARCH_DECISIONS = 6
+# vod is read this long before each latch edge, clear of its kickback
+DECISION_LEAD = 50e-9
+DRIFT_WINDOW = 2e-6
 
 # Typical supply current of the parent with its bias running; a dead bias draws a few uA.
 DESIGN_SUPPLY_A = 280e-6
@@ -141,6 +145,16 @@ def whole():
     clock = data["clock"] - level
     edges = [time[index + 1] for index in np.nonzero((clock[:-1] <= 0) & (clock[1:] > 0))[0]]
     emit("cal_clocks", sum(release < edge <= finished + 50e-9 for edge in edges))
+
+    # settling before each decision of the search
+    decisions = [edge - DECISION_LEAD for edge in rising_edges(time, data["latch"], level) if release < edge < finished]
+    if len(decisions) != SEARCH_DECISIONS:
+        raise MeasureError(f"{len(decisions)} latch decisions in the search, not {SEARCH_DECISIONS}")
+    codes = np.round(np.interp(decisions, time, data["code"]))
+    step = step_per_code(codes, np.interp(decisions, time, vod))
+    emit("vod_drift_steps", worst(drift_before(time, vod, decisions, DRIFT_WINDOW)) / step)
+    emit("out_cm_first_mv", abs(np.interp(decisions[0], time, data["outcm"])) * 1e3)
+    emit("step_out_mv", step * 1e3)
 
     # The deck starts the tone 500 us after the release, well after done.
     start, stop = finished + 50e-6, finished + 250e-6

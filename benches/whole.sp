@@ -9,7 +9,7 @@ rloss sense sloss 3k
 csensor sloss inp 1n
 
 .tran 0.1u {t_tone+2.2m} 0 2u
-.save v(vdd) v(outp) v(outn) v(inp) v(inn) v(clk) v(rst_n) v(done) v(hold) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
+.save v(vdd) v(outp) v(outn) v(inp) v(inn) v(clk) v(latch_clk) v(xdut.vocm) v(rst_n) v(done) v(hold) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
 
 .control
 set num_threads=1
@@ -19,9 +19,11 @@ run
 let vod = v(outp)-v(outn)
 let gates = v(inp)-v(inn)
 let clock = v(clk)
+let latch = v(latch_clk)
+let outcm = (v(outp)+v(outn))/2-v(xdut.vocm)
 let release = v(rst_n)
 let finished = v(done)
 let code = (32*v(code5)+16*v(code4)+8*v(code3)+4*v(code2)+2*v(code1)+v(code0))/(v(vdd)+1e-6)
-wrdata whole.dat vod gates clock release finished code
+wrdata whole.dat vod gates clock latch outcm release finished code
 .endc
 .end

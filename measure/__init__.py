@@ -4,7 +4,8 @@ from .checks import MeasureError
 from .report import emit, worst
 from .spectrum import corner_frequency, density_at, gain_db, phase_margin
 from .table import Table, read_table
-from .waveform import amplitude_at, mean_between, null_input, settle_time, zero_crossing
+from .waveform import (amplitude_at, drift_before, mean_between, null_input, rising_edges, settle_time, step_per_code,
+                       zero_crossing)
 
 __all__ = [
     "MeasureError",
@@ -12,13 +13,16 @@ __all__ = [
     "amplitude_at",
     "corner_frequency",
     "density_at",
+    "drift_before",
     "emit",
     "gain_db",
     "mean_between",
     "null_input",
     "phase_margin",
     "read_table",
+    "rising_edges",
     "settle_time",
+    "step_per_code",
     "worst",
     "zero_crossing",
 ]

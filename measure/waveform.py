@@ -157,3 +157,44 @@ def null_input(x, y, least_slope=0.0):
     if not abs(slope) > least_slope:
         raise MeasureError(f"slope {slope:g} is not above {least_slope:g}")
     return float(-intercept / slope)
+
+
+def rising_edges(time, value, level):
+    """Times at which the signal rises through level, interpolated."""
+    time, value = _trace(time, value)
+    level = number(level, "level")
+    above = value > level
+    starts = np.nonzero(~above[:-1] & above[1:])[0]
+    return [float(crossing(level, (time[index], value[index]), (time[index + 1], value[index + 1])))
+            for index in starts]
+
+
+def drift_before(time, value, instants, window):
+    """Change of the signal over the window that ends at each instant, in magnitude."""
+    time, value = _trace(time, value)
+    window = number(window, "window")
+    if window <= 0:
+        raise MeasureError(f"window {window:g} is not positive")
+    if len(instants) == 0:
+        raise MeasureError("no instants given")
+    drifts = []
+    for instant in instants:
+        instant = number(instant, "instant")
+        inside(instant - window, time, "window start")
+        inside(instant, time, "instant")
+        drifts.append(abs(float(np.interp(instant, time, value) - np.interp(instant - window, time, value))))
+    return drifts
+
+
+def step_per_code(codes, values):
+    """Magnitude of the least-squares slope of values against codes: the output of one code step."""
+    codes = np.asarray(codes, dtype=float)
+    values = series(values, codes.size, "values")
+    if codes.ndim != 1 or not np.all(np.isfinite(codes)):
+        raise MeasureError("codes are not a finite list")
+    if np.unique(codes).size < 3:
+        raise MeasureError(f"{np.unique(codes).size} distinct codes are too few for a slope")
+    if np.ptp(values) == 0:
+        raise MeasureError("values do not move with the code")
+    slope = np.polyfit(codes, values, 1)[0]
+    return float(abs(slope))

@@ -11,13 +11,16 @@ from measure import (
     amplitude_at,
     corner_frequency,
     density_at,
+    drift_before,
     emit,
     gain_db,
     mean_between,
     null_input,
     phase_margin,
     read_table,
+    rising_edges,
     settle_time,
+    step_per_code,
     worst,
     zero_crossing,
 )
@@ -422,3 +425,46 @@ def test_null_input_fails_on_bad_input():
         null_input(x, x[:5])
     with pytest.raises(MeasureError):
         null_input(x, np.where(x > 0, np.nan, x))
+
+
+def test_rising_edges_of_a_clock():
+    time = np.linspace(0, 100e-6, 10001)
+    clock = np.where((time % 20e-6) >= 10e-6, 1.8, 0.0)
+    edges = rising_edges(time, clock, 0.9)
+    assert len(edges) == 5
+    assert edges[0] == pytest.approx(10e-6, abs=20e-9)
+    assert edges[1] - edges[0] == pytest.approx(20e-6, abs=20e-9)
+    # a falling edge is never taken
+    assert rising_edges(time, 1.8 - clock, 0.9)[0] == pytest.approx(20e-6, abs=20e-9)
+
+
+def test_drift_of_a_settling_exponential():
+    time = np.linspace(0, 50e-6, 5001)
+    value = 0.4 * (1 - np.exp(-time / 3e-6))
+    drifts = drift_before(time, value, [10e-6, 30e-6], 2e-6)
+    expected = [0.4 * (math.exp(-(t - 2e-6) / 3e-6) - math.exp(-t / 3e-6)) for t in (10e-6, 30e-6)]
+    assert drifts == pytest.approx(expected, rel=1e-3)
+    # a falling signal drifts by the same magnitude
+    assert drift_before(time, -value, [10e-6], 2e-6)[0] == pytest.approx(expected[0], rel=1e-3)
+    assert worst(drifts) == drifts[0]
+
+
+@pytest.mark.parametrize("instants, window", [([], 2e-6), ([1e-6], 2e-6), ([60e-6], 2e-6), ([10e-6], 0), ([10e-6], -1e-6)])
+def test_drift_raises(instants, window):
+    time = np.linspace(0, 50e-6, 501)
+    with pytest.raises(MeasureError):
+        drift_before(time, np.zeros_like(time), instants, window)
+
+
+def test_step_per_code_of_a_line():
+    codes = [32, 48, 40, 36, 38, 37]
+    assert step_per_code(codes, [0.003 * (code - 37.4) for code in codes]) == pytest.approx(0.003)
+    # the sign of the slope is dropped, its size kept
+    assert step_per_code(codes, [-0.006 * code for code in codes]) == pytest.approx(0.006)
+
+
+@pytest.mark.parametrize("codes, values", [([32, 32, 48], [0.0, 0.0, 0.1]), ([1, 2, 3], [0.1, 0.1, 0.1]),
+                                           ([1, 2, 3], [0.1, float("nan"), 0.2]), ([1, 2, 3], [0.1, 0.2])])
+def test_step_per_code_raises(codes, values):
+    with pytest.raises(MeasureError):
+        step_per_code(codes, values)
