@@ -3,11 +3,23 @@
 PYTHON ?= python3
 CONFIG := signoff/baysonde.toml
 
-.PHONY: all build test whole signoff oppoint clean
+.PHONY: all build layout test whole signoff oppoint clean
 
 all: build
 
-build: build/trim_fsm.vvp build/cmfb/baysonde_cut.spice
+build: layout build/trim_fsm.vvp build/cmfb/baysonde_cut.spice
+
+# the drawn core, and its picture for the documents
+layout: build/layout/core.gds doc/core_layout.png
+
+build/layout/core.gds: layout/core.tcl
+	@mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/core.tcl > build/layout/magic.log 2>&1
+	@test -s $@ || { tail -5 build/layout/magic.log; exit 1; }
+
+doc/core_layout.png: build/layout/core.gds layout/png.py
+	klayout -b -r layout/png.py -rd gds=$< -rd png=$@
 
 build/trim_fsm.vvp: rtl/trim_fsm.sv rtl/trim_fsm_cosim.sv
 	@mkdir -p build

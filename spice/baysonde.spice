@@ -18,14 +18,6 @@ xcmfb vdd vss cm_sense vocm cmfb_bias cmfb_ctrl cmfb
 xlatch vdd vss outp outn latch_clk cmp latch
 xdrive vdd vss code0 code1 code2 code3 code4 code5 hold d0 d1 d2 d3 d4 d5 db0 db1 db2 db3 db4 db5 dh dhb dac_drive
 
-* estimated wire loads
-xwop outp vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xwon outn vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xwfp foldp vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xwfn foldn vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xwt tail vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xwcm cm_sense vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+* estimated wire load; the core's nets carry their extracted wiring instead
 xwcc cmfb_ctrl vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xwip inp vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xwin inn vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 .ends baysonde
