@@ -18,7 +18,7 @@ xcmfb vdd vss cm_sense vocm cmfb_bias cmfb_ctrl cmfb
 xlatch vdd vss outp outn latch_clk cmp latch
 xdrive vdd vss code0 code1 code2 code3 code4 code5 hold d0 d1 d2 d3 d4 d5 db0 db1 db2 db3 db4 db5 dh dhb dac_drive
 
-* estimated wire loads
+* estimated wire loads between blocks, until the parent is drawn
 xwop outp vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xwon outn vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xwfp foldp vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
