@@ -11,15 +11,18 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "crossings/crossings.toml"
 WORKERS = 4
-ROW = re.compile(r"^row (\S+), (met|missed)[^:]*: (.*) at (\S+)$")
+ROW = re.compile(r"^row (\S+), (met|missed)[^:]*: (.*) at ([^()]+)$")
+UNMEASURED = re.compile(r"^row (\S+), not measured: (.*)$")
 
 
 def run(bench, corner):
     folder = ROOT / "build" / "crossings" / f"{bench}_{corner}"
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", str(folder)]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    rows = [ROW.match(line) for line in result.stdout.splitlines()]
-    return bench, corner, result, [match.groups() for match in rows if match]
+    lines = result.stdout.splitlines()
+    rows = [match.groups() for match in map(ROW.match, lines) if match]
+    unmeasured = [match.groups() for match in map(UNMEASURED.match, lines) if match]
+    return bench, corner, result, rows, unmeasured
 
 
 def commit():
@@ -30,7 +33,10 @@ def commit():
 
 def main():
     config = tomllib.loads((ROOT / CONFIG).read_text())
-    corners = [(corner["name"], corner) for corner in config["corner"]]
+    chosen = sys.argv[1:]
+    corners = [(corner["name"], corner) for corner in config["corner"] if not chosen or corner["name"] in chosen]
+    if chosen and len(corners) != len(chosen):
+        sys.exit(f"unknown corner among {chosen}")
     benches = [bench["name"] for bench in config["bench"]]
     with ThreadPoolExecutor(WORKERS) as pool:
         results = list(pool.map(lambda job: run(*job), [(bench, name) for name, _ in corners for bench in benches]))
@@ -51,9 +57,9 @@ def main():
 
     missed, failed = [], []
     lines += ["", "## Rows", "", "| corner | row | verdict | figure |", "|---|---|---|---|"]
-    for bench, corner, result, rows in results:
-        if result.returncode != 0 or not rows:
-            failed.append((bench, corner, result))
+    for bench, corner, result, rows, unmeasured in results:
+        if unmeasured or not rows:
+            failed.append((bench, corner, result, unmeasured))
         for row, verdict, figure, _ in rows:
             lines.append(f"| {corner} | {row} | {verdict} | {figure} |")
             if verdict == "missed":
@@ -61,9 +67,9 @@ def main():
 
     lines += ["", "## Misses and failures", ""]
     lines += [f"- missed: {item}" for item in missed]
-    for bench, corner, result in failed:
-        tail = " ".join((result.stderr or result.stdout).strip().splitlines()[-3:])
-        lines.append(f"- {bench} at {corner} failed (exit {result.returncode}): {tail}")
+    for bench, corner, result, unmeasured in failed:
+        reasons = [f"{row} {why}" for row, why in unmeasured] or (result.stderr or result.stdout).strip().splitlines()[-2:]
+        lines.append(f"- {bench} at {corner} failed (exit {result.returncode}): {' '.join(reasons)}")
     if not missed and not failed:
         lines.append("Every row was met and every run finished.")
     (ROOT / "doc" / "crossings.md").write_text("\n".join(lines) + "\n")
