@@ -9,7 +9,7 @@
 .include dac_drive.spice
 
 .subckt baysonde vdd vss inp inn outp outn latch_clk cmp hold code0 code1 code2 code3 code4 code5
-xbias vdd vss tail_bias cas_bias top_bias dac_bias dac_cas cmfb_bias vicm vocm dh bias
+xbias vdd vss tail_bias cas_bias top_bias dac_bias dac_cas cmfb_bias vicm vocm dh dhb bias
 xgate vdd vss inp inn vicm hold gate_bias
 xfilter vdd vss dac_bias dac_cas dac_bias_f dac_cas_f dh dac_filter
 xcore vdd vss inp inn tail foldp foldn outp outn cm_sense dac_bias_f dac_cas_f d0 d1 d2 d3 d4 d5 db0 db1 db2 db3 db4 db5 dh dhb core

@@ -1,5 +1,5 @@
 * Constant-gm bias on the load's unit resistor, with start-up and references
-.subckt bias vdd vss tail_bias cas_bias top_bias dac_bias dac_cas cmfb_bias vicm vocm dh
+.subckt bias vdd vss tail_bias cas_bias top_bias dac_bias dac_cas cmfb_bias vicm vocm dh dhb
 
 * beta multiplier, 2.5 uA a branch at the pair's current density
 xmb1 pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=336 l=6 nf=8 ad=97.44 as=97.44 pd=676.64 ps=676.64  $ pair density, 1/32 of a pair side
@@ -40,6 +40,64 @@ xrr1 rr1 rr2 vss sky130_fd_pr__res_high_po_1p41 l=90.7
 xrr2 rr2 rr3 vss sky130_fd_pr__res_high_po_1p41 l=90.7
 xrr3 rr3 vss vss sky130_fd_pr__res_high_po_1p41 l=90.7
 
+* fast cascode replica while hold is high, ten copies of the replica on 2 x R_F
+* Each copy is its own nf=1 instance, because the multi-finger models shift the ratio by 0.1% at
+* ss and 85 C, which is 0.5 mV on cas_bias. The sources hang on tail_raw, ahead of the tail
+* filter, so the channel charge they give back at shut-down never reaches tail_bias.
+* The switch opens on dhb before the footer cuts the branch on dh. cas_fast rises once the footer
+* is off, and by then it is isolated.
+xpf1_0 cas_fast tail_raw vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=8 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ copy of xpr1
+xpf1_1 cas_fast tail_raw vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=8 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xpf1_2 cas_fast tail_raw vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=8 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xpf1_3 cas_fast tail_raw vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=8 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xpf1_4 cas_fast tail_raw vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=8 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xpf1_5 cas_fast tail_raw vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=8 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xpf1_6 cas_fast tail_raw vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=8 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xpf1_7 cas_fast tail_raw vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=8 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xpf1_8 cas_fast tail_raw vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=8 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xpf1_9 cas_fast tail_raw vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=8 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xpf2_0 fold_fast tail_raw vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=8 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58  $ copy of xpr2
+xpf2_1 fold_fast tail_raw vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=8 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xpf2_2 fold_fast tail_raw vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=8 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xpf2_3 fold_fast tail_raw vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=8 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xpf2_4 fold_fast tail_raw vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=8 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xpf2_5 fold_fast tail_raw vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=8 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xpf2_6 fold_fast tail_raw vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=8 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xpf2_7 fold_fast tail_raw vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=8 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xpf2_8 fold_fast tail_raw vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=8 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xpf2_9 fold_fast tail_raw vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=8 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xnf_0 cas_fast cas_fast fold_fast vss sky130_fd_pr__nfet_01v8 w=50 l=10 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58  $ copy of xnr
+xnf_1 cas_fast cas_fast fold_fast vss sky130_fd_pr__nfet_01v8 w=50 l=10 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xnf_2 cas_fast cas_fast fold_fast vss sky130_fd_pr__nfet_01v8 w=50 l=10 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xnf_3 cas_fast cas_fast fold_fast vss sky130_fd_pr__nfet_01v8 w=50 l=10 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xnf_4 cas_fast cas_fast fold_fast vss sky130_fd_pr__nfet_01v8 w=50 l=10 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xnf_5 cas_fast cas_fast fold_fast vss sky130_fd_pr__nfet_01v8 w=50 l=10 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xnf_6 cas_fast cas_fast fold_fast vss sky130_fd_pr__nfet_01v8 w=50 l=10 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xnf_7 cas_fast cas_fast fold_fast vss sky130_fd_pr__nfet_01v8 w=50 l=10 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xnf_8 cas_fast cas_fast fold_fast vss sky130_fd_pr__nfet_01v8 w=50 l=10 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xnf_9 cas_fast cas_fast fold_fast vss sky130_fd_pr__nfet_01v8 w=50 l=10 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xrf0 fold_fast rf_mid vss sky130_fd_pr__res_high_po_1p41 l=90.7  $ 2 x 5 units, 2 x R_F
+xrf1 fold_fast rf_mid vss sky130_fd_pr__res_high_po_1p41 l=90.7
+xrf2 fold_fast rf_mid vss sky130_fd_pr__res_high_po_1p41 l=90.7
+xrf3 fold_fast rf_mid vss sky130_fd_pr__res_high_po_1p41 l=90.7
+xrf4 fold_fast rf_mid vss sky130_fd_pr__res_high_po_1p41 l=90.7
+xrf5 rf_mid rf_foot vss sky130_fd_pr__res_high_po_1p41 l=90.5  $ lower half shorter by the footer
+xrf6 rf_mid rf_foot vss sky130_fd_pr__res_high_po_1p41 l=90.5
+xrf7 rf_mid rf_foot vss sky130_fd_pr__res_high_po_1p41 l=90.5
+xrf8 rf_mid rf_foot vss sky130_fd_pr__res_high_po_1p41 l=90.5
+xrf9 rf_mid rf_foot vss sky130_fd_pr__res_high_po_1p41 l=90.5
+xnff_0 rf_foot dh vss vss sky130_fd_pr__nfet_01v8 w=25 l=0.5 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58  $ footer, 9 Ohm in all
+xnff_1 rf_foot dh vss vss sky130_fd_pr__nfet_01v8 w=25 l=0.5 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xnff_2 rf_foot dh vss vss sky130_fd_pr__nfet_01v8 w=25 l=0.5 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xnff_3 rf_foot dh vss vss sky130_fd_pr__nfet_01v8 w=25 l=0.5 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xnff_4 rf_foot dh vss vss sky130_fd_pr__nfet_01v8 w=25 l=0.5 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xnff_5 rf_foot dh vss vss sky130_fd_pr__nfet_01v8 w=25 l=0.5 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xnff_6 rf_foot dh vss vss sky130_fd_pr__nfet_01v8 w=25 l=0.5 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xnff_7 rf_foot dh vss vss sky130_fd_pr__nfet_01v8 w=25 l=0.5 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xnff_8 rf_foot dh vss vss sky130_fd_pr__nfet_01v8 w=25 l=0.5 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xnff_9 rf_foot dh vss vss sky130_fd_pr__nfet_01v8 w=25 l=0.5 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xpsc cas_bias dhb cas_fast vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32  $ switch, wide because its resistance adds to the 10 kOhm of the fast replica
+
 * top source bias, 1/10 of the fixed part
 xntopa top_bias nb ntop_s vss sky130_fd_pr__nfet_01v8 w=11 l=20 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58  $ 3.4 uA, two in series
 xntopb ntop_s nb vss vss sky130_fd_pr__nfet_01v8 w=11 l=20 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58
@@ -77,6 +135,17 @@ xrm vdd vm vss sky130_fd_pr__res_high_po_1p41 l=381.3  $ 0.35 V for the tail
 xpm vicm vicm vm vm sky130_fd_pr__pfet_01v8 w=540 l=6 nf=12 ad=156.6 as=156.6 pd=1086.96 ps=1086.96  $ pair density at 4 uA
 xnma vicm nb nm_s vss sky130_fd_pr__nfet_01v8 w=12.8 l=20 nf=1 ad=3.71 as=3.71 pd=26.18 ps=26.18  $ 4 uA sink, two in series
 xnmb nm_s nb vss vss sky130_fd_pr__nfet_01v8 w=12.8 l=20 nf=1 ad=3.71 as=3.71 pd=26.18 ps=26.18
+
+* fast input common mode while hold is high, 10 x the reference branch
+* The diode is shorter than xpm to keep the gate load light. Its width and the sink's are set so
+* that vicm_fast lands within 5 mV of vicm over the corners.
+xrmf vdd vm_fast vss sky130_fd_pr__res_high_po_1p41 l=37.36  $ 1/10 of xrm
+xpmfa vicm_fast vicm_fast vm_fast vm_fast sky130_fd_pr__pfet_01v8 w=765 l=2 nf=17 ad=221.85 as=221.85 pd=1539.86 ps=1539.86
+xpmfb vicm_fast vicm_fast vm_fast vm_fast sky130_fd_pr__pfet_01v8 w=765 l=2 nf=17 ad=221.85 as=221.85 pd=1539.86 ps=1539.86
+xnmfa vicm_fast dh nmf_d vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ footer
+xnmfb nmf_d nb nmf_s vss sky130_fd_pr__nfet_01v8 w=33.3 l=5 nf=1 ad=9.66 as=9.66 pd=67.18 ps=67.18  $ 40 uA sink, two in series, 4% wider for the short stack
+xnmfc nmf_s nb vss vss sky130_fd_pr__nfet_01v8 w=33.3 l=5 nf=1 ad=9.66 as=9.66 pd=67.18 ps=67.18
+xnsm vicm dh vicm_fast vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ switch, NMOS because vicm is low
 
 * output common mode at half supply
 xro1 vdd vocm vss sky130_fd_pr__res_high_po_1p41 l=1298

@@ -144,3 +144,110 @@ cell gains the port dh for it. Code 31 alone is unchanged. Runs: `signoff sim si
 With the wider gate switches and larger DAC units of the next note the whole configuration
 (`signoff run signoff/baysonde.toml`, schematic) reads 7.95 to 9.39 nV/rtHz over the corners,
 ss_hot the worst, so the row is met.
+
+### Search started before the stage reached its operating point
+At ss_cold after a 1 us ramp the first latch decision (156 us) found cas_bias 31 mV above its value
+and the output common mode 358 mV under vocm, with the cascodes in triode. Two nodes were slow. When
+the tail source turns on it lifts the gates with the tail node to about 1.65 V, where the NMOS gate
+switches no longer conduct, and the 4 uA vicm sink needs until about 115 us to bring vicm and the
+gates (about 0.5 nF) back down. The cascode gates (about 180 pF) charge from the 2 uA replica, and
+near the end the replica's 20 R_F fold degenerates its diode, so cas_bias then settles with about 18
+us. The search moved codes on a stage that was still moving, and the worst trim residual at ss_cold
+was 1.3 DAC steps.
+
+We added two start-up branches in bias that work only while hold is high.
+
+| branch | devices | while hold is high | after done |
+|---|---|---|---|
+| fast cascode replica | ten copies of xpr1, xpr2 and xnr on 2 x R_F, footer, PMOS switch to cas_bias on dhb | 60 uA, cas_bias node about 14 kOhm instead of 143 kOhm | footer off on dh, no current |
+| fast input common mode | xrm, xpm and the sink at 10 x, footer, NMOS switch to vicm on dh | 40 uA of pull-down on vicm and the gates | footer off on dh, no current |
+
+cas_bias now comes within 1 mV of its value 24 to 40 us after the supply and the gates within 10 mV
+of vicm after 18 to 29 us, so the output common mode has settled about 110 us before the first
+decision. At done the dhb switch has opened about 10 ns before cas_fast starts to rise behind the dh
+footer (tt). cas_bias is within 3 uV of its final value 100 us after done at every corner, and the
+fast branches draw nothing after done (supply 290.38 uA at tt, 290.52 before). These settling times
+come from a transient of the parent with the whole bench's stimulus and the bias nodes saved,
+outside the benches.
+
+| corner, ramp | out_cm_first_mv | vod_drift_steps | cal_clocks | gain_db | settle_us | supply_settle_us |
+|---|---|---|---|---|---|---|
+| tt, 1 us | 61.5 (80.1) | 0.0063 (0.0044) | 9 | 39.99 | 9.24 | 24.6 |
+| tt, 1000 us | 61.5 (60.4) | 0.0078 (0.0030) | 9 | 39.99 | 0 | 0 |
+| ss_cold, 1 us | 27.9 (357.9) | 0.0132 (2.09) | 9 | 40.01 | 7.84 | 32.9 |
+| ss_cold, 1000 us | 27.9 (29.6) | 0.0149 (0.0060) | 9 | 40.01 | 0 | 0 |
+| ss_hot, 1 us | 40.7 (160.8) | 0.0392 (0.164) | 9 | 39.52 | 13.07 | 25.9 |
+| ss_hot, 1000 us | 40.7 (40.7) | 0.0392 (0.0044) | 9 | 39.52 | 0 | 0 |
+| ff_hot, 1 us | 105.4 (105.3) | 0.0030 (0.0053) | 9 | 39.68 | 9.83 | 19.7 |
+| ff_hot, 1000 us | 105.4 (105.5) | 0.0038 (0.0050) | 9 | 39.68 | 0 | 0 |
+
+The figures in parentheses are the first cut's. The figures are from the schematic, by `signoff sim
+signoff/baysonde.toml whole startup --corner tt,ss_cold,ss_hot,ff_hot -j 2` (each bench runs both
+ramps). Before the change startup read 6.80, 6.27, 11.63 and 8.53 us and supply_settle_us 155, 123,
+94 and 119 us. The fast vicm branch slows the beta multiplier by 1.3 to 2.5 us through its sink on
+nb. On the same 20 mismatch samples the worst trim residual at ss_cold fell from 0.352 mV (sample 1,
+code 31) with the fast branches held off to 0.152 mV (sample 16, 0.65 step). At ss_hot it stays
+0.199 mV (sample 16) either way. Runs: `signoff sim signoff/baysonde.toml trim --corner ss_cold
+--samples 20 -j 2`, and the same at ss_hot. The new devices shift the mismatch draw of every later
+device, so a sample number names another die than before the change. The 0.322 mV of the earlier run
+is from other dice.
+
+### Fast cascode replica off its target
+The first fast replica, drawn with nf=10 and nf=20 devices and one wide footer, held cas_bias about
+6 mV high at tt during hold, which put the output common mode 67 mV lower than after done. xpf2 had
+16 um fingers against 32 um in xpr2 (ratio 10.18), and even at equal finger width the multi-finger
+models give a ratio 0.1% off at ss and 85 C (0.5 mV on cas_bias). Each copy is now its own nf=1
+instance, an exact 10. The footer drops about 9 Ohm in series with 8.3 kOhm, so the lower five units
+of the 2 R_F string are 90.5 um long instead of 90.7. The fast and normal replicas now agree within
+0.2 mV at tt, ss_cold, ss_hot and ff_hot (operating point with hold high and the switch held open,
+outside the benches). We first matched the footer with an always-on copy at the bottom of the normal
+replica. That raised the normal cas_bias by 0.6 mV, moved the output common mode of the ac bench by
+7 to 11 mV and the noise at tt from 8.163 to 8.184 nV/rtHz through the CMFB part's current, so we
+took it out. Runs: `signoff sim signoff/baysonde.toml whole ac noise --corner
+tt,ss_cold,ss_hot,ff_hot`.
+
+### Switch resistance on cas_bias
+With a 4/1 PMOS switch the cas_bias node still showed 28.6 kOhm during hold at ss_hot (143 kOhm
+without the fast replica), because the switch alone was about 15 kOhm at Vsg 1.24 V. It is now
+40/0.5 (13.8 kOhm on the node). Its charge at opening moves cas_bias by under 0.3 mV, which is gone
+100 us after done. Run: small-signal impedance of cas_bias at 1 kHz in an operating point with hold
+high at ss_hot, outside the benches.
+
+### Wide devices outside the model bins
+A single 1800 um pfet for the fast vicm diode stopped ngspice with "could not find a valid
+modelname". The kit bins by total width up to 1010 um, whatever nf is, so the diode is two halves.
+
+### Fast vicm branch off its target, and the beta multiplier slowed
+With an L = 2 diode at the pair's W/L and a single L = 10 sink, vicm_fast sat 5 to 11 mV under vicm,
+because the sink ran 4% over ten times the reference and the short diode needs less Vsg. A sink of
+two 64/10 devices in series fixed the ratio, but its gate area on nb slowed the beta multiplier to
+17.2 us at ss_hot (startup, limit 20 us). The sink is now two 33.3/5 devices in series (4% wider for
+the short stack) and the diode halves are 765 um wide, which puts vicm_fast within 5 mV of vicm and
+startup at 13.07 us at ss_hot. Runs: `signoff sim signoff/baysonde.toml startup --corner
+tt,ss_cold,ss_hot,ff_hot`, and operating points with hold high.
+
+### Search settling at ss_hot limited by the output pole
+search_settled is missed at ss_hot: 0.0392 step after either ramp against 0.02. The worst decision
+is the second one, 10 us after the 16-step move to code 48. vod is then 450 mV, the low output sits
+about 70 mV above its fold node, and vod settles with about 1.44 us, so 0.86 mV still moves in the
+last 2 us. With cas_bias from an ideal source at its hold value (a diagnostic deck, never in the IP)
+the figure is 0.031 step, so a settled bias alone cannot meet the row there. The 0.0044 step of the
+first cut after the 1000 us ramp came from the slow cas_bias, whose recovery made vod peak just
+inside the window. Attempts, all `signoff sim signoff/baysonde.toml whole --corner ss_hot`:
+
+| attempt | ss_hot vod_drift_steps |
+|---|---|
+| multi-finger fast replica, 4/1 switch | 0.066 |
+| unit copies, 4/1 switch | 0.054 |
+| unit copies, 40/0.5 switch | 0.040 |
+| final, with the trimmed footer and the vicm sink | 0.039 |
+| ideal cas_bias, diagnostic only | 0.031 |
+
+The row needs a faster output at ss_hot in the search's large-signal state, or less swing on the
+first move. It stays missed.
+
+### Output common mode at the first decision at tt and ff_hot
+out_cm_first_decision is missed at tt (61.5 mV) and ff_hot (105.4 mV) after either ramp. The stage
+has settled by then, and the figure is the static output common-mode error of the ac bench (54.7 and
+99.4 mV) shifted up by 6 to 9 mV while hold is high, mostly by the half-step unit. It follows the CMFB range
+and not the start-up.
