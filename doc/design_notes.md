@@ -249,5 +249,5 @@ first move. It stays missed.
 ### Output common mode at the first decision at tt and ff_hot
 out_cm_first_decision is missed at tt (61.5 mV) and ff_hot (105.4 mV) after either ramp. The stage
 has settled by then, and the figure is the static output common-mode error of the ac bench (54.7 and
-99.4 mV) shifted up by 6 to 9 mV while hold is high, mostly by the half-step unit. It follows the CMFB range
-and not the start-up.
+99.4 mV) shifted up by 6 to 9 mV while hold is high (half-step unit on, DAC filter bypassed). It
+follows the CMFB range and not the start-up.
