@@ -40,10 +40,13 @@ xrr1 rr1 rr2 vss sky130_fd_pr__res_high_po_1p41 l=90.7
 xrr2 rr2 rr3 vss sky130_fd_pr__res_high_po_1p41 l=90.7
 xrr3 rr3 vss vss sky130_fd_pr__res_high_po_1p41 l=90.7
 
-* top source bias, 1/10 of the fixed part
-xntopa top_bias nb ntop_s vss sky130_fd_pr__nfet_01v8 w=11 l=20 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58  $ 3.4 uA, two in series
-xntopb ntop_s nb vss vss sky130_fd_pr__nfet_01v8 w=11 l=20 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58
-xptop top_bias top_bias vdd vdd sky130_fd_pr__pfet_01v8 w=12.5 l=20 nf=1 ad=3.62 as=3.62 pd=25.58 ps=25.58  $ deep strong inversion
+* top source bias, 1/10 of the fixed part with 10 times its degeneration
+* It follows the tail diode, as the cascode replica does, so the fixed part tracks the cascode current.
+xptc ntd tail_raw vdd vdd sky130_fd_pr__pfet_01v8 w=28.5 l=8 nf=1 ad=8.27 as=8.27 pd=57.58 ps=57.58  $ 3.6 uA
+xntd ntd ntd vss vss sky130_fd_pr__nfet_01v8 w=32 l=8 nf=8 ad=9.28 as=9.28 pd=68.64 ps=68.64  $ low density, low vdsat
+xntop top_bias ntd vss vss sky130_fd_pr__nfet_01v8 w=32 l=8 nf=8 ad=9.28 as=9.28 pd=68.64 ps=68.64  $ top_bias sits near 0.25 V at ss, -20 C, 1.7 V
+xptop top_bias top_bias tdeg vdd sky130_fd_pr__pfet_01v8 w=36 l=20 nf=2 ad=10.44 as=10.44 pd=73.16 ps=73.16
+xrtop vdd tdeg vss sky130_fd_pr__res_high_po_1p41 l=159.7
 
 * DAC source and cascode bias, 2.5 uA each
 xnd1a dac_bias nb nd1_s vss sky130_fd_pr__nfet_01v8 w=8 l=20 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ NMOS unit, two in series
@@ -69,7 +72,7 @@ xnd2b nd2_s nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=20 nf=1 ad=2.32 as=2.32 pd=
 xpd2 dac_cas dac_cas vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ sets cascode headroom
 
 * CMFB tail bias
-xnc cmfb_bias cmfb_bias vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ diode, 2.5 uA, as the CMFB tail
+xnc cmfb_bias cmfb_bias vss vss sky130_fd_pr__nfet_01v8 w=32 l=8 nf=8 ad=9.28 as=9.28 pd=68.64 ps=68.64  $ 2.5 uA, wide for a low vdsat in every copy
 xpc cmfb_bias pb vdd vdd sky130_fd_pr__pfet_01v8 w=336 l=6 nf=8 ad=97.44 as=97.44 pd=676.64 ps=676.64  $ copy of mb1
 
 * input common mode: pair replica below a headroom drop
@@ -78,7 +81,8 @@ xpm vicm vicm vm vm sky130_fd_pr__pfet_01v8 w=540 l=6 nf=12 ad=156.6 as=156.6 pd
 xnma vicm nb nm_s vss sky130_fd_pr__nfet_01v8 w=12.8 l=20 nf=1 ad=3.71 as=3.71 pd=26.18 ps=26.18  $ 4 uA sink, two in series
 xnmb nm_s nb vss vss sky130_fd_pr__nfet_01v8 w=12.8 l=20 nf=1 ad=3.71 as=3.71 pd=26.18 ps=26.18
 
-* output common mode at half supply
-xro1 vdd vocm vss sky130_fd_pr__res_high_po_1p41 l=1298
-xro2 vocm vss vss sky130_fd_pr__res_high_po_1p41 l=1298
+* output common mode at 0.57 of the supply
+* The fold nodes reach 0.58 V when hot, so the cascodes need the output higher than half the supply.
+xro1 vdd vocm vss sky130_fd_pr__res_high_po_1p41 l=1116
+xro2 vocm vss vss sky130_fd_pr__res_high_po_1p41 l=1480
 .ends bias

@@ -21,8 +21,13 @@ xncp outp cas_bias foldp vss sky130_fd_pr__nfet_01v8 w=1000 l=10 nf=20 ad=290 as
 xncn outn cas_bias foldn vss sky130_fd_pr__nfet_01v8 w=1000 l=10 nf=20 ad=290 as=290 pd=2011.6 ps=2011.6
 
 * top sources: fixed part and CMFB part
-xptp outp top_bias vdd vdd sky130_fd_pr__pfet_01v8 w=125 l=20 nf=5 ad=36.25 as=36.25 pd=252.9 ps=252.9  $ 28.5 uA, low gm
-xptn outn top_bias vdd vdd sky130_fd_pr__pfet_01v8 w=125 l=20 nf=5 ad=36.25 as=36.25 pd=252.9 ps=252.9
-xpcp outp cmfb_ctrl vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ 2 x CMFB load
-xpcn outn cmfb_ctrl vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* The fixed part carries all but about 2.5 uA of the top current, so the CMFB part stays small and quiet.
+xptp outp top_bias ftp vdd sky130_fd_pr__pfet_01v8 w=360 l=20 nf=18 ad=104.4 as=104.4 pd=730.44 ps=730.44  $ 36 uA, vdsat near 0.22 V
+xrtp vdd ftp vss sky130_fd_pr__res_high_po_1p41 l=15.2  $ 0.13 V of degeneration against the 1/f noise
+xptn outn top_bias ftn vdd sky130_fd_pr__pfet_01v8 w=360 l=20 nf=18 ad=104.4 as=104.4 pd=730.44 ps=730.44
+xrtn vdd ftn vss sky130_fd_pr__res_high_po_1p41 l=15.2
+xpcp outp cmfb_ctrl cdp vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ copy of the CMFB diode, about 2.5 uA
+xrcp vdd cdp vss sky130_fd_pr__res_high_po_1p41 l=131.4  $ 30 kOhm, a quarter of its 1/f noise power
+xpcn outn cmfb_ctrl cdn vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xrcn vdd cdn vss sky130_fd_pr__res_high_po_1p41 l=131.4
 .ends fold

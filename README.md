@@ -26,7 +26,7 @@ This is the first cut: every block is transistors on the schematic, and nothing 
        | tail           | foldp, foldn    | outp, outn
    fold: tail source, R_F to vss, NMOS cascodes, PMOS top sources (fixed and CMFB parts)
                                           ^ cmfb_ctrl
-   cmfb: degenerated pair, compares cm_sense with vocm
+   cmfb: degenerated pair, compares cm_sense with vocm, proportional and integral paths
    outp, outn -> latch -> cmp -> trim_fsm -> code[5:0], hold -> dac_drive -> core
    bias: beta multiplier on the load's unit resistor, start-up, mirrors, vicm, vocm
 ```
@@ -37,7 +37,7 @@ This is the first cut: every block is transistors on the schematic, and nothing 
 |---|---|---|
 | vdd, vss | supply | 1.7 to 1.9 V |
 | inp, inn | input | sensor across the gates, biased at vicm (0.44 V at tt) |
-| outp, outn | output | differential output, common mode at vdd/2, 10 pF load each |
+| outp, outn | output | differential output, common mode at 0.57 vdd, 10 pF load each |
 | latch_clk | input | latch clock from trim_fsm: precharge while low, decide on the rising edge |
 | cmp | output | latch decision |
 | hold | input | high from reset until the trim is done |
@@ -50,10 +50,11 @@ the gates and the DAC filter settle before the first decision.
 ## Results
 
 Every figure is from the schematic (no layout exists yet), from `signoff run
-signoff/baysonde.toml`, run on 2026-12-23 at commit 2254c63 (later commits change no circuit,
-and the benches' netlists only in form). It runs every bench below at every corner of the locked
-limits. Corners: tt (1.8 V, 27 C), ss_cold (1.7 V, -20 C), ss_hot (1.7 V, 85 C), ff_hot (1.9 V,
-85 C). The noise is the small-signal .noise figure.
+signoff/baysonde.toml`, run on 2026-12-23 at commit 2254c63. It runs every bench below at every
+corner of the locked limits. Corners: tt (1.8 V, 27 C), ss_cold (1.7 V, -20 C), ss_hot (1.7 V,
+85 C), ff_hot (1.9 V, 85 C). The noise is the small-signal .noise figure. Later commits changed the
+top sources, the CMFB loop and vocm, and this table waits for the next sign-off run. Their figures
+from single benches are in doc/design_notes.md (section Top sources and CMFB loop).
 
 | figure | limit | schematic, worst (range) | bench |
 |---|---|---|---|

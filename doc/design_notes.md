@@ -1,6 +1,6 @@
 # Design notes
 
-## First operating point
+## Operating point
 
 These figures are simulated on the schematic at tt with the DAC at its reset code 32, by
 `make oppoint` (benches/op_point.py), which writes the full table to doc/op_point.md. They
@@ -12,28 +12,81 @@ replace the plan's estimates.
 | pair gm/Id | 17.4 /V | about 17 /V |
 | pair side gm | 1.41 mS | |
 | cascode current, gm/Id | 43.7 uA, 20.8 /V | 40 uA |
-| alpha, cascode share of the signal current | 0.794 (ac bench, 0.785 to 0.795 over corners) | about 0.83 |
-| fixed top source, CMFB part | 34.7 uA and 3.9 uA a side | |
+| alpha, cascode share of the signal current | 0.794 (ac bench, 0.780 to 0.800 over corners and crossings) | about 0.83 |
+| fixed top source, CMFB part | 36.1 uA and 2.6 uA a side | |
 | gate capacitance, each gate | 228 pF | |
 | sensor-to-gate division, 1 nF / (1 nF + Cgg/2) | 0.898 | 0.83 to 0.91 |
-| supply current | 290.5 uA (supply bench, transient) | 287 uA |
-| output common mode against vocm | +54 mV (ac bench) | |
+| supply current | 298.8 uA (supply bench, transient) | 287 uA |
+| output common mode against vocm | -0.7 mV (ac bench) | |
 
-At code 32 the input noise is 8.06 nV/rtHz at 1 kHz. Its output noise power divides as follows
+At code 32 the input noise is 6.98 nV/rtHz at 1 kHz. Its output noise power divides as follows
 (from .noise, the same run).
 
 | block | share |
 |---|---|
-| pair | 43.7% |
-| top sources, CMFB part | 19.1% |
-| top sources, fixed | 16.4% |
-| cascodes | 9.2% |
-| folding resistors | 7.6% |
-| DAC and its filter | 3.5% |
-| load bridge | 0.5% |
+| pair | 58.2% |
+| cascodes | 12.4% |
+| top sources, fixed | 10.4% |
+| folding resistors | 10.1% |
+| DAC and its filter | 4.6% |
+| top sources, CMFB part | 3.6% |
+| load bridge | 0.7% |
 
-The pair is in weak inversion as planned. The top sources come second. Both are long devices
-already, so degenerating them is the next step if the extracted core needs more noise margin.
+The pair is in weak inversion as planned and now makes most of the noise. Before the top sources
+were reworked (next section) they made 35.5% of it, the CMFB part alone 19.1%.
+
+## Top sources and CMFB loop
+
+Each output is fed by a fixed top source and a small CMFB part. The cascodes take whatever current
+cas_bias sets, so the top sources must deliver that current less the DAC's share, and the CMFB
+loop only trims what the fixed part gets wrong. The loop has a proportional path for speed and an
+integral path that settles exactly where the CMFB pair is balanced, so the output common mode sits
+within about a millivolt of vocm at every corner and crossing.
+
+| device | size | current at tt | why |
+|---|---|---|---|
+| fixed part xptp, xptn | 360/20 with 3.64 kOhm (xrtp, xrtn) | 36.1 uA | vdsat near 0.22 V, degeneration lowers its 1/f noise |
+| top_bias diode xptop | 36/20 with 36.4 kOhm | 3.6 uA | 1/10 of the fixed part with 10 times its resistor |
+| top_bias sink xntd, xntop | 32/8 in 4 um fingers, fed by xptc from tail_raw | 3.6 uA | low vdsat, and the same reference as the cascode replica |
+| CMFB part xpcp, xpcn | 16/4 with 30 kOhm | 2.6 uA | small, so little noise and little capacitance on cmfb_ctrl |
+| CMFB diode xpctrl | 16/4 with 30 kOhm | 2.6 uA | copy of the CMFB part |
+| CMFB pair xnsense, xnref | 8/1, split tails of 2.5 uA, 18 kOhm between the sources | 2.5 uA | weak inversion, and the degeneration carries no DC |
+| proportional path xpfast, xnfd, xnfast | half the reference side, folded by an NMOS mirror | 1.3 uA | a sink into the diode, so cmfb_ctrl never runs to vdd |
+| integral path xpintr, xpints, xnid, xnim, xnint | 1/16 copies of both sides, 10 pF, 8/8 with 15 kOhm | 1.3 uA in xnint | balances the pair exactly |
+| clamps xpclamp, xnclamp | PMOS 1/2 with its well on vint, NMOS 0.42/16 from vocm | none | anti-windup |
+
+vocm is 0.57 of the supply (0.969 V at 1.7 V). Hot, the fold nodes sit at 0.58 V, and a search
+that swings each output 0.2 V below vocm would put the cascodes in triode with vocm at half the
+supply. With each output held 0.2 V from vocm by a 4 mV DC input at 1.7 V (operating points of the
+parent from a scratch deck, not kept), every cascode and fixed part keeps at least 94 mV above its vdsat at ss_hot_reslow,
+ff_hot at 1.7 V, sf and fs hot with typical and low resistors, and ss_cold. The StrongARM latch
+then sees a common mode of 0.97 to 1.08 V.
+
+The fixed part tracks the cascode current within a few percent over the corners, so the CMFB part
+carries 1.7 to 3.9 uA over the five corners and all crossings, and never reaches zero. The loop
+gain is about 1800 at 100 Hz. The integral path dominates up to some tens of kilohertz, where the
+phase dips to about -137 degrees with the loop gain still above 10, and the proportional path
+then carries the crossover: 0.25 to 0.7 MHz with no load and 63 to 89 kHz with 10 pF (cmfb bench
+at tt, ss_cold and ss_hot_reslow).
+
+With cm_sense forced 100 mV either side of vocm, every device of the CMFB pair, its tails and its
+loads keeps at least 141 mV above its vdsat at ss_cold, ss_hot_reslow and ff_hot (operating
+points of the parent from a scratch deck).
+
+The cmfb bench still cuts cmfb_ctrl. Both paths sum into the CMFB diode inside the cmfb cell, on
+the drive side of the cut, so the probe sees the whole loop.
+
+Figures from the schematic, single benches, `signoff sim signoff/baysonde.toml BENCH --corner
+tt,ss_cold,ss_hot,ff_hot,ss_hot_reslow -j 2` (ac and cmfb also at 1.7 V for ff_hot), and
+`signoff sim crossings/crossings.toml ac cmfb --corner ... -j 2` for the 17 crossings:
+
+| figure | five corners | ff_hot at 1.7 V | crossings |
+|---|---|---|---|
+| gain_db | 39.67 to 40.16 | 39.64 | 39.63 to 40.25 |
+| out_cm_error_mv | 0.35 to 0.94 | 0.38 | 0.03 to 1.25 |
+| f3db_khz | 133.4 to 179.6 | 176.1 | 133.1 to 194.1 |
+| pm_deg, lower of no load and 10 pF | 80.2 (ss_cold) to 100.9 | 95.4 | 71.9 (fs_cold_reslow_lv) to 104.2 |
+| en_1k_nv, worst code | 6.76 to 8.17 (ss_hot) | | |
 
 ## Design failures met on the way
 
@@ -144,3 +197,66 @@ cell gains the port dh for it. Code 31 alone is unchanged. Runs: `signoff sim si
 With the wider gate switches and larger DAC units of the next note the whole configuration
 (`signoff run signoff/baysonde.toml`, schematic) reads 7.95 to 9.39 nV/rtHz over the corners,
 ss_hot the worst, so the row is met.
+
+### Output common mode lost hot at 1.7 V
+At ss_hot_reslow the output common mode sat 206 mV under vocm and the gain fell to 24.3 dB, at
+ff_hot at 1.7 V it sat 174 mV under (30.6 dB), and even tt was 55 mV above (ac bench, `signoff
+sim signoff/baysonde.toml ac --corner ss_hot_reslow`, and the same with `--corner ff_hot --at
+vdd=1.7` and `--corner tt`). There were three causes. The CMFB tail had 68 mV across it and was in
+triode. The NMOS stack that sank the top_bias diode current was in triode at every corner, because
+the diode put top_bias at 0.26 to 0.35 V, so the fixed part did not follow the cascode current.
+And the loop's DC gain of about 12 turned what imbalance remained into tens of millivolts. The
+previous section describes the fix. The same bench now reads 0.36 mV and 39.68 dB at
+ss_hot_reslow, and 0.38 mV and 39.64 dB at ff_hot at 1.7 V.
+
+### Mirror ratio set by a narrow finger
+The first integrator mirrored a 0.84 um device from an 8 um diode. The narrow device's threshold is
+lower, so its ratio came out near 1/3 instead of 1/9.5, and the output common mode sat 250 mV above
+vocm at tt. With the diode split into 1 um fingers and a one-finger copy the ratio was right at tt
+but 1/8.9 instead of 1/8 at sf_hot_lv, where the common mode sat 55 mV low (operating points of the
+parent at each corner). The integrator now compares a one-finger copy of each side of the pair, so
+a corner that moves the finger ratio moves both copies alike, and every other copy is whole
+fingers of its diode. The error fell to about a millivolt.
+
+### Fixed part mirrored from the CMFB bias
+The first fixed-part bias took its current from cmfb_bias, the copy of the beta multiplier's
+PMOS. Over tt, the four other locked corners and 16 crossings the CMFB part then carried 3.1% to
+9.0% of the cascode current. With the sink fed from tail_raw, the tail diode that also feeds the
+cascode replica, the range is 4.0% to 8.7% (operating points of the parent at each corner), so we
+kept that.
+
+### DC sweep lost in output saturation
+The dac bench at tt failed with "no rising zero crossing" (`signoff sim signoff/baysonde.toml dac
+--corner tt`). At code 0 the sweep starts with the outputs saturated, where the fixed part and the
+cascodes pin them and the loop has no authority. In the first version the proportional path
+sourced its current into cmfb_ctrl, and when the integrator sank less than that, cmfb_ctrl jumped
+to vdd. Newton, gmin stepping and source stepping all failed at -14 mV, and the sweep went on from
+a false state with both outputs and cas_bias at vdd. We folded the proportional path through an
+NMOS mirror so that every current into the CMFB diode is a sink. The sweep then failed at -8 mV,
+with the integrator run down to vss, and the weak NMOS clamp on vint fixed that. Note that the dac
+sweeps still need gmin stepping at many points (233 notes in the log at tt, 125 before this
+change), as they did before with the DAC filter nodes.
+
+### Integrator windup at power-up
+After a 1 us ramp at ss_cold the cascode gates come up late and overshoot (cas_bias 1.34 V at
+120 us against 1.155 V), so the outputs sit near a rail for about 160 us. With no upper clamp the
+integrator ran to 1.6 V, the output common mode then overshot by 490 mV and settled only 300 us
+after the ramp (power-up transient of the parent with hold high, no FSM, scratch deck). The PMOS
+clamp holds vint under about 1.1 V, and the common mode now settles about 200 us after the ramp,
+as soon as cas_bias does. The whole bench at ss_cold after a 1 us ramp still reads
+out_cm_first_mv = 441 mV (`signoff sim signoff/baysonde.toml whole --corner ss_cold -j 2`), which
+is the late cas_bias and is left to its start-up branch. After a 1000 us ramp it reads 0.92 mV,
+and at ss_hot_reslow 0.14 mV.
+
+### Integral corner against the loaded margin
+With 8 pF on vint and 5 kOhm under xnint the integrator's corner came close to the loaded
+crossover at cold, and pm_deg fell to 60.2 degrees at fs_cold_reslow_lv (`signoff sim
+crossings/crossings.toml cmfb --corner fs_cold_reslow_lv`). 10 pF and 15 kOhm give 71.9 degrees
+there, and the common mode settles as fast as before.
+
+### Figures too small for the unit check
+With the common mode held within a millivolt, signoff reported out_cm_error and out_cm_first
+as not measured, taking figures such as 0.94 mV for values printed without their unit prefix. The
+ac and whole benches now list those figures in as_printed, in signoff/baysonde.toml and
+crossings/crossings.toml.
+

@@ -3,40 +3,40 @@
 
 | device | Id (uA) | gm (uS) | gm/Id (1/V) | Vgs (V) | Vds (V) |
 |---|---|---|---|---|---|
-| pair unit (one of 11 a side) | 7.37 | 128.0 | 17.4 | 0.995 | 0.906 |
-| tail half | 81.09 | 838.5 | 10.3 | 1.210 | 0.366 |
-| cascode | 43.72 | 911.0 | 20.8 | 0.676 | 0.433 |
-| top source, fixed | 34.69 | 163.8 | 4.7 | 1.452 | 0.838 |
-| top source, CMFB part | 3.94 | 41.7 | 10.6 | 1.198 | 0.838 |
+| pair unit (one of 11 a side) | 7.37 | 127.9 | 17.4 | 0.995 | 0.906 |
+| tail half | 81.07 | 838.4 | 10.3 | 1.209 | 0.366 |
+| cascode | 43.75 | 911.0 | 20.8 | 0.676 | 0.504 |
+| top source, fixed | 36.07 | 280.8 | 7.8 | 1.317 | 0.631 |
+| top source, CMFB part | 2.59 | 31.7 | 12.2 | 1.181 | 0.688 |
 | beta multiplier mb1 | 2.59 | 45.0 | 17.3 | 0.996 | 0.996 |
 
 | quantity | value |
 |---|---|
-| supply current | 290.4 uA (operating point) |
+| supply current | 312.9 uA (operating point) |
 | pair side: current, gm | 81.1 uA, 1.41 mS |
 | gate capacitance, each gate (Cgg) | 228 pF |
 | capacitive division alpha = Cs / (Cs + Cgg/2) | 0.898 |
 | v(xdut.tail) | 1.434 V |
 | v(xdut.foldp) | 0.528 V |
-| v(outp) | 0.962 V |
-| v(outn) | 0.948 V |
+| v(outp) | 1.032 V |
+| v(outn) | 1.018 V |
 | v(xdut.vicm) | 0.440 V |
-| v(xdut.cm_sense) | 0.955 V |
-| v(xdut.cmfb_ctrl) | 0.602 V |
+| v(xdut.cm_sense) | 1.025 V |
+| v(xdut.cmfb_ctrl) | 0.540 V |
 
-Noise at 1 kHz, from .noise: 8.06 nV/rtHz at the sensor, 722 nV/rtHz at the output; the shares below sum to 722.
+Noise at 1 kHz, from .noise: 6.98 nV/rtHz at the sensor, 635 nV/rtHz at the output; the shares below sum to 635.
 
 | block | share of output noise power |
 |---|---|
-| pair | 43.7% |
-| top sources, CMFB part | 19.1% |
-| top sources, fixed | 16.4% |
-| cascodes | 9.2% |
-| folding resistors | 7.6% |
-| DAC and its filter | 3.5% |
-| load bridge | 0.5% |
-| bias | 0.0% |
+| pair | 58.2% |
+| cascodes | 12.4% |
+| top sources, fixed | 10.4% |
+| folding resistors | 10.1% |
+| DAC and its filter | 4.6% |
+| top sources, CMFB part | 3.6% |
+| load bridge | 0.7% |
 | CMFB amplifier | 0.0% |
+| bias | 0.0% |
 | tail source | 0.0% |
 | other | 0.0% |
 | gate bias | 0.0% |
