@@ -8,7 +8,8 @@ from pathlib import Path
 
 from latchsearch import SearchError, flip_point, parse_decisions
 
-COMMON_MODE = 0.9
+# the stage's vocm, as a share of the supply (spice/bias.spice)
+COMMON_MODE_SHARE = 0.57
 SOURCE_RESISTANCE = "60k"
 SOURCE_CAPACITANCE = "10p"
 SEARCH_RANGE = 32e-3
@@ -98,12 +99,15 @@ def main():
         run_dir = Path(os.environ["SIGNOFF_DIR"]).resolve()
         header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
         netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
+        common_mode = COMMON_MODE_SHARE * float(os.environ["SIGNOFF_VDD"])
     except KeyError as missing:
         sys.exit(f"latch bench: {missing} is not set")
+    except ValueError:
+        sys.exit(f"latch bench: SIGNOFF_VDD is not a number: {os.environ['SIGNOFF_VDD']!r}")
 
     deck = run_dir / "latch_offset.spice"
     deck.write_text(DECK.format(
-        header=header, netlist=netlist, common_mode=COMMON_MODE,
+        header=header, netlist=netlist, common_mode=f"{common_mode:.4f}",
         resistance=SOURCE_RESISTANCE, capacitance=SOURCE_CAPACITANCE,
         search_range=SEARCH_RANGE, steps=STEPS))
 
