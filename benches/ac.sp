@@ -27,6 +27,9 @@ print alpha
 let out_cm_shift_mv = ((v(outp)+v(outn))/2-v(xdut.vocm))*1e3
 let out_cm_error_mv = abs(out_cm_shift_mv)
 print out_cm_shift_mv out_cm_error_mv
+* current of one CMFB part, for the record of the loop's range
+let cmfb_part_ua = @m.xdut.xfold.xpcp.msky130_fd_pr__pfet_01v8[id]*1e6
+print cmfb_part_ua
 ac dec 40 10 10meg
 let gates = v(inp)-v(inn)
 let vod = v(outp)-v(outn)

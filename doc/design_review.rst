@@ -3,7 +3,10 @@ Design review
 
 The plan was reviewed twice before any transistor was simulated. The first review (R1 to R8)
 changed the architecture. The second (S1 to S3) read the plan again against the specification and
-found three cases that no bench covered. Each finding below names the case that fails, how much it
+found three cases that no bench covered. The first cut's waveforms and operating points were then
+read at the ends of the range (F1 to F7, below the first table), and the repairs were reviewed
+before they were built (T1 to T7), and once more after the CMFB loop gained an integral path (U1
+onwards). Each finding below names the case that fails, how much it
 matters, what we changed and which run now covers it. Figures are from the schematic runs named in
 the README's results table.
 
@@ -104,3 +107,140 @@ the README's results table.
      - The CMFB pair is degenerated (gm / 3.3), so the loop crosses before the far poles with no
        load. The cmfb bench runs with no external load and with 10 pF and prints the lower margin.
      - ``cmfb`` pm_deg (85 to 131 degrees over the corners)
+
+
+Review of the first cut
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 22 10 22 20
+
+   * - #
+     - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - F1
+     - The search started before the stage reached its operating point.
+     - ss_cold, 1 us ramp, 100 us reset: at the first decision (156 us) cas_bias was 30 mV off,
+       because the 2 uA replica slews about 180 pF of cascode gate, and the gates sat high after
+       the tail turned on. The output common mode was 358 mV under vocm with the cascodes in
+       triode, and the worst residual of 20 samples was 0.322 mV (1.3 steps).
+     - serious
+     - Start-up branches while hold is high: ten copies of the cascode replica on 2 R_F, joined to
+       cas_bias by a PMOS switch, and a tenfold vicm branch joined to vicm by an NMOS switch. Both
+       are cut off at done, the switch before the supply. cas_bias settles within 1 mV 24 to 40 us
+       after the supply, and the supply current 20 to 33 us after it (was 107 to 185 us).
+     - rows out_cm_first_decision and search_settled and their slow-ramp twins (``whole`` at five
+       corners, 1 us and 1000 us ramps); ``trim`` residual_offset at 20 samples
+   * - F2
+     - NMOS devices with their body off vss need an isolated p-well, and the DAC filter sat in the
+       matched core.
+     - gate_bias's switches (body on vicm), the tail filter's start-up switch xnft (tail_raw) and the
+       DAC filter's bypass switches (dac_bias, dac_cas).
+     - moderate
+     - Each such device says beside it that it is drawn in an isolated p-well in deep n-well on
+       that node. The DAC bias filter (pseudo-resistors, bypass switches, two 50 x 50 um MIM
+       capacitors) is the leaf cell dac_filter, so the drawn core holds only the matched devices.
+     - spice/dac_filter.spice, spice/gate_bias.spice, spice/bias.spice; the drawn core
+       (signoff/core.toml)
+   * - F3
+     - benches/fsm_cosim_demo.sp was used by no bench or test.
+     - dead file
+     - minor
+     - Removed.
+     - none needed
+   * - F4
+     - The output common mode sat far from vocm with cmfb_ctrl near the end of its range.
+     - ss_cold 40 mV under vocm, tt 54 mV above.
+     - moderate
+     - Same root as F6, repaired with it.
+     - row out_cm_error (``ac``, every corner, at most 50 mV)
+   * - F5
+     - Stretch noise: the CMFB part (16/4, mostly 1/f) made 19.1% of the output noise at tt and
+       the fixed top sources 16.4%.
+     - 9.39 nV/rtHz at ss_hot against the stretch goal of 8.
+     - not binding
+     - The F6 redesign degenerates both parts of the top sources and shrinks the CMFB part.
+       The top sources now make about 14% of the output noise at tt.
+     - row noise_stretch (printed, gates nothing)
+   * - F6
+     - Hot at 1.7 V with low resistors the stage lost its output common mode.
+     - ss_hot_reslow: output CM 0.645 V against 0.85 V, gain 24.3 dB, no CMFB loop gain, because the
+       CMFB tail was in triode (Vds 68 mV, Vdsat 181 mV). ff_hot at 1.7 V: 30.9 dB.
+     - serious
+     - The CMFB amplifier has split tails with the degeneration between them (no DC drop), a
+       proportional path folded into the CMFB diode and an integral path that settles only where
+       the pair is balanced. The fixed top part is degenerated and follows the tail diode. vocm is
+       0.57 of the supply, so the cascodes keep their headroom hot.
+     - the fifth locked corner ss_hot_reslow for every row; rows gain_fast_hot_low_supply,
+       function_fast_hot_low_supply and cmfb_phase_margin_fast_hot_low_supply (ff_hot at 1.7 V);
+       the crossings (doc/crossings.md)
+   * - F7
+     - Every res_high_po was 1 um wide, a width that the kit's generator does not draw.
+     - the load bridge could not be drawn as simulated
+     - serious for the layout
+     - Every resistor is sky130_fd_pr__res_high_po_1p41 (1.41 um), with its length set to keep its
+       value (the load unit 206.4 um, the folding unit 90.7 um).
+     - the drawn core's LVS (signoff/core.toml)
+
+Review of the repair plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 22 10 22 20
+
+   * - #
+     - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - T1
+     - A long diode on cmfb_ctrl driving long CMFB parts leaves the CMFB pair no headroom.
+     - ss, -20 C, 1.7 V: cmfb_ctrl at 0.26 V balanced and 0.13 V at full steer, so the reference
+       device is in triode.
+     - blocks rows
+     - The CMFB diode and parts are short (16/4) and degenerated, and the amplifier's output is
+       folded through an NMOS mirror into the diode.
+     - ``cmfb`` and ``ac`` at every corner and crossing
+   * - T2
+     - Long CMFB parts put about 14 pF on cmfb_ctrl and bring its pole down to 0.35 MHz.
+     - 31 degrees loaded and 11 unloaded by hand.
+     - blocks cmfb_phase_margin
+     - Short parts with 30 kOhm of degeneration against their 1/f noise.
+     - ``cmfb`` pm_deg, the lower of no load and 10 pF
+   * - T3
+     - A PMOS switch cannot pass vicm (0.26 to 0.53 V).
+     - 2 MOhm at ff, 85 C, up to 14 GOhm at ss, -20 C.
+     - loses margin
+     - The vicm switch is an NMOS.
+     - ``whole`` out_cm_first_mv
+   * - T4
+     - A drift limit of 0.1 step passes a search one step wrong with a 20 us mode.
+     - E = 1 step, tau = 20 us: 0.095 step over 2 us.
+     - verification gap
+     - The limit is 0.02 step.
+     - row search_settled
+   * - T5
+     - If the fast replica loses its supply before its switch opens, its diode pulls cas_bias down.
+     - 11 to 14 mV per ns of overlap off 180 pF.
+     - minor
+     - The switch opens on dhb before the footer cuts the branch on dh.
+     - cas_bias within 3 uV of its final value 100 us after done at four corners (a transient
+       outside the benches)
+   * - T6
+     - The top_bias mirror is tighter cold than hot.
+     - top_bias near 0.24 V at sf, -20 C, 1.7 V.
+     - minor
+     - The top_bias sink is a low-density NMOS mirror with at least 106 mV of margin.
+     - cold sf and fs crossings in crossings/crossings.toml
+   * - T7
+     - The fast replica's fold resistor must be 2 R_F, not R_F / 10.
+     - R_F / 10 puts the fast fold node at 25 mV.
+     - minor
+     - 2 R_F (two groups of five units in series).
+     - spice/bias.spice

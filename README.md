@@ -9,7 +9,11 @@ bridge's midpoint senses the output common mode for the CMFB loop. At power-up a
 DAC, a StrongARM latch and a successive-approximation FSM null the offset in nine clocks of
 50 kHz, while a switch holds each gate at its bias.
 
-This is the first cut: every block is transistors on the schematic, and nothing is drawn yet.
+Every block is transistors. The core (input pair, load bridge and DAC unit array) is drawn in Magic
+from the kit's device generators, and every bench that includes it simulates its extracted netlist.
+The other blocks are simulated from their schematics with estimated wire loads between blocks.
+
+![core layout](doc/core_layout.png)
 
 ## Block diagram
 
@@ -21,14 +25,16 @@ This is the first cut: every block is transistors on the schematic, and nothing 
    |  PMOS pair, 11 units a side             -> foldp, foldn  |
    |  load bridge  outp -- R_L -- cm_sense -- R_L -- outn     |
    |  DAC: 63 unit sources steered to outp or outn,           |
-   |  half-step unit while hold, bias filter                  |
+   |  half-step unit while hold                               |
    +---+----------------+-----------------+------------------+
        | tail           | foldp, foldn    | outp, outn
    fold: tail source, R_F to vss, NMOS cascodes, PMOS top sources (fixed and CMFB parts)
                                           ^ cmfb_ctrl
-   cmfb: degenerated pair, compares cm_sense with vocm, proportional and integral paths
+   cmfb: compares cm_sense with vocm, proportional and integral paths, proportional and integral paths
    outp, outn -> latch -> cmp -> trim_fsm -> code[5:0], hold -> dac_drive -> core
-   bias: beta multiplier on the load's unit resistor, start-up, mirrors, vicm, vocm
+   bias: beta multiplier on the load's unit resistor, start-up, mirrors, vicm, vocm,
+         fast cas_bias and vicm branches while hold
+   dac_filter: low-pass on the DAC bias lines, bypassed while hold
 ```
 
 ## Ports
@@ -88,23 +94,29 @@ The tests (measurement code, the loss-noise check and the FSM's own Icarus testb
 
     make test
 
-The project needs ngspice, Icarus Verilog, Python 3 with numpy and pytest, and `signoff`, the
-sign-off command installed on this machine. CI (.ci/run) builds everything, runs `make test`, runs
+Both commands set up a fresh machine themselves: they install the Python packages pinned in
+requirements.txt (numpy and pytest) into the Python 3 on PATH, and build the FSM, the drawn core and
+the CMFB bench's netlist. The project also needs ngspice, Icarus Verilog, Magic (for the core's
+GDS), KLayout (for its picture), and `signoff`, the sign-off command installed on this machine. CI (.ci/run) builds everything, runs `make test`, runs
 `signoff run` on each configuration in signoff/ and prints signoff/pending. Only a run whose last
 line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the
 pending list.
 
-Other targets: `make signoff` (the whole sign-off run), `make oppoint` (writes doc/op_point.md,
-the operating point and noise shares at tt).
+Other targets: `make signoff` (the whole sign-off run of signoff/baysonde.toml), `make layout`
+(build/layout/core.gds and doc/core_layout.png), `make crossings` (each block's shortest bench at
+the crossings of the range that the locked corners leave out, outside CI; writes doc/crossings.md),
+`make oppoint` (writes doc/op_point.md, the operating point and noise shares at tt).
 
 ## Files
 
 | path | contents |
 |---|---|
 | spice/ | one subcircuit per block, and the parent baysonde.spice |
+| layout/ | core.tcl, the Magic script that draws the core, and png.py for its picture |
+| crossings/ | the crossings configuration (outside signoff/, so CI does not run it) and run.py |
 | rtl/ | trim_fsm.sv, and trim_fsm_cosim.sv, its wrapper for d_cosim |
 | benches/ | ngspice decks, post.py (figures from each deck's data), latch offset search |
 | measure/ | measurement functions used by post.py |
 | tests/ | pytest tests, test cases, the FSM testbench, planted faults |
-| signoff/ | the configuration, the locked limits and the pending list |
-| doc/ | design review, design notes, operating point |
+| signoff/ | baysonde.toml (every row, kind models), core.toml (the drawn core, kind analog), the locked limits and the pending list |
+| doc/ | design review, design notes, operating point, crossings, layout picture |
