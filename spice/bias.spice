@@ -100,7 +100,7 @@ xpsc cas_bias dhb cas_fast vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=4 ad=11.6 a
 
 * top source bias, 1/10 of the fixed part with 10 times its degeneration
 * It follows the tail diode, as the cascode replica does, so the fixed part tracks the cascode current.
-xptc ntd tail_raw vdd vdd sky130_fd_pr__pfet_01v8 w=28.5 l=8 nf=1 ad=8.27 as=8.27 pd=57.58 ps=57.58  $ 3.6 uA
+xptc ntd tail_raw vdd vdd sky130_fd_pr__pfet_01v8 w=27.3 l=8 nf=1 ad=7.92 as=7.92 pd=55.18 ps=55.18  $ 3.4 uA, leaves the CMFB part about 4 uA
 xntd ntd ntd vss vss sky130_fd_pr__nfet_01v8 w=32 l=8 nf=8 ad=9.28 as=9.28 pd=68.64 ps=68.64  $ low density, low vdsat
 xntop top_bias ntd vss vss sky130_fd_pr__nfet_01v8 w=32 l=8 nf=8 ad=9.28 as=9.28 pd=68.64 ps=68.64  $ top_bias sits near 0.25 V at ss, -20 C, 1.7 V
 xptop top_bias top_bias tdeg vdd sky130_fd_pr__pfet_01v8 w=36 l=20 nf=2 ad=10.44 as=10.44 pd=73.16 ps=73.16

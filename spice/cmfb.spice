@@ -8,28 +8,28 @@ xntailr tr cmfb_bias vss vss sky130_fd_pr__nfet_01v8 w=32 l=8 nf=8 ad=9.28 as=9.
 xnsense ds cm_sense ts vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ weak inversion, low vgs
 xnref dr vocm tr vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xrx ts tr vss sky130_fd_pr__res_high_po_1p41 l=78.4  $ 18 kOhm, sets the loop gm
-xpls ds ds vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=16 ad=4.64 as=4.64 pd=41.28 ps=41.28  $ 1 um fingers, as in every copy
-xplr dr dr vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=16 ad=4.64 as=4.64 pd=41.28 ps=41.28
+xpls ds ds vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=16 ad=4.64 as=4.64 pd=41.28 ps=41.28  $ 1 um fingers, 4 um long as in every copy, for matching
+xplr dr dr vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=16 ad=4.64 as=4.64 pd=41.28 ps=41.28
 
 * proportional path, folded so that every current into the CMFB diode is a sink
 * The diode current then never has to turn negative, and cmfb_ctrl never runs to vdd when the
 * outputs saturate.
-xpfast nfd dr vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=8 ad=2.32 as=2.32 pd=20.64 ps=20.64  $ half the reference side
+xpfast nfd dr vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 nf=8 ad=2.32 as=2.32 pd=20.64 ps=20.64  $ half the reference side
 xnfd nfd nfd vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xnfast cmfb_ctrl nfd vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpctrl cmfb_ctrl cmfb_ctrl cds vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ same as the CMFB parts
-xrctrl vdd cds vss sky130_fd_pr__res_high_po_1p41 l=131.4
+xrctrl vdd cds vss sky130_fd_pr__res_high_po_1p41 l=197.6
 
 * integral path
 * The integrator settles only where the two sides of the pair carry equal currents, so the output
 * common mode holds vocm whatever share the fixed part carries. Both copies are one finger of their
 * diode, so a corner that moves the finger ratio moves both alike.
-xpintr vint dr vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 1/16 of the reference side
-xpints nid ds vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 1/16 of the sense side
-xnid nid nid vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnim vint nid vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpintr vint dr vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 1/16 of the reference side
+xpints nid ds vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 1/16 of the sense side
+xnid nid nid vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 64 um2 for matching
+xnim vint nid vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xcint vint vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70  $ 10 pF
-xnint cmfb_ctrl vint nis vss sky130_fd_pr__nfet_01v8 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xnint cmfb_ctrl vint nis vss sky130_fd_pr__nfet_01v8 w=16 l=8 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ wide, so vint stays low where the PMOS clamp leaks
 xri nis vss vss sky130_fd_pr__res_high_po_1p41 l=65.3  $ 15 kOhm, holds the integrator gain down at cold
 
 * anti-windup clamps

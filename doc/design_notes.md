@@ -13,14 +13,14 @@ replace the plan's estimates.
 | pair side gm | 1.41 mS | |
 | cascode current, gm/Id | 43.7 uA, 20.8 /V | 40 uA |
 | alpha, cascode share of the signal current | 0.794 (ac bench, 0.780 to 0.800 over corners and crossings) | about 0.83 |
-| fixed top source, CMFB part | 36.1 uA and 2.6 uA a side | |
+| fixed top source, CMFB part | 34.6 uA and 4.1 uA a side | |
 | gate capacitance, each gate | 228 pF | |
 | sensor-to-gate division, 1 nF / (1 nF + Cgg/2) | 0.898 | 0.83 to 0.91 |
-| supply current | 298.8 uA (supply bench, transient) | 287 uA |
+| supply current | 300.0 uA (supply bench, transient) | 287 uA |
 | output common mode against vocm | -0.7 mV (ac bench) | |
 
 At code 32 the input noise is 6.98 nV/rtHz at 1 kHz. Its output noise power divides as follows
-(from .noise, the same run).
+(from .noise, the same run, before the CMFB repair under "Output common mode under mismatch").
 
 | block | share |
 |---|---|
@@ -45,14 +45,15 @@ within about a millivolt of vocm at every corner and crossing.
 
 | device | size | current at tt | why |
 |---|---|---|---|
-| fixed part xptp, xptn | 360/20 with 3.64 kOhm (xrtp, xrtn) | 36.1 uA | vdsat near 0.22 V, degeneration lowers its 1/f noise |
-| top_bias diode xptop | 36/20 with 36.4 kOhm | 3.6 uA | 1/10 of the fixed part with 10 times its resistor |
-| top_bias sink xntd, xntop | 32/8 in 4 um fingers, fed by xptc from tail_raw | 3.6 uA | low vdsat, and the same reference as the cascode replica |
-| CMFB part xpcp, xpcn | 16/4 with 30 kOhm | 2.6 uA | small, so little noise and little capacitance on cmfb_ctrl |
-| CMFB diode xpctrl | 16/4 with 30 kOhm | 2.6 uA | copy of the CMFB part |
+| fixed part xptp, xptn | 360/20 with 3.64 kOhm (xrtp, xrtn) | 34.6 uA | vdsat near 0.22 V, degeneration lowers its 1/f noise |
+| top_bias diode xptop | 36/20 with 36.4 kOhm | 3.4 uA | 1/10 of the fixed part with 10 times its resistor |
+| top_bias sink xntd, xntop | 32/8 in 4 um fingers, fed by xptc (27.3/8) from tail_raw | 3.4 uA | low vdsat, and the same reference as the cascode replica |
+| CMFB part xpcp, xpcn | 16/4 with 45 kOhm | 4.1 uA | small, so little noise and little capacitance on cmfb_ctrl |
+| CMFB diode xpctrl | 16/4 with 45 kOhm | 4.1 uA | copy of the CMFB part |
 | CMFB pair xnsense, xnref | 8/1, split tails of 2.5 uA, 18 kOhm between the sources | 2.5 uA | weak inversion, and the degeneration carries no DC |
-| proportional path xpfast, xnfd, xnfast | half the reference side, folded by an NMOS mirror | 1.3 uA | a sink into the diode, so cmfb_ctrl never runs to vdd |
-| integral path xpintr, xpints, xnid, xnim, xnint | 1/16 copies of both sides, 10 pF, 8/8 with 15 kOhm | 1.3 uA in xnint | balances the pair exactly |
+| pair loads xpls, xplr | 16/4 in 1 um fingers | 2.5 uA | long, so that the integrator's copies match them |
+| proportional path xpfast, xnfd, xnfast | half the reference side (8/4), folded by an NMOS mirror | 1.3 uA | a sink into the diode, so cmfb_ctrl never runs to vdd |
+| integral path xpintr, xpints, xnid, xnim, xnint | 1/16 copies of both sides (1/4), 8/8 NMOS mirror, 10 pF, 16/8 with 15 kOhm | 2.7 uA in xnint | balances the pair exactly |
 | clamps xpclamp, xnclamp | PMOS 1/2 with its well on vint, NMOS 0.42/16 from vocm | none | anti-windup |
 
 vocm is 0.57 of the supply (0.969 V at 1.7 V). Hot, the fold nodes sit at 0.58 V, and a search
@@ -62,8 +63,18 @@ parent from a scratch deck, not kept), every cascode and fixed part keeps at lea
 ff_hot at 1.7 V, sf and fs hot with typical and low resistors, and ss_cold. The StrongARM latch
 then sees a common mode of 0.97 to 1.08 V.
 
-The fixed part tracks the cascode current within a few percent over the corners, so the CMFB part
-carries 1.7 to 3.9 uA over the five corners and all crossings, and never reaches zero. The loop
+The fixed part tracks the cascode current within a few percent over the corners, and it is set
+about 4 uA short of the top current. The proportional path alone sinks about 1.3 uA from the CMFB
+diode at balance, and the integrator can only add to that, so the CMFB part must stay well above
+1.3 uA for the integrator to keep control. It carries 3.1 to 4.2 uA at the five corners and 3.3
+to 5.3 uA at the four crossings rerun below, so the integrator carries at least 1.8 uA. Mismatch
+moves the need by 0.5 uA rms, and over 20 samples the CMFB part never fell below 2.87 uA.
+
+The common-mode offset under mismatch comes from the integrator's copies against the pair's
+loads. Every 1 uA of imbalance between the sides moves the output common mode by about 24 mV,
+because the degenerated pair is slow to correct it. The loads and copies are therefore 4 um long,
+which gives 16 times the area of the first 1/1 copies at the same 1/16 ratio, and the NMOS mirror
+is 8/8. The offset is now 3.8 mV rms, down from 9.5 mV. The loop The loop
 gain is about 1800 at 100 Hz. The integral path dominates up to some tens of kilohertz, where the
 phase dips to about -137 degrees with the loop gain still above 10, and the proportional path
 then carries the crossover: 0.25 to 0.7 MHz with no load and 63 to 89 kHz with 10 pF (cmfb bench
@@ -82,11 +93,24 @@ tt,ss_cold,ss_hot,ff_hot,ss_hot_reslow -j 2` (ac and cmfb also at 1.7 V for ff_h
 
 | figure | five corners | ff_hot at 1.7 V | crossings |
 |---|---|---|---|
-| gain_db | 39.67 to 40.16 | 39.64 | 39.63 to 40.25 |
-| out_cm_error_mv | 0.35 to 0.94 | 0.38 | 0.03 to 1.25 |
-| f3db_khz | 133.4 to 179.6 | 176.1 | 133.1 to 194.1 |
-| pm_deg, lower of no load and 10 pF | 80.2 (ss_cold) to 100.9 | 95.4 | 71.9 (fs_cold_reslow_lv) to 104.2 |
-| en_1k_nv, worst code | 6.76 to 8.17 (ss_hot) | | |
+| gain_db | 39.68 to 40.16 | 39.64 | 39.66 to 40.07 |
+| out_cm_error_mv | 1.36 to 1.72 | 1.71 | 1.08 to 3.74 (fs_hot_lv) |
+| f3db_khz | 132.5 to 177.0 | 174.6 | 149.7 to 194.1 |
+| pm_deg, lower of no load and 10 pF | 69.6 (ss_cold) to 82.1 | 78.6 | 63.6 (fs_cold_reslow_lv) to 82.3 |
+| en_1k_nv, worst code | 7.07 (tt), 8.18 (ss_hot) | | |
+
+The crossings column holds only sf_hot_lv, fs_hot_lv, sf_cold_reslow_lv and fs_cold_reslow_lv,
+which were rerun after the CMFB repair. The other 13 crossings were last run before it. The noise
+was run at tt and ss_hot alone.
+
+Under mismatch the ac bench reads as follows over 20 samples (`signoff sim
+signoff/baysonde.toml ac --corner CORNER --samples 20 -j 1`):
+
+| corner | out_cm_shift_mv | rms | cmfb_part_ua |
+|---|---|---|---|
+| tt | -9.51 to 6.28 | 3.82 | 2.91 to 4.94 |
+| ff_hot | -9.66 to 6.00 | 3.83 | 3.00 to 5.23 |
+| ss_hot_reslow | -9.60 to 5.59 | 3.73 | 2.87 to 5.06 |
 
 ## Design failures met on the way
 
@@ -304,6 +328,8 @@ out_cm_first_decision is missed at tt (61.5 mV) and ff_hot (105.4 mV) after eith
 has settled by then, and the figure is the static output common-mode error of the ac bench (54.7 and
 99.4 mV) shifted up by 6 to 9 mV while hold is high (half-step unit on, DAC filter bypassed). It
 follows the CMFB range and not the start-up.
+After the repair under "Output common mode under mismatch" the whole bench at tt reads 1.31 mV
+after either ramp (`signoff sim signoff/baysonde.toml whole --corner tt -j 1`). ff_hot was not rerun.
 
 ### Output common mode lost hot at 1.7 V
 At ss_hot_reslow the output common mode sat 206 mV under vocm and the gain fell to 24.3 dB, at
@@ -367,3 +393,26 @@ as not measured, taking figures such as 0.94 mV for values printed without their
 ac and whole benches now list those figures in as_printed, in signoff/baysonde.toml and
 crossings/crossings.toml.
 
+### Output common mode under mismatch
+With mismatch the output common mode strayed from -19.6 to +57.4 mV at ff_hot and from -20.6 to
++19.0 mV at tt (20 samples, `signoff sim signoff/baysonde.toml ac --corner ff_hot --samples 20 -j
+2`, and the same at tt). There were two causes. The CMFB part then needed about 2.5 uA, and the
+proportional path alone sinks about 1.3 uA from the CMFB diode, so a sample whose fixed part ran
+0.5 uA rms high left the integrator nothing to take away (cmfb_part_ua fell to 1.20 uA at the
++57 mV sample). And the integrator's 1/1 PMOS copies mismatched their loads by about 13%, which
+is 9 mV rms on its own. We cut the fixed part to 34.6 uA (xptc 27.3/8), so the CMFB part carries
+about 4 uA, and made the pair's loads, xpfast and the copies 4 um long, with an 8/8 NMOS mirror.
+The three locked corners above now stay within 9.7 mV over 20 samples. To keep the noise, the
+CMFB part's resistors went from 30 to 45 kOhm (en_1k_nv 7.07 at tt and 8.18 at ss_hot, against
+7.10 and 8.20 before, `signoff sim signoff/baysonde.toml noise --corner tt,ss_hot -j 1`). xnint is
+16/8 so that vint stays low, as explained next.
+
+### Stacked integrator copies
+The first fix built each copy as four 4/1 devices in series, meant to keep the 1/16 ratio. The
+stack carried about 20 nA, near 1/100, because its fingers see little drain voltage and lose the
+short-channel boost that the 1 um diode fingers get. The PMOS clamp leaks 10 nA hot at fs, so at
+fs_hot_lv it set the balance, and the same deck landed at -7.8 or -34 mV depending on the path
+that gmin stepping took (`signoff sim crossings/crossings.toml ac --corner fs_hot_lv`, and an
+operating point of that deck). One long finger as the copy, with loads of the same length,
+carries 0.24 uA there, and the wider xnint keeps vint and the clamp's leak lower. fs_hot_lv now
+reads 3.7 mV.
