@@ -244,3 +244,54 @@ Review of the repair plan
      - minor
      - 2 R_F (two groups of five units in series).
      - spice/bias.spice
+
+Review of the CMFB loop with its integral path
+----------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 22 10 22 20
+
+   * - #
+     - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - U1
+     - Both CMFB paths only sink current, so the CMFB part could not fall below about 1.25 uA.
+     - ff_hot, 20 mismatch samples: output CM from -19.6 to +57.4 mV, one sample on the floor
+       (ac bench, CMFB part 1.20 uA).
+     - loses margin
+     - The fixed part is 34.6 uA, so the CMFB part carries about 4 uA and the integral path keeps
+       at least 1.8 uA at every corner and crossing run.
+     - ``ac`` with 20 samples at tt, ff_hot and ss_hot_reslow: -9.7 to +6.3 mV (runs made outside
+       CI with ``signoff sim ... --samples 20``)
+   * - U2
+     - The integrator's 1/1 copies set the common-mode spread through their mismatch.
+     - sigma 9.45 mV at tt over 20 samples.
+     - verification gap
+     - The copies are 1/4 and the NMOS mirror 8/8. Sigma is now 3.8 mV.
+     - as U1
+   * - U3
+     - The weak clamp on vint may conduct in normal operation hot at 1.9 V.
+     - 10 nA at sf, 85 C, 1.9 V by hand.
+     - minor
+     - xnint is wider, so vint sits lower. The nominal common-mode error at the crossings stays
+       within 3.8 mV.
+     - out_cm_error in doc/crossings.md
+   * - U4
+     - A phase margin over 90 degrees was doubted for a loop with two integrating nodes.
+     - 101 degrees at ss_hot.
+     - verification gap
+     - None needed. An independent loop break at tt (an inductor across the cut and a capacitor
+       for the injection, a deck outside the benches) gave 77.6 degrees with 10 pF and 102.9 with
+       no load, against the bench's 86.0 and 113.0 before U1's change. The loop's lag at crossover
+       is under 90 degrees because the output node is not a pure integrator there.
+     - ``cmfb`` pm_deg
+   * - U5
+     - The cascodes' 1% window (0.41 V) is narrower than a 16-step move's 0.45 V of vod.
+     - 85 C, 1.7 V: the low side is compressed by about 3%.
+     - minor
+     - None. Only the sign counts in the search, and the settling row sees the compression.
+     - row search_settled (missed at ss_hot, on signoff/pending)
