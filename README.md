@@ -30,7 +30,7 @@ The other blocks are simulated from their schematics with estimated wire loads b
        | tail           | foldp, foldn    | outp, outn
    fold: tail source, R_F to vss, NMOS cascodes, PMOS top sources (fixed and CMFB parts)
                                           ^ cmfb_ctrl
-   cmfb: compares cm_sense with vocm, proportional and integral paths, proportional and integral paths
+   cmfb: compares cm_sense with vocm, proportional and integral paths
    outp, outn -> latch -> cmp -> trim_fsm -> code[5:0], hold -> dac_drive -> core
    bias: beta multiplier on the load's unit resistor, start-up, mirrors, vicm, vocm,
          fast cas_bias and vicm branches while hold
@@ -55,7 +55,7 @@ the gates and the DAC filter settle before the first decision.
 
 ## Results
 
-Every figure is from the schematic (no layout exists yet), from `signoff run
+Every figure is from the schematic, before the core was drawn, from `signoff run
 signoff/baysonde.toml`, run on 2026-12-23 at commit 2254c63. It runs every bench below at every
 corner of the locked limits. Corners: tt (1.8 V, 27 C), ss_cold (1.7 V, -20 C), ss_hot (1.7 V,
 85 C), ff_hot (1.9 V, 85 C). The noise is the small-signal .noise figure. Later commits changed the
