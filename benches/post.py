@@ -164,8 +164,9 @@ def whole():
     gain = output / source
     emit("gain_db", 20 * math.log10(gain))
 
-    before = release - 20e-6, release
-    emit("offset_before_mv", abs(mean_between(time, vod, *before) / gain - mean_between(time, gates, *before)) * 1e3)
+    # Hold also closes the search load, which lowers the gain by an amount that this deck cannot
+    # measure, so the offset before trim is given in the search's own DAC steps.
+    emit("offset_before_steps", abs(mean_between(time, vod, release - 20e-6, release)) / step)
     emit("offset_after_mv", abs(mean_between(time, vod, start, stop) / gain - mean_between(time, gates, start, stop)) * 1e3)
     emit("code_reached", data["code"][-1])
 

@@ -13,7 +13,7 @@ xbias vdd vss tail_bias cas_bias top_bias dac_bias dac_cas cmfb_bias vicm vocm d
 xgate vdd vss inp inn vicm hold gate_bias
 xfilter vdd vss dac_bias dac_cas dac_bias_f dac_cas_f dh dac_filter
 xcore vdd vss inp inn tail foldp foldn outp outn cm_sense dac_bias_f dac_cas_f d0 d1 d2 d3 d4 d5 db0 db1 db2 db3 db4 db5 dh dhb core
-xfold vdd vss tail foldp foldn outp outn tail_bias cas_bias top_bias cmfb_ctrl fold
+xfold vdd vss tail foldp foldn outp outn tail_bias cas_bias top_bias cmfb_ctrl dhb fold
 xcmfb vdd vss cm_sense vocm cmfb_bias cmfb_ctrl cmfb
 xlatch vdd vss outp outn latch_clk cmp latch
 xdrive vdd vss code0 code1 code2 code3 code4 code5 hold d0 d1 d2 d3 d4 d5 db0 db1 db2 db3 db4 db5 dh dhb dac_drive

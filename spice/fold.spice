@@ -1,5 +1,5 @@
-* Tail source, resistive fold, NMOS cascodes and PMOS top sources
-.subckt fold vdd vss tail foldp foldn outp outn tail_bias cas_bias top_bias cmfb_ctrl
+* Tail source, resistive fold, NMOS cascodes, PMOS top sources and the search load
+.subckt fold vdd vss tail foldp foldn outp outn tail_bias cas_bias top_bias cmfb_ctrl dhb
 
 xptaila tail tail_bias vdd vdd sky130_fd_pr__pfet_01v8 w=640 l=8 nf=16 ad=185.6 as=185.6 pd=1289.28 ps=1289.28  $ 160 uA, 32 x bias, two halves
 xptailb tail tail_bias vdd vdd sky130_fd_pr__pfet_01v8 w=640 l=8 nf=16 ad=185.6 as=185.6 pd=1289.28 ps=1289.28
@@ -30,4 +30,16 @@ xpcp outp cmfb_ctrl cdp vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=1 ad=4.64 as=4.6
 xrcp vdd cdp vss sky130_fd_pr__res_high_po_1p41 l=131.4  $ 30 kOhm, a quarter of its 1/f noise power
 xpcn outn cmfb_ctrl cdn vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xrcn vdd cdn vss sky130_fd_pr__res_high_po_1p41 l=131.4
+
+* search load, closed while hold is high
+* Four load units across the outputs about halve the differential load during the search, so a 16-step
+* move swings the outputs about half as far and settles about twice as fast. The switch sits at the output
+* common mode with only about 1 V on its gate, where an l=0.5 device barely conducts at ss_cold and
+* its resistance then follows the common mode into vod. It is minimum length, which is safe here
+* because it is held off with its gate 0.7 V above its source.
+xrsp0 outp rsp vss sky130_fd_pr__res_high_po_1p41 l=206.4  $ load unit
+xrsp1 rsp rsa vss sky130_fd_pr__res_high_po_1p41 l=206.4
+xpsw rsa dhb rsb rsa sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ about 3.4 kOhm at ss_cold, well on rsa
+xrsn1 rsb rsn vss sky130_fd_pr__res_high_po_1p41 l=206.4
+xrsn0 rsn outn vss sky130_fd_pr__res_high_po_1p41 l=206.4
 .ends fold

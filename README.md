@@ -24,7 +24,8 @@ This is the first cut: every block is transistors on the schematic, and nothing 
    |  half-step unit while hold, bias filter                  |
    +---+----------------+-----------------+------------------+
        | tail           | foldp, foldn    | outp, outn
-   fold: tail source, R_F to vss, NMOS cascodes, PMOS top sources (fixed and CMFB parts)
+   fold: tail source, R_F to vss, NMOS cascodes, PMOS top sources (fixed and CMFB parts),
+         search load across the outputs while hold
                                           ^ cmfb_ctrl
    cmfb: degenerated pair, compares cm_sense with vocm, proportional and integral paths
    outp, outn -> latch -> cmp -> trim_fsm -> code[5:0], hold -> dac_drive -> core

@@ -280,24 +280,122 @@ startup at 13.07 us at ss_hot. Runs: `signoff sim signoff/baysonde.toml startup 
 tt,ss_cold,ss_hot,ff_hot`, and operating points with hold high.
 
 ### Search settling at ss_hot limited by the output pole
-search_settled is missed at ss_hot: 0.0392 step after either ramp against 0.02. The worst decision
-is the second one, 10 us after the 16-step move to code 48. vod is then 450 mV, the low output sits
-about 70 mV above its fold node, and vod settles with about 1.44 us, so 0.86 mV still moves in the
-last 2 us. With cas_bias from an ideal source at its hold value (a diagnostic deck, never in the IP)
-the figure is 0.031 step, so a settled bias alone cannot meet the row there. The 0.0044 step of the
-first cut after the 1000 us ramp came from the slow cas_bias, whose recovery made vod peak just
-inside the window. Attempts, all `signoff sim signoff/baysonde.toml whole --corner ss_hot`:
+search_settled was missed at ss_hot. Before the CMFB rework it read 0.0392 step after either ramp
+against 0.02. The worst decision is the second one, 10 us after the 16-step move to code 48. With
+cas_bias from an ideal source at its hold value (a diagnostic deck, never in the IP) the figure was
+0.031 step, so a settled bias alone could not meet the row. The 0.0044 step of the first cut after
+the 1000 us ramp came from the slow cas_bias, whose recovery made vod peak just inside the window.
+The start-up work on cas_bias went through these runs, all `signoff sim signoff/baysonde.toml whole
+--corner ss_hot`:
 
-| attempt | ss_hot vod_drift_steps |
+| change | ss_hot vod_drift_steps |
 |---|---|
 | multi-finger fast replica, 4/1 switch | 0.066 |
 | unit copies, 4/1 switch | 0.054 |
 | unit copies, 40/0.5 switch | 0.040 |
-| final, with the trimmed footer and the vicm sink | 0.039 |
+| trimmed footer and the vicm sink | 0.039 |
 | ideal cas_bias, diagnostic only | 0.031 |
 
-The row needs a faster output at ss_hot in the search's large-signal state, or less swing on the
-first move. It stays missed.
+After the CMFB rework and the move of vocm to 0.57 of the supply the same command read 0.0481
+(1 us ramp) and 0.0492 (1000 us ramp), with vod per code 29.9 mV. The second decision drifted
+1.44 mV, the third (8-step move to code 40, vod 246 mV) 0.53 mV or 0.018 step.
+
+#### Cause
+
+The search was close to the limit even for a linear stage. At code 32 a small differential step
+settles with the 1.2 us of the output pole, and a 16-step move with that time constant still drifts
+0.017 step over the last 2 us. At code 48 vod is 478 mV, and the two devices that carry the outputs
+share only 0.50 V between them (ftp less foldn less vod). The low output sits 151 mV above foldn,
+where the weak-inversion cascode xncn leaves saturation: its gds rises from 2.6 to 14.1 uS and its
+drain capacitance from 0.25 to 7.5 pF, most of it to cas_bias. The fixed top source on the high
+output (xptp) keeps 110 mV above its vdsat, but its drain capacitance already rises from 0.11 to
+1.1 pF. A small differential step (9 mV) at code 48 then settles with 1.62 us when the output common mode,
+cas_bias and top_bias are held, and with them free the common mode (through the CMFB integrator),
+cas_bias and top_bias add a tail of about 3 us. These figures are from operating points and
+small-step transients of the parent at code 48 with hold high, in scratch decks made from the whole
+deck at ss_hot.
+
+Three diagnostics ruled out the bench and single nodes. With the time step held under 50 ns the
+figure was 0.0478, with the output common mode held by an ideal loop 0.0445, and with cas_bias held
+by an ideal source 0.0592 (scratch copies of the whole deck at ss_hot).
+
+#### Attempts
+
+Runs marked scratch are copies of the whole deck at ss_hot with the parent edited, and the others
+are the bench.
+
+| attempt | change | run | ss_hot vod_drift_steps |
+|---|---|---|---|
+| 1 | vocm at 0.59 of the supply | scratch | 0.0423 |
+| 1 | vocm at 0.61 of the supply | scratch | 0.0037 |
+| 2 | trim_fsm gives the 16-step move two clocks, done still on the ninth edge | scratch | 0.0192 |
+| 3 | search load of 8 units across the outputs while hold is high, 4/0.5 switch | scratch | 0.0055 |
+| 4 | search load of 4 units, 4/0.5 switch | scratch | 0.0023 |
+| 4 | the same with an 8/0.5 switch | bench | 0.00088 (ss_cold 0.0219) |
+| 4 | the same with a 16/0.15 switch, kept | bench | 0.00017 |
+
+A higher vocm moves the problem to the top source. At 0.61 the high output's top source adds 2.7 pF
+and the low cascode still 2.2 pF, the common mode falls 16 mV during the move, and the small figure
+comes from two tails of opposite sign that cancel at this corner. We kept vocm at 0.57.
+
+In attempt 2 the latch first fires in the clock after the synchroniser (the idle clock is dropped)
+and is gated off in the clock after the 16-step move, so that move settles for 30 us. The second
+decision then read 0.0005 step, but the third, an 8-step move with 10 us, read 0.0192. That is no
+margin, so trim_fsm stays as it was.
+
+The search load is the fix. While hold is high a chain of four load units with a PMOS switch in
+the middle (xrsp0, xrsp1, xpsw, xrsn1, xrsn0 in fold) sits across the outputs. It about halves
+the differential load, so the output pole is about twice as fast and a 16-step move swings vod only about
+265 mV. At code 48 the low cascode then keeps about 0.26 V. The load carries no current when vod
+is zero, so the code at which the latch flips does not move. The switch opens at done with hold.
+
+The 8/0.5 switch failed at ss_cold. The switch sits at the output common mode with only
+about 1 V between its source and gate, which is the threshold of an l=0.5 pfet at ss and -20 C. It
+took half of vod, and its resistance followed the common mode, so the CMFB integrator's slow tail
+reached vod (0.0219 at ss_cold, `signoff sim signoff/baysonde.toml whole --corner
+tt,ss_cold,ff_hot,ss_hot_reslow -j 2`). A 16/0.15 device is about 3.4 kOhm there. It is held off
+with its gate 0.7 V above its source, so the leakage of minimum-length pfets does not apply.
+
+During the search the vod per code falls by the same factor (16.1 mV at ss_hot and 12.8 mV at
+ss_cold). The latch offset referred to the input therefore grows, to 0.059 mV for the worst latch
+sample in the README's table (3.20 mV at ss_cold, where the search gain is 54.6 against a step of 0.234 mV) against half
+the smallest step the span allows, 0.095 mV. Because hold now also
+changes the gain, and no input reaches the gates while hold is high, the whole bench prints the
+offset before trim as offset_before_steps (vod before the release over the search's vod per code)
+in place of offset_before_mv.
+
+Figures after the change, from the schematic blocks with the extracted core, `signoff sim
+signoff/baysonde.toml whole --corner ss_cold,ss_hot -j 2` and the same for tt, ff_hot and
+ss_hot_reslow (each row at the 1 us and the 1000 us ramp):
+
+| corner | vod_drift_steps, 1 us / 1000 us | out_cm_first_mv | cal_clocks | gain_db | step_out_mv |
+|---|---|---|---|---|---|
+| tt | 0.00011 / 0.00011 | 0.62 | 9 | 40.12 | 14.78 |
+| ss_cold | 0.00062 / 0.00061 | 0.91 | 9 | 40.16 | 12.78 |
+| ss_hot | 0.00017 / 0.00008 | 0.23 | 9 | 39.71 | 16.11 |
+| ff_hot | 0.00012 / 0.00012 | 0.95 | 9 | 39.80 | 16.55 |
+| ss_hot_reslow | 0.00073 / 0.00073 | 0.30 | 9 | 39.67 | 16.27 |
+
+The ac, cmfb and noise figures are those of the parent before the change, except that the -3 dB
+point falls by 0.7% to 0.9%, from the capacitance of the open search load (`signoff sim
+signoff/baysonde.toml ac cmfb --corner tt,ss_cold,ss_hot,ff_hot,ss_hot_reslow -j 2`, and noise at
+tt and ss_hot, run on both versions).
+
+| figure | tt | ss_hot | five corners |
+|---|---|---|---|
+| gain_db | 40.12 | 39.71 | 39.67 to 40.16 |
+| f3db_khz | 158.1 (159.3 before) | 131.3 (132.4 before) | 131.3 to 175.7 |
+| out_cm_error_mv | 0.68 | 0.35 | 0.35 to 0.94 |
+| pm_deg, lower of no load and 10 pF | 85.8 | 100.5 | 80.0 (ss_cold) to 100.5 |
+| en_1k_nv, worst code | 7.10 | 8.20 | |
+
+The supply current at tt stays 298.8 uA, the DAC span 8.82 mV at tt and 7.54 mV at ss_cold, and
+startup 5.4 us at tt and 10.5 us at ss_hot (supply, dac and startup benches at those corners).
+With 20 mismatch samples the worst trim residual is 0.163 mV at ss_cold and 0.202 mV at ss_hot
+(sample 14), and trim_skew at ss_hot reads at most 0.180 mV (-8%, 1 us ramp), all against 0.4 mV
+(`signoff sim signoff/baysonde.toml trim --corner ss_cold,ss_hot --samples 20 -j 2` and
+`signoff sim signoff/baysonde.toml trim_skew --corner ss_hot -j 2`). These were not rerun on the
+parent before the change.
 
 ### Output common mode at the first decision at tt and ff_hot
 out_cm_first_decision is missed at tt (61.5 mV) and ff_hot (105.4 mV) after either ramp. The stage
