@@ -6,10 +6,10 @@ import subprocess
 import sys
 from pathlib import Path
 
-from latchsearch import SearchError, flip_point, parse_decisions
+from latchsearch import SearchError, divider_share, flip_point, parse_decisions
 
-# the stage's vocm, as a share of the supply (spice/bias.spice)
-COMMON_MODE_SHARE = 0.57
+# The latch sits at the stage's vocm. Both divider units are the same width, so the lengths set it.
+BIAS_NETLIST = Path(__file__).resolve().parents[1] / "spice" / "bias.spice"
 SOURCE_RESISTANCE = "60k"
 SOURCE_CAPACITANCE = "10p"
 SEARCH_RANGE = 32e-3
@@ -99,7 +99,9 @@ def main():
         run_dir = Path(os.environ["SIGNOFF_DIR"]).resolve()
         header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
         netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
-        common_mode = COMMON_MODE_SHARE * float(os.environ["SIGNOFF_VDD"])
+        common_mode = divider_share(BIAS_NETLIST.read_text()) * float(os.environ["SIGNOFF_VDD"])
+    except SearchError as error:
+        sys.exit(f"latch bench: vocm divider in {BIAS_NETLIST.name}: {error}")
     except KeyError as missing:
         sys.exit(f"latch bench: {missing} is not set")
     except ValueError:

@@ -1,6 +1,7 @@
 """Flip point of the latch from the decisions that the offset search prints."""
 
 import math
+import re
 
 
 class SearchError(ValueError):
@@ -71,3 +72,20 @@ def flip_point(decisions, resolution):
     if above - below > resolution:
         raise SearchError(f"flip bracketed to {above - below:.3g} V, wider than {resolution:.3g} V")
     return 0.5 * (below + above)
+
+
+def divider_share(netlist):
+    """vocm's share of the supply from the lengths of xro1 (vdd to vocm) and xro2 (vocm to vss)."""
+    lengths = {}
+    for name, ends in (("xro1", ("vdd", "vocm")), ("xro2", ("vocm", "vss"))):
+        found = re.findall(rf"(?m)^{name}\s+(\S+)\s+(\S+)\s+\S+\s+sky130_fd_pr__res_high_po_\w+\s+l=([0-9.eE+-]+)\s*(?:\$.*)?$",
+                           netlist)
+        if len(found) != 1:
+            raise SearchError(f"{len(found)} lines for {name}, not one")
+        if found[0][:2] != ends:
+            raise SearchError(f"{name} runs from {found[0][0]} to {found[0][1]}, not {ends[0]} to {ends[1]}")
+        try:
+            lengths[name] = float(found[0][2])
+        except ValueError:
+            raise SearchError(f"{name} has an unreadable length l={found[0][2]}") from None
+    return lengths["xro2"] / (lengths["xro1"] + lengths["xro2"])

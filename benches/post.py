@@ -57,6 +57,7 @@ def dac():
     emit("span_up_mv", (middle - offsets[63]) * 1e3)
     emit("span_down_mv", (offsets[0] - middle) * 1e3)
     emit("step_mv", (offsets[31] - offsets[32]) * 1e3)
+    emit("offset_before_mv", abs(middle) * 1e3)
 
 
 def pseudo():
@@ -164,8 +165,6 @@ def whole():
     gain = output / source
     emit("gain_db", 20 * math.log10(gain))
 
-    before = release - 20e-6, release
-    emit("offset_before_mv", abs(mean_between(time, vod, *before) / gain - mean_between(time, gates, *before)) * 1e3)
     emit("offset_after_mv", abs(mean_between(time, vod, start, stop) / gain - mean_between(time, gates, start, stop)) * 1e3)
     emit("code_reached", data["code"][-1])
 

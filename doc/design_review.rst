@@ -294,4 +294,50 @@ Review of the CMFB loop with its integral path
      - 85 C, 1.7 V: the low side is compressed by about 3%.
      - minor
      - None. Only the sign counts in the search, and the settling row sees the compression.
-     - row search_settled (missed at ss_hot, on signoff/pending)
+       The search load (V) later halved the swing.
+     - row search_settled
+
+Review of the search load
+-------------------------
+
+The search load puts four load units and a PMOS switch across the outputs while hold is high
+(spice/fold.spice), to meet search_settled at ss_hot. The review read the specification and the
+changed part of the plan and worked the cases by hand.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 22 10 22 20
+
+   * - #
+     - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - V1
+     - The latch sees only the search's gain (about 35 dB), but the locked latch_offset row was
+       derived from 39 dB.
+     - ss_cold, 12.8 mV of vod per code: a latch at the locked 8.5 mV sits 0.66 step from the
+       threshold.
+     - moderate
+     - Two project rows hold the latch against the search's own step. The review asked for a
+       quarter step. We hold half a step, the fraction from which the locked row was derived.
+     - rows search_step (at least 10 mV) and latch_offset_search (at most 5 mV, 20 samples)
+   * - V2
+     - With the switch open and its n-well on one end, its drain junction opens for one sign of vod.
+     - 85 C, outn about 0.5 V above outp after done (sensor overload): uneven clipping and
+       substrate current from the vertical PNP.
+     - minor
+     - The n-well is on cm_sense, at the common mode of both ends. The review proposed vdd, which
+       adds body effect at ss_cold, 1.7 V, where the switch already has little overdrive.
+     - design only, no bench drives the outputs into overload
+   * - V3
+     - After done the gates are biased through the pseudo-resistors alone, so a difference in
+       gate leakage becomes an offset that the search cannot see.
+     - 1 pA of difference over 1 GOhm is 1 mV.
+     - verification gap
+     - None in the circuit. The trim bench measures the residual after done with the
+       pseudo-resistors in place, so the modelled junction leakage is included at ss_hot and
+       ss_hot_reslow, with 20 mismatch samples. We did not check whether the kit's mismatch
+       model varies junction leakage, so a leakage difference is covered only as far as it does.
+     - residual_offset (modelled leakage only)

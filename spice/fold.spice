@@ -1,5 +1,5 @@
-* Tail source, resistive fold, NMOS cascodes and PMOS top sources
-.subckt fold vdd vss tail foldp foldn outp outn tail_bias cas_bias top_bias cmfb_ctrl
+* Tail source, resistive fold, NMOS cascodes, PMOS top sources and the search load
+.subckt fold vdd vss tail foldp foldn outp outn tail_bias cas_bias top_bias cmfb_ctrl dhb cm_sense
 
 xptaila tail tail_bias vdd vdd sky130_fd_pr__pfet_01v8 w=640 l=8 nf=16 ad=185.6 as=185.6 pd=1289.28 ps=1289.28  $ 160 uA, 32 x bias, two halves
 xptailb tail tail_bias vdd vdd sky130_fd_pr__pfet_01v8 w=640 l=8 nf=16 ad=185.6 as=185.6 pd=1289.28 ps=1289.28
@@ -32,4 +32,17 @@ xpcp outp cmfb_ctrl cdp vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=1 ad=4.64 as=4.6
 xrcp vdd cdp vss sky130_fd_pr__res_high_po_1p41 l=197.6  $ 45 kOhm against the 1/f noise, 0.18 V at 4 uA
 xpcn outn cmfb_ctrl cdn vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xrcn vdd cdn vss sky130_fd_pr__res_high_po_1p41 l=197.6
+
+* search load, closed while hold is high
+* Four load units across the outputs halve the differential load during the search, so a 16-step move
+* swings vod half as far and settles twice as fast. It carries no current at vod = 0, so the code found
+* does not move. The switch is minimum length because at ss_cold an l=0.5 device barely conducts with
+* about 1 V on its gate, and its resistance then follows the common mode into vod. Its n-well is on
+* cm_sense, at the common mode of its source and drain, so it has no body effect and neither junction
+* opens for one sign of vod alone.
+xrsp0 outp rsp vss sky130_fd_pr__res_high_po_1p41 l=206.4  $ load unit
+xrsp1 rsp rsa vss sky130_fd_pr__res_high_po_1p41 l=206.4
+xpsw rsa dhb rsb cm_sense sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ about 3.4 kOhm at ss_cold
+xrsn1 rsb rsn vss sky130_fd_pr__res_high_po_1p41 l=206.4
+xrsn0 rsn outn vss sky130_fd_pr__res_high_po_1p41 l=206.4
 .ends fold

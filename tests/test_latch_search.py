@@ -5,7 +5,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
-from latchsearch import SearchError, flip_point, parse_decisions  # noqa: E402
+from latchsearch import SearchError, divider_share, flip_point, parse_decisions  # noqa: E402
 
 SUPPLY = 1.8
 
@@ -145,3 +145,31 @@ def test_nan_value():
     text = "supply 1.8\ndecision nan 1.8 1.8\nsearch_done 1\n"
     with pytest.raises(SearchError):
         parse_decisions(text)
+
+
+DIVIDER = """\
+xro1 vdd vocm vss sky130_fd_pr__res_high_po_1p41 l=1116
+xro2 vocm vss vss sky130_fd_pr__res_high_po_1p41 l=1480
+"""
+
+
+def test_divider_share_known():
+    assert divider_share(DIVIDER) == pytest.approx(1480 / 2596, rel=1e-9)
+
+
+def test_divider_share_unequal_both_orders():
+    swapped = DIVIDER.replace("l=1116", "l=X").replace("l=1480", "l=1116").replace("l=X", "l=1480")
+    assert divider_share(swapped) == pytest.approx(1116 / 2596, rel=1e-9)
+    assert divider_share(swapped) < 0.5 < divider_share(DIVIDER)
+
+
+def test_divider_share_reversed_ends_fail():
+    with pytest.raises(SearchError):
+        divider_share(DIVIDER.replace("xro1 vdd vocm", "xro1 vocm vdd"))
+
+
+@pytest.mark.parametrize("text", ["", DIVIDER.splitlines()[0], DIVIDER + DIVIDER.splitlines()[1],
+                                  DIVIDER.replace("l=1480", "l=long"), DIVIDER.replace("l=1480", "l=1e")])
+def test_divider_share_missing_or_garbled_fail(text):
+    with pytest.raises(SearchError):
+        divider_share(text)

@@ -28,7 +28,8 @@ The other blocks are simulated from their schematics with estimated wire loads b
    |  half-step unit while hold                               |
    +---+----------------+-----------------+------------------+
        | tail           | foldp, foldn    | outp, outn
-   fold: tail source, R_F to vss, NMOS cascodes, PMOS top sources (fixed and CMFB parts)
+   fold: tail source, R_F to vss, NMOS cascodes, PMOS top sources (fixed and CMFB parts),
+         search load across the outputs while hold
                                           ^ cmfb_ctrl
    cmfb: compares cm_sense with vocm, proportional and integral paths
    outp, outn -> latch -> cmp -> trim_fsm -> code[5:0], hold -> dac_drive -> core
