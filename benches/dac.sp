@@ -11,6 +11,9 @@ bgaten gaten 0 v=v(xdut.vicm)-v(diff)/2
 rgatep gatep inp 3k
 rgaten gaten inn 3k
 
+* With the default limit each point of the sweep falls back to gmin stepping, ten times slower.
+.options itl2=400
+
 .control
 set num_threads=1
 set wr_singlescale

@@ -20,6 +20,8 @@ rgaten gaten inn 1e9 noisy=0
 
 * KLU gives wrong noise, so the sparse solver is used here.
 .options sparse
+* as in the dac bench
+.options itl1=400 itl2=400
 
 .control
 set num_threads=1

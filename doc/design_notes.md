@@ -531,3 +531,16 @@ that gmin stepping took (`signoff sim crossings/crossings.toml ac --corner fs_ho
 operating point of that deck). One long finger as the copy, with loads of the same length,
 carries 0.24 uA there, and the wider xnint keeps vint and the clamp's leak lower. fs_hot_lv now
 reads 3.7 mV.
+
+### Sign-off run over 30 minutes
+The clean-clone CI run at e612045 took 2372 s, 1000 s of it in the spec group's ngspice runs past
+what eight cores can overlap. Reading the run folders showed two causes. In the dac and noise benches
+every point of each DC sweep fell back to gmin stepping (310 s and 220 s a corner), and the 140
+power-up transients of trim and trim_skew took 82 to 85 s each on the default sparse solver. With
+`.options itl2=400` the dac run at tt took 30 s against 338 s, and with itl1 and itl2 at 400 the
+noise run took 44 s, with the same figures to five digits. KLU ran the trim transient at tt sample
+1 in 41 s against 65 s, with the same residual (0.101683 mV), and whole at ss_hot in 97 s, with
+vod_drift_steps 0.00016 against 0.00010 and the other figures within 0.15 mV. KLU is set for the
+power-up transients only, because in the dac bench's DC sweep it settled on a dead operating point.
+Runs: copies of the CI run folders under /tmp, then `signoff sim signoff/baysonde.toml trim
+--corner ss_cold --samples 20` (worst 0.164092 mV, as in CI), dac at ss_cold and noise at ss_hot.
