@@ -56,34 +56,43 @@ the gates and the DAC filter settle before the first decision.
 
 ## Results
 
-Every figure is from the schematic, before the core was drawn, from `signoff run
-signoff/baysonde.toml`, run on 2026-12-23 at commit 2254c63. It runs every bench below at every
-corner of the locked limits. Corners: tt (1.8 V, 27 C), ss_cold (1.7 V, -20 C), ss_hot (1.7 V,
-85 C), ff_hot (1.9 V, 85 C). The noise is the small-signal .noise figure. Later commits changed the
-top sources, the CMFB loop and vocm, and this table waits for the next sign-off run. Their figures
-from single benches are in doc/design_notes.md (section Top sources and CMFB loop).
+The figures below come from the clean-clone CI run of commit ea95e27 on 2026-12-23 (`.ci/run`,
+which runs `signoff run signoff/baysonde.toml` and `signoff run signoff/core.toml`). It took
+1726 s on 8 cores. In signoff/baysonde.toml the core is extracted from build/layout/core.gds
+(capacitance only) and the other blocks are simulated from their schematics; signoff labels such
+rows "schematic" because not every block is drawn. signoff/core.toml holds the drawn core alone
+(DRC, LVS and the ac bench on its extracted netlist) and ends in SIGNOFF PASS. Corners: tt (1.8 V,
+27 C), ss_cold (1.7 V, -20 C), ss_hot (1.7 V, 85 C), ff_hot (1.9 V, 85 C) and ss_hot_reslow (ss,
+1.7 V, 85 C, low resistors and capacitors). Noise is the small-signal .noise figure at a static
+code.
 
-| figure | limit | schematic, worst (range) | bench |
-|---|---|---|---|
-| noise at 1 kHz, input-referred (.noise, worst of codes 0, 31, 63) | at most 12 nV/rtHz | 9.39 at ss_hot (7.95 to 9.39) | noise |
-| gain | 39 to 41 dB | 39.52 at ss_hot (39.52 to 40.01) | ac |
-| -3 dB bandwidth | at least 80 kHz | 133.9 at ss_hot (133.9 to 184.9) | ac |
-| residual offset after trim, 20 mismatch samples a corner | at most 0.4 mV | 0.322 at ss_cold, sample 8 | trim |
-| residual offset with a 5% or 8% folding-resistor skew | at most 0.4 mV | 0.239 at ss_hot, 1 us ramp, -8% | trim_skew |
-| CMFB phase margin, lower of no load and 10 pF | at least 55 deg | 85.0 at ff_hot (85.0 to 130.2) | cmfb |
-| calibration time | at most 10 clocks | 9 at every corner, 1 us and 1000 us ramps | whole |
-| supply current | at most 360 uA | 290.6 at tt | supply |
-| whole circuit: gain after calibration, 1 kHz tone | 39 to 41 dB | 39.99 at tt; 39.52 to 40.01 over the corners and both ramps | whole |
-| bias start-up | at most 20 us | 11.63 at ss_hot, 1 us ramp | startup |
-| gate pseudo-resistance | at least 1 GOhm | 14.7 at ss_hot (14.7 to 500) | pseudo |
-| DAC span, each direction | at least 6 mV | 7.54 at ss_cold (7.54 to 10.28) | dac |
-| latch offset, 20 mismatch samples a corner | at most 8.5 mV | 3.20 at ss_cold, sample 8 | latch |
+| figure | limit | worst, where (range) | bench | view |
+|---|---|---|---|---|
+| noise at 1 kHz, input-referred, worst of codes 0, 31, 63 | at most 12 nV/rtHz | 8.18 at ss_hot (6.73 to 8.18) | noise | extracted core |
+| gain at 1 kHz | 39 to 41 dB | 39.68 at ss_hot_reslow (39.68 to 40.16) | ac | extracted core |
+| -3 dB point into 10 pF | at least 80 kHz | 131.5 at ss_hot (131.5 to 176.0) | ac | extracted core, and core.toml |
+| residual offset after trim, 20 samples a corner | at most 0.4 mV | 0.198 at ss_hot, sample 14 | trim | extracted core |
+| residual offset with a 5% or 8% folding-resistor skew | at most 0.4 mV | 0.232 at ss_hot, 1 us ramp, -8% | trim_skew | extracted core |
+| CMFB phase margin, lower of no load and 10 pF | at least 55 deg | 69.3 at ss_cold (69.3 to 81.9) | cmfb | extracted core |
+| calibration | at most 10 clocks | 9 at every corner and both ramps | whole | extracted core |
+| supply current | at most 360 uA | 300.0 at tt | supply | extracted core |
+| whole circuit: gain after calibration, 1 kHz tone | 39 to 41 dB | 39.68 at ss_hot_reslow (39.68 to 40.16), both ramps | whole | extracted core |
+| output common mode against vocm | at most 50 mV | 1.72 at ss_hot_reslow | ac | extracted core |
+| output common mode at the first decision | at most 50 mV | 1.68 at ss_hot_reslow, both ramps | whole | extracted core |
+| vod drift over the 2 us before each decision | at most 0.02 steps | 0.0016 at ss_hot_reslow, both ramps | whole | extracted core |
+| vod per code during the search | at least 10 mV | 12.78 at ss_cold (12.78 to 16.56) | whole | extracted core |
+| ff_hot at 1.7 V: gain, whole-circuit gain, CMFB margin | as above | 39.64 dB, 39.64 dB, 78.5 deg | ac, whole, cmfb | extracted core |
+| bias start-up | at most 20 us | 10.52 at ss_hot, 1 us ramp | startup | extracted core |
+| gate pseudo-resistance | at least 1 GOhm | 14.7 at ss_hot_reslow (14.7 to 500) | pseudo | extracted core |
+| DAC span, each direction | at least 6 mV | 7.54 at ss_cold (7.54 to 10.28) | dac | extracted core |
+| latch offset, 20 samples a corner | at most 8.5 mV, and 5 mV against the search's step | 3.15 at ss_cold, sample 8 | latch | schematic (latch alone) |
 
-Not built yet, and listed in signoff/pending: the drawn and extracted core, the Verilog-A model
-(model_agreement, THD), the logic bench and reset test, and the OpenROAD flow on trim_fsm. The
-stretch noise goal of 8 nV/rtHz is missed at ss_cold and both hot corners (9.39 at ss_hot).
-
-Rows that are not met, and what is not built yet, are listed in signoff/pending, which CI prints.
+The stretch noise goal of 8 nV/rtHz is missed at ss_hot (8.18). The planted faults (no start-up in
+the bias, a pair drain moved in the layout script) are caught. Not built yet, and listed in
+signoff/pending: the Verilog-A model (model_agreement, THD), the logic bench and reset test, the
+OpenROAD flow on trim_fsm with its four slacks, the second circuit fault, the logic fault and the
+datasheet. Rows that are not met, and what is not built yet, are listed in signoff/pending, which
+CI prints.
 
 ## Running
 
