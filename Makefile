@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIG := signoff/baysonde.toml
 
-.PHONY: all deps build layout test whole signoff oppoint crossings clean
+.PHONY: all deps build layout test whole signoff oppoint crossings datasheet clean
 
 all: build
 
@@ -50,6 +50,13 @@ oppoint:
 
 signoff: deps build
 	signoff run $(CONFIG)
+	git describe --always --abbrev=7 --dirty > build/signoff/commit
+
+# datasheet plots and the results tables in doc/datasheet.md and README.md, from a sign-off run
+# (make signoff, or RUN=.../build/signoff/baysonde from a CI clone) and the model's records
+RUN ?= build/signoff/baysonde
+datasheet: deps build
+	$(PYTHON) scripts/datasheet.py --run $(RUN)
 
 # each block's shortest bench at the crossings, outside CI; writes doc/crossings.md
 crossings: deps build

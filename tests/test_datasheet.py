@@ -1,0 +1,51 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+
+from datasheet import BEGIN, END, read_values, worst, write_between_markers  # noqa: E402
+from measure.checks import MeasureError  # noqa: E402
+
+LOW, HIGH = (39.2, "ss_hot"), (40.9, "tt")
+
+
+@pytest.mark.parametrize("values", [[LOW, HIGH], [HIGH, LOW]])
+def test_worst_both_orders(values):
+    assert worst({"name": "gain", "min": 39, "max": 41}, values) == HIGH
+    assert worst({"name": "gain", "max": 41}, values) == HIGH
+    assert worst({"name": "gain", "min": 39}, values) == LOW
+
+
+def test_worst_without_limit_or_values_fails():
+    with pytest.raises(MeasureError):
+        worst({"name": "gain"}, [LOW])
+    with pytest.raises(MeasureError):
+        worst({"name": "gain", "max": 41}, [])
+
+
+def test_read_values(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\ngain,tt,40.1,dB,schematic\ngain,ss_hot,39.7,dB,schematic\n"
+                    "thd,,,dB,\n")
+    assert read_values(path) == {"gain": [(40.1, "tt"), (39.7, "ss_hot")]}
+
+
+@pytest.mark.parametrize("text", ["", "row,value\ngain,40\n", "row,where,value\ngain,tt,forty\n",
+                                  "row,where,value\ngain,tt,nan\n"])
+def test_read_values_garbled_fails(tmp_path, text):
+    path = tmp_path / "values.csv"
+    path.write_text(text)
+    with pytest.raises(MeasureError):
+        read_values(path)
+
+
+def test_markers(tmp_path):
+    path = tmp_path / "doc.md"
+    path.write_text(f"head\n{BEGIN}\nold\n{END}\ntail\n")
+    write_between_markers(path, "new\n")
+    assert path.read_text() == f"head\n{BEGIN}\nnew\n{END}\ntail\n"
+    path.write_text("no markers\n")
+    with pytest.raises(MeasureError):
+        write_between_markers(path, "new\n")

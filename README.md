@@ -64,28 +64,42 @@ rows "schematic" because not every block is drawn. signoff/core.toml holds the d
 (DRC, LVS and the ac bench on its extracted netlist) and ends in SIGNOFF PASS. Corners: tt (1.8 V,
 27 C), ss_cold (1.7 V, -20 C), ss_hot (1.7 V, 85 C), ff_hot (1.9 V, 85 C) and ss_hot_reslow (ss,
 1.7 V, 85 C, low resistors and capacitors). Noise is the small-signal .noise figure at a static
-code.
+code. The table below is written by `make datasheet` from that run's values (scripts/datasheet.py),
+as is the one in doc/datasheet.md. "extracted core" means the bench's deck includes the extracted
+core.
 
-| figure | limit | worst, where (range) | bench | view |
-|---|---|---|---|---|
-| noise at 1 kHz, input-referred, worst of codes 0, 31, 63 | at most 12 nV/rtHz | 8.18 at ss_hot (6.73 to 8.18) | noise | extracted core |
-| gain at 1 kHz | 39 to 41 dB | 39.68 at ss_hot_reslow (39.68 to 40.16) | ac | extracted core |
-| -3 dB point into 10 pF | at least 80 kHz | 131.5 at ss_hot (131.5 to 176.0) | ac | extracted core, and core.toml |
-| residual offset after trim, 20 samples a corner | at most 0.4 mV | 0.198 at ss_hot, sample 14 | trim | extracted core |
-| residual offset with a 5% or 8% folding-resistor skew | at most 0.4 mV | 0.232 at ss_hot, 1 us ramp, -8% | trim_skew | extracted core |
-| CMFB phase margin, lower of no load and 10 pF | at least 55 deg | 69.3 at ss_cold (69.3 to 81.9) | cmfb | extracted core |
-| calibration | at most 10 clocks | 9 at every corner and both ramps | whole | extracted core |
-| supply current | at most 360 uA | 300.0 at tt | supply | extracted core |
-| whole circuit: gain after calibration, 1 kHz tone | 39 to 41 dB | 39.68 at ss_hot_reslow (39.68 to 40.16), both ramps | whole | extracted core |
-| output common mode against vocm | at most 50 mV | 1.72 at ss_hot_reslow | ac | extracted core |
-| output common mode at the first decision | at most 50 mV | 1.68 at ss_hot_reslow, both ramps | whole | extracted core |
-| vod drift over the 2 us before each decision | at most 0.02 steps | 0.0016 at ss_hot_reslow, both ramps | whole | extracted core |
-| vod per code during the search | at least 10 mV | 12.78 at ss_cold (12.78 to 16.56) | whole | extracted core |
-| ff_hot at 1.7 V: gain, whole-circuit gain, CMFB margin | as above | 39.64 dB, 39.64 dB, 78.5 deg | ac, whole, cmfb | extracted core |
-| bias start-up | at most 20 us | 10.52 at ss_hot, 1 us ramp | startup | extracted core |
-| gate pseudo-resistance | at least 1 GOhm | 14.7 at ss_hot_reslow (14.7 to 500) | pseudo | extracted core |
-| DAC span, each direction | at least 6 mV | 7.54 at ss_cold (7.54 to 10.28) | dac | extracted core |
-| latch offset, 20 samples a corner | at most 8.5 mV, and 5 mV against the search's step | 3.15 at ss_cold, sample 8 | latch | schematic (latch alone) |
+<!-- results table: written by make datasheet, do not edit -->
+| row | limit | worst | where | range | view |
+|---|---|---|---|---|---|
+| noise | at most 12 nV/rtHz | 8.182 | ss_hot | 6.732 to 8.182 | extracted core |
+| gain | 39 to 41 dB | 39.68 | ss_hot_reslow | 39.68 to 40.16 | extracted core |
+| bandwidth | at least 80 kHz | 131.5 | ss_hot | 131.5 to 176 | extracted core |
+| residual_offset | at most 0.4 mV | 0.1977 | ss_hot sample 14 | 0.001417 to 0.1977 | extracted core |
+| cmfb_phase_margin | at least 55 deg | 69.33 | ss_cold | 69.33 to 81.87 | extracted core |
+| calibration | at most 10 clocks | 9 | tt | 9 to 9 | extracted core |
+| supply_current | at most 360 uA | 300 | tt | 300 to 300 | extracted core |
+| noise_stretch (stretch) | at most 8 nV/rtHz | 8.182 | ss_hot | 6.732 to 8.182 | extracted core |
+| function_typ | 39 to 41 dB | 40.12 | tt | 40.12 to 40.12 | extracted core |
+| function | 39 to 41 dB | 39.68 | ss_hot_reslow | 39.68 to 40.16 | extracted core |
+| startup | at most 20 us | 10.52 | ss_hot ramp_us=1 | 0 to 10.52 | extracted core |
+| pseudo_resistance | at least 1 GOhm | 14.74 | ss_hot_reslow | 14.74 to 499.9 | extracted core |
+| dac_span_up | at least 6 mV | 7.543 | ss_cold | 7.543 to 10.28 | extracted core |
+| dac_span_down | at least 6 mV | 7.543 | ss_cold | 7.543 to 10.28 | extracted core |
+| latch_offset | at most 8.5 mV | 3.148 | ss_cold sample 8 | 0.2109 to 3.148 | schematic (latch alone) |
+| residual_offset_skew | at most 0.4 mV | 0.2322 | ss_hot ramp_us=1 skew=-8 | 0.01369 to 0.2322 | extracted core |
+| function_slow_ramp | 39 to 41 dB | 39.68 | ss_hot_reslow ramp_us=1000 | 39.68 to 40.16 | extracted core |
+| calibration_slow_ramp | at most 10 clocks | 9 | tt ramp_us=1000 | 9 to 9 | extracted core |
+| out_cm_error | at most 50 mV | 1.718 | ss_hot_reslow | 1.358 to 1.718 | extracted core |
+| out_cm_first_decision | at most 50 mV | 1.679 | ss_hot_reslow | 1.313 to 1.679 | extracted core |
+| out_cm_first_decision_slow_ramp | at most 50 mV | 1.679 | ss_hot_reslow ramp_us=1000 | 1.313 to 1.679 | extracted core |
+| search_settled | at most 0.02 steps | 0.001597 | ss_hot_reslow | 9.487e-05 to 0.001597 | extracted core |
+| search_settled_slow_ramp | at most 0.02 steps | 0.001565 | ss_hot_reslow ramp_us=1000 | 9.451e-05 to 0.001565 | extracted core |
+| search_step | at least 10 mV | 12.78 | ss_cold | 12.78 to 16.56 | extracted core |
+| latch_offset_search | at most 5 mV | 3.148 | ss_cold sample 8 | 0.2109 to 3.148 | schematic (latch alone) |
+| gain_fast_hot_low_supply | 39 to 41 dB | 39.64 | ff_hot vdd=1.7 | 39.64 to 39.64 | extracted core |
+| function_fast_hot_low_supply | 39 to 41 dB | 39.64 | ff_hot vdd=1.7 | 39.64 to 39.64 | extracted core |
+| cmfb_phase_margin_fast_hot_low_supply | at least 55 deg | 78.46 | ff_hot vdd=1.7 | 78.46 to 78.46 | extracted core |
+<!-- end of results table -->
 
 The stretch noise goal of 8 nV/rtHz is missed at ss_hot (8.18). The planted faults (no start-up in
 the bias, a pair drain moved in the layout script) are caught. Not built yet, and listed in

@@ -1,0 +1,101 @@
+# Baysonde datasheet
+
+Baysonde is a fully differential low-noise preamplifier for a piezoelectric hydrophone on a SKY130
+sonar sensor chip. The sensor (1 nF with 3 kOhm of loss) sits across the gates of a large PMOS pair
+in weak inversion, sized so that its gate capacitance matches the sensor's for the least noise
+referred to the sensor. The pair's current is folded through resistors and NMOS cascodes into a
+res_high_po load bridge, so the gain is gm times R, and a constant-gm beta multiplier on the same
+resistor holds it at 40 dB over process, supply and temperature. A proportional and integral CMFB
+loop holds the output common mode at 0.57 of the supply.
+
+At power-up the offset is trimmed once. While hold is high the gates are tied to their bias, a
+search load halves the differential load, and a successive-approximation FSM (trim_fsm, 50 kHz)
+sets a 6-bit current DAC from six StrongARM latch decisions. Hold falls with done after nine
+clocks, and the code stays until the next reset.
+
+![core layout](core_layout.png)
+
+The drawn core (input pair as a common-centroid array, load bridge, DAC unit sources) is extracted
+for every bench that includes it. The other blocks are simulated from their schematics.
+
+## Pins
+
+| pin | direction | function |
+|---|---|---|
+| vdd, vss | supply | 1.7 to 1.9 V |
+| inp, inn | input | sensor across the gates, biased at vicm (0.44 V at tt) through pseudo-resistors of at least 1 GOhm |
+| outp, outn | output | differential output, common mode at 0.57 vdd, 10 pF load each |
+| latch_clk | input | latch clock from trim_fsm: precharge while low, decide on the rising edge |
+| cmp | output | latch decision to trim_fsm |
+| hold | input | high from reset until the trim is done |
+| code0 to code5 | input | DAC code from trim_fsm |
+
+trim_fsm (rtl/trim_fsm.sv) takes clk (50 kHz), rst_n and cmp, and drives code[5:0], latch_clk,
+hold and done.
+
+## Operating conditions
+
+| condition | value |
+|---|---|
+| supply | 1.7 to 1.9 V |
+| temperature | -20 to 85 C |
+| load | 10 pF per output, plus the latch |
+| source | 1 nF with 3 kOhm of loss across inp and inn |
+| reset | rst_n low for at least 100 us after the supply is valid |
+| trim clock | 50 kHz |
+
+## Results
+
+The table is written by `make datasheet` from the values of one sign-off run of
+signoff/baysonde.toml, the same run that the plots name. Each row holds at the five locked corners
+(tt, ss_cold, ss_hot, ff_hot, ss_hot_reslow) and, where the row has them, over 20 mismatch samples
+and both supply ramps. "extracted core" means the deck includes the drawn core's extracted netlist
+(capacitance only) with the other blocks from their schematics. Noise is the small-signal .noise
+figure at a static code.
+
+<!-- results table: written by make datasheet, do not edit -->
+| row | limit | worst | where | range | view |
+|---|---|---|---|---|---|
+| noise | at most 12 nV/rtHz | 8.182 | ss_hot | 6.732 to 8.182 | extracted core |
+| gain | 39 to 41 dB | 39.68 | ss_hot_reslow | 39.68 to 40.16 | extracted core |
+| bandwidth | at least 80 kHz | 131.5 | ss_hot | 131.5 to 176 | extracted core |
+| residual_offset | at most 0.4 mV | 0.1977 | ss_hot sample 14 | 0.001417 to 0.1977 | extracted core |
+| cmfb_phase_margin | at least 55 deg | 69.33 | ss_cold | 69.33 to 81.87 | extracted core |
+| calibration | at most 10 clocks | 9 | tt | 9 to 9 | extracted core |
+| supply_current | at most 360 uA | 300 | tt | 300 to 300 | extracted core |
+| noise_stretch (stretch) | at most 8 nV/rtHz | 8.182 | ss_hot | 6.732 to 8.182 | extracted core |
+| function_typ | 39 to 41 dB | 40.12 | tt | 40.12 to 40.12 | extracted core |
+| function | 39 to 41 dB | 39.68 | ss_hot_reslow | 39.68 to 40.16 | extracted core |
+| startup | at most 20 us | 10.52 | ss_hot ramp_us=1 | 0 to 10.52 | extracted core |
+| pseudo_resistance | at least 1 GOhm | 14.74 | ss_hot_reslow | 14.74 to 499.9 | extracted core |
+| dac_span_up | at least 6 mV | 7.543 | ss_cold | 7.543 to 10.28 | extracted core |
+| dac_span_down | at least 6 mV | 7.543 | ss_cold | 7.543 to 10.28 | extracted core |
+| latch_offset | at most 8.5 mV | 3.148 | ss_cold sample 8 | 0.2109 to 3.148 | schematic (latch alone) |
+| residual_offset_skew | at most 0.4 mV | 0.2322 | ss_hot ramp_us=1 skew=-8 | 0.01369 to 0.2322 | extracted core |
+| function_slow_ramp | 39 to 41 dB | 39.68 | ss_hot_reslow ramp_us=1000 | 39.68 to 40.16 | extracted core |
+| calibration_slow_ramp | at most 10 clocks | 9 | tt ramp_us=1000 | 9 to 9 | extracted core |
+| out_cm_error | at most 50 mV | 1.718 | ss_hot_reslow | 1.358 to 1.718 | extracted core |
+| out_cm_first_decision | at most 50 mV | 1.679 | ss_hot_reslow | 1.313 to 1.679 | extracted core |
+| out_cm_first_decision_slow_ramp | at most 50 mV | 1.679 | ss_hot_reslow ramp_us=1000 | 1.313 to 1.679 | extracted core |
+| search_settled | at most 0.02 steps | 0.001597 | ss_hot_reslow | 9.487e-05 to 0.001597 | extracted core |
+| search_settled_slow_ramp | at most 0.02 steps | 0.001565 | ss_hot_reslow ramp_us=1000 | 9.451e-05 to 0.001565 | extracted core |
+| search_step | at least 10 mV | 12.78 | ss_cold | 12.78 to 16.56 | extracted core |
+| latch_offset_search | at most 5 mV | 3.148 | ss_cold sample 8 | 0.2109 to 3.148 | schematic (latch alone) |
+| gain_fast_hot_low_supply | 39 to 41 dB | 39.64 | ff_hot vdd=1.7 | 39.64 to 39.64 | extracted core |
+| function_fast_hot_low_supply | 39 to 41 dB | 39.64 | ff_hot vdd=1.7 | 39.64 to 39.64 | extracted core |
+| cmfb_phase_margin_fast_hot_low_supply | at least 55 deg | 78.46 | ff_hot vdd=1.7 | 78.46 to 78.46 | extracted core |
+<!-- end of results table -->
+
+## Plots
+
+Every plot is drawn by `make datasheet` (scripts/datasheet.py) and names its run.
+
+![gain against frequency](plots/gain.png)
+
+![input noise](plots/noise.png)
+
+![trim search](plots/trim_search.png)
+
+![residual offset](plots/residual_offset.png)
+
+![DAC transfer](plots/dac_transfer.png)
