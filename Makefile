@@ -7,7 +7,7 @@ CONFIG := signoff/baysonde.toml
 
 all: build
 
-build: build/layout/core.gds build/trim_fsm.vvp build/cmfb/baysonde_cut.spice
+build: build/layout/core.gds build/trim_fsm.vvp build/cmfb/baysonde_cut.spice build/model/baysonde_stage.osdi
 
 # the drawn core, and its picture for doc/ (make layout; the build needs only the GDS)
 layout: build/layout/core.gds doc/core_layout.png
@@ -27,6 +27,11 @@ build/trim_fsm.vvp: rtl/trim_fsm.sv rtl/trim_fsm_cosim.sv
 
 build/cmfb/baysonde_cut.spice: spice/baysonde.spice benches/cut_cmfb.py
 	$(PYTHON) benches/cut_cmfb.py $< $@
+
+# Verilog-A model of the stage and DAC, for the model bench
+build/model/baysonde_stage.osdi: model/baysonde_stage.va
+	@mkdir -p build/model
+	openvaf $< -o $@
 
 # Python packages, pinned in requirements.txt
 deps: build/.deps

@@ -1,6 +1,8 @@
 """Measurements on ngspice output for the Baysonde benches."""
 
 from .checks import MeasureError
+from .distortion import harmonics, thd_db
+from .fits import line_slope, slope_factor, tanh_law
 from .report import emit, worst
 from .spectrum import corner_frequency, density_at, gain_db, phase_margin
 from .table import Table, read_table
@@ -16,13 +18,18 @@ __all__ = [
     "drift_before",
     "emit",
     "gain_db",
+    "harmonics",
+    "line_slope",
     "mean_between",
     "null_input",
     "phase_margin",
     "read_table",
     "rising_edges",
     "settle_time",
+    "slope_factor",
     "step_per_code",
+    "tanh_law",
+    "thd_db",
     "worst",
     "zero_crossing",
 ]

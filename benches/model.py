@@ -1,0 +1,371 @@
+#!/usr/bin/env python3
+"""Verilog-A model of the stage and DAC against the transistors, with its parameters from block decks."""
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+from latchsearch import SearchError, divider_share  # noqa: E402
+from measure import (MeasureError, corner_frequency, emit, gain_db, harmonics, line_slope, read_table,  # noqa: E402
+                     slope_factor, tanh_law, thd_db)
+
+PARENT = ROOT / "spice" / "baysonde.spice"
+SOURCE = ROOT / "model" / "baysonde_stage.va"
+OSDI = ROOT / "build" / "model" / "baysonde_stage.osdi"
+FAILURES = ("error", "timestep too small", "aborted", "singular matrix", "failed")
+
+# unit lengths in spice/core.spice and spice/fold.spice
+LOAD_UNIT = re.compile(r"^xrlp1 .*res_high_po_1p41 l=(\S+)", re.M)
+FOLD_UNIT = re.compile(r"^xrfp0 .*res_high_po_1p41 l=(\S+)", re.M)
+FOLD_UNITS = re.compile(r"^xrfp\d+ ", re.M)
+
+LOAD_CAPACITANCE = 10e-12
+SENSOR_CAPACITANCE = 1e-9
+SENSOR_LOSS = 3e3
+TONE_HZ = 1e3
+OUTPUT_PEAK = 0.25
+THD_PERIODS = 5
+THD_HARMONICS = 5
+GATE_SWEEP = (-24e-3, 24e-3, 8e-3)
+# the folding unit's small-signal conductance is fitted this close to the fold nodes
+FOLD_WINDOW = 0.05
+
+STAGE = """\
+.include "{header}"
+.include "{netlist}"
+{parent}
+vdd vdd 0 {{vdd}}
+xdut vdd 0 inp inn outp outn latch_clk cmp hold code0 code1 code2 code3 code4 code5 baysonde
+cloadp outp 0 10p
+cloadn outn 0 10p
+.include "{root}/benches/code.inc"
+vhold hold 0 0
+"""
+
+# One operating point serves every small-signal run. A 1 F capacitor shorts the outputs for the
+# first ac run only, so its current is the stage's differential output current at 1 kHz.
+BLOCKS = """\
+Baysonde model parameters: pair, fold, outputs and DAC
+{stage}
+vid id 0 dc 0 ac 1
+bgatep gp 0 v=v(xdut.vicm)+v(id)/2
+vgatep gp inp 0
+bgaten inn 0 v=v(xdut.vicm)-v(id)/2
+cshort outp shorted 1
+vshort shorted outn 0
+iinject outp outn dc 0 ac 0
+.options itl1=400 itl2=400
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* gate sweep at code 32, outputs free
+save xdut.foldp xdut.foldn @m.xdut.xfold.xncp.msky130_fd_pr__nfet_01v8[id] @m.xdut.xfold.xncn.msky130_fd_pr__nfet_01v8[id]
+dc vid {gate_sweep}
+let foldp = v(xdut.foldp)
+let foldn = v(xdut.foldn)
+let cascodep = @m.xdut.xfold.xncp.msky130_fd_pr__nfet_01v8[id]
+let cascoden = @m.xdut.xfold.xncn.msky130_fd_pr__nfet_01v8[id]
+wrdata gates.dat foldp foldn cascodep cascoden
+
+* codes 32 and 36
+save outp outn xdut.vicm
+dc vsel2 0 1 1
+let vod = v(outp)-v(outn)
+let vicm = v(xdut.vicm)
+wrdata codes.dat vod vicm
+alter vsel2 dc=0
+save all
+
+ac lin 1 1k 1k
+let foldp = v(xdut.foldp)
+let foldn = v(xdut.foldn)
+let shorted = i(vshort)
+let gate = i(vgatep)
+wrdata shorted.dat foldp foldn shorted gate
+
+alter cshort c=1e-21
+ac dec 40 10 10meg
+let vod = v(outp)-v(outn)
+let gates = v(inp)-v(inn)
+wrdata ac.dat gates vod
+
+alter @vid[acmag]=0
+alter @iinject[acmag]=1
+ac dec 10 10 10k
+let vod = v(outp)-v(outn)
+wrdata outputs.dat vod
+.endc
+.end
+"""
+
+# one folding unit across the fold nodes' range, one load unit across 10 mV at vocm
+RESISTORS = """\
+Baysonde model parameters: resistor units
+.include "{header}"
+vfold fold 0 0.5
+xfold fold 0 0 sky130_fd_pr__res_high_po_1p41 l={fold_unit}
+vloada la 0 {high}
+xload la lb 0 sky130_fd_pr__res_high_po_1p41 l={load_unit}
+vloadb lb 0 {low}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+dc vfold 0.2 0.9 0.01
+let fold = -i(vfold)
+let load = -i(vloada)
+wrdata resistors.dat fold load
+.endc
+.end
+"""
+
+MODEL_STAGE = """\
+.model stage baysonde_stage {parameters}
+vdd vdd 0 {vdd}
+vhold hold 0 0
+vcode0 code0 0 0
+vcode1 code1 0 0
+vcode2 code2 0 0
+vcode3 code3 0 0
+vcode4 code4 0 0
+vcode5 code5 0 {vdd}
+nstage vdd 0 inp inn outp outn hold code0 code1 code2 code3 code4 code5 stage
+cloadp outp 0 {load}
+cloadn outn 0 {load}
+"""
+
+MODEL_AC = """\
+Baysonde model: gain at 1 kHz
+{stage}
+vid id 0 dc 0 ac 1
+bgatep inp 0 v={vicm}+v(id)/2
+bgaten inn 0 v={vicm}-v(id)/2
+
+.control
+pre_osdi {osdi}
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+ac dec 40 10 10meg
+let gates = v(inp)-v(inn)
+let vod = v(outp)-v(outn)
+wrdata model_ac.dat gates vod
+.endc
+.end
+"""
+
+MODEL_TRAN = """\
+Baysonde model: 1 kHz tone at 0.5 Vpp differential output
+{stage}
+vsig sig 0 dc 0 sin(0 {amplitude} {frequency})
+bgatep inp 0 v={vicm}+v(sig)/2
+bgaten inn 0 v={vicm}-v(sig)/2
+.options reltol=1e-6 abstol=1e-15 vntol=1e-9
+
+.control
+pre_osdi {osdi}
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran {step} {stop} 0 {step}
+let vod = v(outp)-v(outn)
+wrdata model_tran.dat vod
+.endc
+.end
+"""
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def unit_length(pattern, text, name):
+    found = pattern.findall(text)
+    if len(found) != 1:
+        raise BenchError(f"{len(found)} {name} units found, not one")
+    return found[0]
+
+
+def parent_cell():
+    """The parent subcircuit alone: its blocks come from $SIGNOFF_NETLIST."""
+    return "\n".join(line for line in PARENT.read_text().splitlines() if not line.lower().startswith(".include"))
+
+
+def ngspice(folder, name, text):
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    if result.returncode != 0:
+        raise BenchError(f"ngspice exited with {result.returncode} on {name}.sp")
+    for line in log.splitlines():
+        lowered = line.lower()
+        # gmin stepping reports its own failure before the fallback that succeeds
+        if "gmin stepping" in lowered or "source stepping" in lowered:
+            continue
+        if any(word in lowered for word in FAILURES):
+            raise BenchError(f"ngspice on {name}.sp: {line.strip()}")
+
+
+def at(table, name, frequency):
+    """A complex vector of an ac table at one of its frequencies."""
+    frequencies = table["frequency"].real
+    index = int(np.argmin(np.abs(frequencies - frequency)))
+    if not math.isclose(frequencies[index], frequency, rel_tol=1e-6):
+        raise BenchError(f"{table.path.name} has no point at {frequency:g} Hz")
+    return complex(table[name][index])
+
+
+def block_parameters(folder, header, netlist, supply, temperature):
+    """Parameters of the model from the transistors at this corner, and the transistors' ac table."""
+    core = (ROOT / "spice" / "core.spice").read_text()
+    fold = (ROOT / "spice" / "fold.spice").read_text()
+    bias = (ROOT / "spice" / "bias.spice").read_text()
+    fold_units = len(FOLD_UNITS.findall(fold))
+    fold_unit = unit_length(FOLD_UNIT, fold, "folding")
+    load_unit = unit_length(LOAD_UNIT, core, "load")
+    vocm_share = divider_share(bias)
+    vocm = vocm_share * supply
+
+    ngspice(folder, "resistors", RESISTORS.format(
+        header=header, fold_unit=fold_unit, load_unit=load_unit, high=f"{vocm + 5e-3:.6f}", low=f"{vocm - 5e-3:.6f}"))
+    stage = STAGE.format(header=header, netlist=netlist, parent=parent_cell(), root=ROOT)
+    ngspice(folder, "blocks", BLOCKS.format(stage=stage, gate_sweep=" ".join(f"{value:g}" for value in GATE_SWEEP)))
+
+    resistors = read_table(folder / "resistors.dat")
+    gates = read_table(folder / "gates.dat")
+    codes = read_table(folder / "codes.dat")
+    shorted = read_table(folder / "shorted.dat")
+    outputs = read_table(folder / "outputs.dat")
+    transistors = read_table(folder / "ac.dat")
+    fold_voltage, fold_current = resistors["v-sweep"], resistors["fold"]
+
+    # pair currents: the folding resistors carry the pair's current and the cascode's
+    for side in ("foldp", "foldn"):
+        if not (fold_voltage[0] <= gates[side].min() and gates[side].max() <= fold_voltage[-1]):
+            raise BenchError(f"{side} leaves the folding unit's sweep ({fold_voltage[0]:g} to {fold_voltage[-1]:g} V)")
+    pair_p = fold_units * np.interp(gates["foldp"], fold_voltage, fold_current) - gates["cascodep"]
+    pair_n = fold_units * np.interp(gates["foldn"], fold_voltage, fold_current) - gates["cascoden"]
+    tail = float(np.mean(pair_p + pair_n))
+    width, _ = tanh_law(gates["v-sweep"], (pair_p - pair_n) / (pair_p + pair_n))
+    slope = slope_factor(width, temperature)
+    gm = tail / width
+
+    # cascode share at 1 kHz with the outputs shorted: the pair's current is the folding
+    # resistors' less the cascodes', and the cascodes' is the short's
+    middle = float(np.mean(gates["foldp"] + gates["foldn"])) / 2
+    near = np.abs(fold_voltage - middle) <= FOLD_WINDOW
+    conductance = fold_units * line_slope(fold_voltage[near], fold_current[near])
+    output_current = 2 * at(shorted, "shorted", TONE_HZ)
+    pair = conductance * (at(shorted, "foldp", TONE_HZ) - at(shorted, "foldn", TONE_HZ)) + output_current
+    alpha = (output_current / pair).real
+
+    # outputs: the load unit's copy, the whole output resistance at 10 Hz, and the -3 dB point
+    unit = 10e-3 / float(resistors["load"][0])
+    side = abs(at(outputs, "vod", 10.0)) / 2
+    output_resistance = 1 / (1 / side - 1 / (2 * unit))
+    response = transistors["vod"] / transistors["gates"]
+    corner = corner_frequency(transistors["frequency"], response, TONE_HZ)
+    node_capacitance = 1 / (2 * math.pi * corner * side) - LOAD_CAPACITANCE
+    gate_capacitance = at(shorted, "gate", TONE_HZ).imag / (2 * math.pi * TONE_HZ * 0.5)
+
+    # DAC from codes 32 and 36, and the offset left at code 32 once the half step is taken out
+    vod = codes["vod"]
+    step = float(vod[1] - vod[0]) / (4 * side)
+    offset = (step / 2 - float(vod[0]) / side) / (alpha * gm)
+
+    parameters = {
+        "tail_current": tail, "slope_factor": slope, "alpha": alpha, "offset": offset,
+        "load_unit": unit, "output_resistance": output_resistance, "node_capacitance": node_capacitance,
+        "gate_capacitance": gate_capacitance, "vocm_share": vocm_share, "dac_unit": step / 2,
+    }
+    for name, value in parameters.items():
+        if not math.isfinite(value):
+            raise BenchError(f"model parameter {name} is {value}")
+    return parameters, transistors, float(codes["vicm"][0])
+
+
+def model_card(parameters):
+    return " ".join(f"{name}={value:.9g}" for name, value in parameters.items())
+
+
+def model_gain(folder, parameters, supply, vicm):
+    stage = MODEL_STAGE.format(parameters=model_card(parameters), vdd=supply, load=LOAD_CAPACITANCE)
+    ngspice(folder, "model_ac", MODEL_AC.format(stage=stage, vicm=vicm, osdi=OSDI))
+    table = read_table(folder / "model_ac.dat")
+    return gain_db(table["frequency"], table["vod"] / table["gates"], TONE_HZ)
+
+
+def model_thd(folder, parameters, supply, vicm, gain):
+    """THD of the model at 1 kHz with 0.5 Vpp differential output, after one period of settling."""
+    stage = MODEL_STAGE.format(parameters=model_card(parameters), vdd=supply, load=LOAD_CAPACITANCE)
+    amplitude = OUTPUT_PEAK / 10 ** (gain / 20)
+    period = 1 / TONE_HZ
+    ngspice(folder, "model_tran", MODEL_TRAN.format(
+        stage=stage, vicm=vicm, osdi=OSDI, amplitude=f"{amplitude:.9g}", frequency=TONE_HZ,
+        step=f"{period / 1000:g}", stop=f"{(THD_PERIODS + 1) * period:g}"))
+    table = read_table(folder / "model_tran.dat")
+    amplitudes = harmonics(table["time"], table["vod"], TONE_HZ, period, THD_PERIODS, THD_HARMONICS)
+    return thd_db(amplitudes), amplitudes[0]
+
+
+def check_model():
+    if not OSDI.exists():
+        raise BenchError(f"{OSDI.relative_to(ROOT)} is missing: run make build")
+    if OSDI.stat().st_mtime < SOURCE.stat().st_mtime:
+        raise BenchError(f"{OSDI.relative_to(ROOT)} is older than {SOURCE.relative_to(ROOT)}: run make build")
+
+
+def main():
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
+        header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
+        netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
+        supply = float(os.environ["SIGNOFF_VDD"])
+        temperature = float(os.environ["SIGNOFF_TEMP"])
+    except KeyError as missing:
+        sys.exit(f"model bench: {missing} is not set")
+    except ValueError as error:
+        sys.exit(f"model bench: {error}")
+
+    try:
+        check_model()
+        parameters, transistors, vicm = block_parameters(folder, header, netlist, supply, temperature)
+        transistor_gain = gain_db(transistors["frequency"], transistors["vod"] / transistors["gates"], TONE_HZ)
+        gain = model_gain(folder, parameters, supply, vicm)
+        thd, fundamental = model_thd(folder, parameters, supply, vicm, gain)
+    except (BenchError, MeasureError, SearchError) as error:
+        sys.exit(f"model bench: {error}")
+
+    emit("tail_ua", parameters["tail_current"] * 1e6)
+    emit("slope_factor", parameters["slope_factor"])
+    emit("alpha", parameters["alpha"])
+    emit("load_unit_kohm", parameters["load_unit"] / 1e3)
+    emit("output_resistance_mohm", parameters["output_resistance"] / 1e6)
+    emit("node_capacitance_pf", parameters["node_capacitance"] * 1e12)
+    emit("gate_capacitance_pf", parameters["gate_capacitance"] * 1e12)
+    emit("dac_unit_na", parameters["dac_unit"] * 1e9)
+    emit("offset_uv", parameters["offset"] * 1e6)
+    emit("transistor_gain_db", transistor_gain)
+    emit("gain_db", gain)
+    emit("gain_error_db", abs(gain - transistor_gain))
+    emit("tone_out_mv", 2 * fundamental * 1e3)
+    emit("thd_db", thd)
+
+
+if __name__ == "__main__":
+    main()

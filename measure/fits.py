@@ -1,0 +1,62 @@
+"""Straight-line and tanh-law fits for the model's parameters."""
+
+import math
+
+import numpy as np
+
+from .checks import MeasureError, series
+
+# Points where the pair has steered almost all of its current are left out of the tanh fit,
+# because atanh amplifies their error.
+STEERED_SHARE = 0.9
+
+
+def _points(x, y, least):
+    if np.iscomplexobj(x):
+        raise MeasureError("x is complex")
+    try:
+        x = np.asarray(x, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise MeasureError("x is not numeric") from error
+    if x.ndim != 1 or x.size < least:
+        raise MeasureError(f"{x.size} points are too few, at least {least} are needed")
+    if not np.all(np.isfinite(x)):
+        raise MeasureError("x holds a value that is not finite")
+    if np.ptp(x) == 0:
+        raise MeasureError("x does not move")
+    return x, series(y, x.size, "y")
+
+
+def line_slope(x, y):
+    """Least-squares slope of y against x."""
+    x, y = _points(x, y, 2)
+    return float(np.polyfit(x, y, 1)[0])
+
+
+def tanh_law(input_voltage, share):
+    """Fit share = tanh((input - offset) / width) and return (width, offset) in volts.
+
+    share is the pair's current difference over its sum. For a pair in weak inversion the
+    width is 2 n UT.
+    """
+    input_voltage, share = _points(input_voltage, share, 3)
+    if np.any(np.abs(share) >= 1):
+        raise MeasureError("a current share of 1 or more: one side carries more than the sum")
+    kept = np.abs(share) < STEERED_SHARE
+    if np.count_nonzero(kept) < 3 or np.ptp(input_voltage[kept]) == 0:
+        raise MeasureError("fewer than three points where the pair is not fully steered")
+    slope, intercept = np.polyfit(input_voltage[kept], np.arctanh(share[kept]), 1)
+    if not slope > 0:
+        raise MeasureError(f"the current share falls with the input (slope {slope:.3g} /V)")
+    return float(1 / slope), float(-intercept / slope)
+
+
+def slope_factor(width, temperature_c):
+    """n from the tanh width 2 n UT at a temperature in Celsius."""
+    width = float(width)
+    if not (math.isfinite(width) and width > 0):
+        raise MeasureError(f"tanh width {width!r} is not a positive number")
+    thermal = 1.380649e-23 * (float(temperature_c) + 273.15) / 1.602176634e-19
+    if not thermal > 0:
+        raise MeasureError(f"temperature {temperature_c} C is below absolute zero")
+    return width / (2 * thermal)
