@@ -133,6 +133,7 @@ wrdata resistors.dat fold load
 """
 
 MODEL_STAGE = """\
+.temp {temperature}
 .model stage baysonde_stage {parameters}
 vdd vdd 0 {vdd}
 vhold hold 0 0
@@ -303,16 +304,18 @@ def model_card(parameters):
     return " ".join(f"{name}={value:.9g}" for name, value in parameters.items())
 
 
-def model_gain(folder, parameters, supply, vicm):
-    stage = MODEL_STAGE.format(parameters=model_card(parameters), vdd=supply, load=LOAD_CAPACITANCE)
+def model_gain(folder, parameters, supply, temperature, vicm):
+    stage = MODEL_STAGE.format(parameters=model_card(parameters), vdd=supply, load=LOAD_CAPACITANCE,
+                               temperature=temperature)
     ngspice(folder, "model_ac", MODEL_AC.format(stage=stage, vicm=vicm, osdi=OSDI))
     table = read_table(folder / "model_ac.dat")
     return gain_db(table["frequency"], table["vod"] / table["gates"], TONE_HZ)
 
 
-def model_thd(folder, parameters, supply, vicm, gain):
+def model_thd(folder, parameters, supply, temperature, vicm, gain):
     """THD of the model at 1 kHz with 0.5 Vpp differential output, after one period of settling."""
-    stage = MODEL_STAGE.format(parameters=model_card(parameters), vdd=supply, load=LOAD_CAPACITANCE)
+    stage = MODEL_STAGE.format(parameters=model_card(parameters), vdd=supply, load=LOAD_CAPACITANCE,
+                               temperature=temperature)
     amplitude = OUTPUT_PEAK / 10 ** (gain / 20)
     period = 1 / TONE_HZ
     ngspice(folder, "model_tran", MODEL_TRAN.format(
@@ -346,8 +349,8 @@ def main():
         check_model()
         parameters, transistors, vicm = block_parameters(folder, header, netlist, supply, temperature)
         transistor_gain = gain_db(transistors["frequency"], transistors["vod"] / transistors["gates"], TONE_HZ)
-        gain = model_gain(folder, parameters, supply, vicm)
-        thd, fundamental = model_thd(folder, parameters, supply, vicm, gain)
+        gain = model_gain(folder, parameters, supply, temperature, vicm)
+        thd, fundamental = model_thd(folder, parameters, supply, temperature, vicm, gain)
     except (BenchError, MeasureError, SearchError) as error:
         sys.exit(f"model bench: {error}")
 
