@@ -6,7 +6,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from logiccheck import LAST_CODE, MIDDLE, Search, beyond_span, check_search, ideal_code, read_record, testbench_summary
+from logiccheck import LAST_CODE, MIDDLE, Search, beyond_span, check_search, ideal_code, read_record, read_testbench_summary
 from measure import MeasureError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -169,7 +169,7 @@ def main():
     code, log = run(["vvp", "-n", str(testbench)], folder)
     (folder / "trim_fsm_tb.log").write_text(log)
     try:
-        summary = testbench_summary(log)
+        summary = read_testbench_summary(log)
     except MeasureError as error:
         fail(f"FSM testbench: {error}")
     if (code != 0) != (summary["failures"] != 0):

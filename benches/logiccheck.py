@@ -118,7 +118,7 @@ def check_search(record, search, step, clock_limit=10):
     return failures, code, checks
 
 
-def testbench_summary(text):
+def read_testbench_summary(text):
     """unknown_outputs, failures and passed checks from the FSM testbench's output."""
     figures = {}
     for name in ("unknown_outputs", "failures"):
