@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIG := signoff/baysonde.toml
 
-.PHONY: all deps build layout test whole signoff oppoint crossings clean
+.PHONY: all deps build layout test whole signoff oppoint crossings flow clean
 
 all: build
 
@@ -54,6 +54,10 @@ signoff: deps build
 # each block's shortest bench at the crossings, outside CI; writes doc/crossings.md
 crossings: deps build
 	$(PYTHON) crossings/run.py
+
+# trim_fsm through the stock ORFS flow into build/flow
+flow:
+	bash flow/run.sh
 
 clean:
 	rm -rf build

@@ -86,12 +86,21 @@ code.
 | gate pseudo-resistance | at least 1 GOhm | 14.7 at ss_hot_reslow (14.7 to 500) | pseudo | extracted core |
 | DAC span, each direction | at least 6 mV | 7.54 at ss_cold (7.54 to 10.28) | dac | extracted core |
 | latch offset, 20 samples a corner | at most 8.5 mV, and 5 mV against the search's step | 3.15 at ss_cold, sample 8 | latch | schematic (latch alone) |
+| failed checks of the logic bench (148 searches) | 0 | 0 | logic | stand-in stage model, Icarus |
+| output bits unknown after reset | 0 | 0 | logic | Icarus |
+| route violations of trim_fsm | 0 | 0 | flow | sky130hd, ORFS |
+| worst setup slack, slow and fast Liberty, 5% derate | at least 0 | 997.95 ns and 999.30 ns | flow | sky130hd, ORFS |
+| worst hold slack, slow and fast Liberty, 5% derate | at least 0 | 0.209 ns and 0.127 ns | flow | sky130hd, ORFS |
+
+The logic and flow rows come from single bench runs (`signoff sim signoff/baysonde.toml logic`
+and `... flow`), not from the CI run above. The logic bench runs against model/stage_standin.va,
+a stand-in for the stage model with the same ports.
 
 The stretch noise goal of 8 nV/rtHz is missed at ss_hot (8.18). The planted faults (no start-up in
-the bias, a pair drain moved in the layout script) are caught. Not built yet, and listed in
-signoff/pending: the Verilog-A model (model_agreement, THD), the logic bench and reset test, the
-OpenROAD flow on trim_fsm with its four slacks, the second circuit fault, the logic fault and the
-datasheet. Rows that are not met, and what is not built yet, are listed in signoff/pending, which
+the bias, a pair drain moved in the layout script) are caught, and so is the logic fault (the
+search's last decision stored with the wrong sign), which fails 52 checks of the logic bench on a
+patched copy. Not built yet, and listed in signoff/pending: the Verilog-A model (model_agreement,
+THD), the second circuit fault and the datasheet. Rows that are not met, and what is not built yet, are listed in signoff/pending, which
 CI prints.
 
 ## Running
@@ -106,8 +115,8 @@ The tests (measurement code, the loss-noise check and the FSM's own Icarus testb
 
 Both commands set up a fresh machine themselves: they install the Python packages pinned in
 requirements.txt (numpy and pytest) into the Python 3 on PATH, and build the FSM, the drawn core and
-the CMFB bench's netlist. The project also needs ngspice, Icarus Verilog, Magic (for the core's
-GDS), KLayout (for its picture), and `signoff`, the sign-off command installed on this machine. CI (.ci/run) builds everything, runs `make test`, runs
+the CMFB bench's netlist. The project also needs ngspice, Icarus Verilog, OpenVAF, Magic (for the
+core's GDS), KLayout (for its picture), OpenROAD with its flow in $FLOW_HOME (for trim_fsm), and `signoff`, the sign-off command installed on this machine. CI (.ci/run) builds everything, runs `make test`, runs
 `signoff run` on each configuration in signoff/ and prints signoff/pending. Only a run whose last
 line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the
 pending list.
@@ -115,7 +124,8 @@ pending list.
 Other targets: `make signoff` (the whole sign-off run of signoff/baysonde.toml), `make layout`
 (build/layout/core.gds and doc/core_layout.png), `make crossings` (each block's shortest bench at
 the crossings of the range that the locked corners leave out, outside CI; writes doc/crossings.md),
-`make oppoint` (writes doc/op_point.md, the operating point and noise shares at tt).
+`make oppoint` (writes doc/op_point.md, the operating point and noise shares at tt), `make flow`
+(the ORFS flow on trim_fsm into build/flow, with its slacks).
 
 ## Files
 
@@ -125,7 +135,9 @@ the crossings of the range that the locked corners leave out, outside CI; writes
 | layout/ | core.tcl, the Magic script that draws the core, and png.py for its picture |
 | crossings/ | the crossings configuration (outside signoff/, so CI does not run it) and run.py |
 | rtl/ | trim_fsm.sv, and trim_fsm_cosim.sv, its wrapper for d_cosim |
-| benches/ | ngspice decks, post.py (figures from each deck's data), latch offset search |
+| model/ | stage_standin.va, the stand-in stage and DAC for the logic bench |
+| flow/ | ORFS configuration, SDC and scripts for trim_fsm on sky130hd |
+| benches/ | ngspice decks, post.py (figures from each deck's data), latch offset search, logic bench |
 | measure/ | measurement functions used by post.py |
 | tests/ | pytest tests, test cases, the FSM testbench, planted faults |
 | signoff/ | baysonde.toml (every row, kind models), core.toml (the drawn core, kind analog), the locked limits and the pending list |

@@ -112,6 +112,43 @@ signoff/baysonde.toml ac --corner CORNER --samples 20 -j 1`):
 | ff_hot | -9.66 to 6.00 | 3.83 | 3.00 to 5.23 |
 | ss_hot_reslow | -9.60 to 5.59 | 3.73 | 2.87 to 5.06 |
 
+## Trim logic
+
+The logic bench (benches/logic.py) runs trim_fsm in Icarus through d_cosim against a
+behavioural stage and latch, so that we can try many offsets in a few seconds. Until the
+Verilog-A model of the stage lands, model/stage_standin.va stands in for it with the same ports.
+It has a gain of 100 and a DAC step of 0.28 mV at the input (the 8.82 mV span of the dac bench at
+tt over 31.5 codes). A higher code steers more units into outp, so vod rises with the code, as in
+the core. The search then clears a bit when cmp is high, and the half-step unit that is on while
+hold is high makes the search land on the nearest code rather than the one below.
+
+The latch decides vod against a fixed offset. We take the worst offset of the latch bench
+(3.15 mV at ss_cold, 20 samples, sample 8) and divide it by the search's least vod per code
+(12.78 mV at ss_cold, whole bench), so the latch is off by 0.25 step. One deck runs with that
+offset positive and each code's centre at the input, and the other with it negative, a 1.3 mV
+stage offset and each threshold between codes at the input. Both also try 9, 9.5, 12 and 20 mV
+and just past each end of the span, either sign. Every search must raise done within 10 clocks,
+keep hold high until done and low after it, and end within one code of the ideal code, or
+exactly on the end code beyond the span. The same bench runs the FSM's own testbench
+(tests/logic/trim_fsm_tb.sv), which counts output bits still unknown after reset, with rst_n
+asserted before and during a search.
+
+| figure | value | run |
+|---|---|---|
+| searches, failed checks | 148, 0 | `signoff sim signoff/baysonde.toml logic --out /tmp/logic_run`, 11 s |
+| unknown outputs after reset | 0 | same run |
+| route violations | 0 | `signoff sim signoff/baysonde.toml flow --out /tmp/logic_flow_run`, 77 s |
+| setup slack, slow and fast | 997.95 and 999.30 ns | same run |
+| hold slack, slow and fast | 0.209 and 0.127 ns | same run |
+
+The flow (flow/run.sh) is the stock ORFS flow for sky130hd with the slow (ss, 100 C, 1.60 V) and
+fast (ff, -40 C, 1.95 V) Liberty corners, a 0.1 ns hold margin and a 5% derate in the SDC. Port
+budgets count from the mean clock arrival at the registers, so the SDC is read again after the
+clock tree and timing is repaired there (flow/post_cts.tcl). flow/slack.tcl then reads the routed
+design with its extracted parasitics and writes the worst slack at each corner. The setup slacks
+are set by the 1 us budget of latch_clk, and the hold slacks by the removal of the search's reset
+behind the synchroniser. Note that both corners use the flow's nominal extraction.
+
 ## Design failures met on the way
 
 ### Pseudo-resistor below the gmin floor
@@ -544,3 +581,19 @@ vod_drift_steps 0.00016 against 0.00010 and the other figures within 0.15 mV. KL
 power-up transients only, because in the dac bench's DC sweep it settled on a dead operating point.
 Runs: copies of the CI run folders under /tmp, then `signoff sim signoff/baysonde.toml trim
 --corner ss_cold --samples 20` (worst 0.164092 mV, as in CI), dac at ss_cold and noise at ss_hot.
+
+### Stand-in model with no operating point
+The first logic bench run stopped with outp at nan before the transient started. The stand-in
+limits vod with a tanh whose width follows the supply, and the first Newton step, with every node at
+zero, divided by zero. The width now has a floor of 0.1 V, and the bench runs 148 searches with no
+failure (`signoff sim signoff/baysonde.toml logic --out /tmp/logic_run`).
+
+### Latch clock timed from the wrong edge
+The first flow run left -9000 ns of setup slack on latch_clk, and repair_timing could not fix it.
+latch_clk is clk gated by running, so it rises on the falling edge of clk, but its output budget
+counted from the rising edge. Its budget is now given against the falling edge (-clock_fall),
+which keeps running's own path 1 us ahead of that edge. With a minimum of 0 the fast corner then
+missed hold by 0.05 ns, because the gate on clk is quicker than the tree to the registers. Nothing
+captures latch_clk, so its edge may lead by up to 1 us. Run: `bash flow/run.sh`, with slack.tcl on
+the routed design.
+
