@@ -213,9 +213,11 @@ def main():
         except MeasureError as error:
             fail(f"{name}: {error}")
 
+    # The FSM testbench's own checks count as the bench's too.
     print(f"searches = {searches_run}")
-    print(f"failures = {failures}")
-    print(f"reset_testbench_failures = {summary['failures']}")
+    print(f"search_failures = {failures}")
+    print(f"testbench_failures = {summary['failures']}")
+    print(f"failures = {failures + summary['failures']}")
     print(f"unknown_outputs = {summary['unknown_outputs']}")
 
 

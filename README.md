@@ -98,8 +98,8 @@ a stand-in for the stage model with the same ports.
 
 The stretch noise goal of 8 nV/rtHz is missed at ss_hot (8.18). The planted faults (no start-up in
 the bias, a pair drain moved in the layout script) are caught, and so is the logic fault (the
-search's last decision stored with the wrong sign), which fails 52 checks of the logic bench on a
-patched copy. Not built yet, and listed in signoff/pending: the Verilog-A model (model_agreement,
+search's last decision stored with the wrong sign), which fails 52 search checks and 1685 checks
+of the FSM testbench in the logic bench on a patched copy. Not built yet, and listed in signoff/pending: the Verilog-A model (model_agreement,
 THD), the second circuit fault and the datasheet. Rows that are not met, and what is not built yet, are listed in signoff/pending, which
 CI prints.
 

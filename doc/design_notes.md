@@ -131,11 +131,13 @@ and just past each end of the span, either sign. Every search must raise done wi
 keep hold high until done and low after it, and end within one code of the ideal code, or
 exactly on the end code beyond the span. The same bench runs the FSM's own testbench
 (tests/logic/trim_fsm_tb.sv), which counts output bits still unknown after reset, with rst_n
-asserted before and during a search.
+asserted before and during a search, and its failed checks add to logic.failures. The planted
+fault tests/faults/lsb_sign.patch, which stores the last decision with the wrong sign, fails 52
+search checks (every search beyond the span among them) and 1685 testbench checks.
 
 | figure | value | run |
 |---|---|---|
-| searches, failed checks | 148, 0 | `signoff sim signoff/baysonde.toml logic --out /tmp/logic_run`, 11 s |
+| searches, failed checks | 148, 0 | `signoff sim signoff/baysonde.toml logic --out /tmp/logic_run`, 9 s |
 | unknown outputs after reset | 0 | same run |
 | route violations | 0 | `signoff sim signoff/baysonde.toml flow --out /tmp/logic_flow_run`, 77 s |
 | setup slack, slow and fast | 997.95 and 999.30 ns | same run |
