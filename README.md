@@ -102,10 +102,10 @@ core.
 <!-- end of results table -->
 
 The stretch noise goal of 8 nV/rtHz is missed at ss_hot (8.18). The planted faults (no start-up in
-the bias, a pair drain moved in the layout script) are caught. Not built yet, and listed in
-signoff/pending: the Verilog-A model (model_agreement, THD), the logic bench and reset test, the
-OpenROAD flow on trim_fsm with its four slacks, the second circuit fault, the logic fault and the
-datasheet. Rows that are not met, and what is not built yet, are listed in signoff/pending, which
+the bias, a pair drain moved in the layout script) are caught, and so is the logic fault (the
+search's last decision stored with the wrong sign), which fails 52 search checks and 1685 checks
+of the FSM testbench in the logic bench on a patched copy. Not built yet, and listed in signoff/pending: the Verilog-A model (model_agreement,
+THD), the second circuit fault and the datasheet. Rows that are not met, and what is not built yet, are listed in signoff/pending, which
 CI prints.
 
 ## Running
@@ -120,8 +120,8 @@ The tests (measurement code, the loss-noise check and the FSM's own Icarus testb
 
 Both commands set up a fresh machine themselves: they install the Python packages pinned in
 requirements.txt (numpy and pytest) into the Python 3 on PATH, and build the FSM, the drawn core and
-the CMFB bench's netlist. The project also needs ngspice, Icarus Verilog, Magic (for the core's
-GDS), KLayout (for its picture), and `signoff`, the sign-off command installed on this machine. CI (.ci/run) builds everything, runs `make test`, runs
+the CMFB bench's netlist. The project also needs ngspice, Icarus Verilog, OpenVAF, Magic (for the
+core's GDS), KLayout (for its picture), OpenROAD with its flow in $FLOW_HOME (for trim_fsm), and `signoff`, the sign-off command installed on this machine. CI (.ci/run) builds everything, runs `make test`, runs
 `signoff run` on each configuration in signoff/ and prints signoff/pending. Only a run whose last
 line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the
 pending list.
@@ -129,7 +129,8 @@ pending list.
 Other targets: `make signoff` (the whole sign-off run of signoff/baysonde.toml), `make layout`
 (build/layout/core.gds and doc/core_layout.png), `make crossings` (each block's shortest bench at
 the crossings of the range that the locked corners leave out, outside CI; writes doc/crossings.md),
-`make oppoint` (writes doc/op_point.md, the operating point and noise shares at tt).
+`make oppoint` (writes doc/op_point.md, the operating point and noise shares at tt), `make flow`
+(the ORFS flow on trim_fsm into build/flow, with its slacks).
 
 ## Files
 
@@ -139,7 +140,9 @@ the crossings of the range that the locked corners leave out, outside CI; writes
 | layout/ | core.tcl, the Magic script that draws the core, and png.py for its picture |
 | crossings/ | the crossings configuration (outside signoff/, so CI does not run it) and run.py |
 | rtl/ | trim_fsm.sv, and trim_fsm_cosim.sv, its wrapper for d_cosim |
-| benches/ | ngspice decks, post.py (figures from each deck's data), latch offset search |
+| model/ | stage_standin.va, the stand-in stage and DAC for the logic bench |
+| flow/ | ORFS configuration, SDC and scripts for trim_fsm on sky130hd |
+| benches/ | ngspice decks, post.py (figures from each deck's data), latch offset search, logic bench |
 | measure/ | measurement functions used by post.py |
 | tests/ | pytest tests, test cases, the FSM testbench, planted faults |
 | signoff/ | baysonde.toml (every row, kind models), core.toml (the drawn core, kind analog), the locked limits and the pending list |
