@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIG := signoff/baysonde.toml
 
-.PHONY: all deps build layout test whole signoff oppoint crossings clean
+.PHONY: all deps build layout test whole signoff oppoint crossings thd records clean
 
 all: build
 
@@ -59,6 +59,14 @@ signoff: deps build
 # each block's shortest bench at the crossings, outside CI; writes doc/crossings.md
 crossings: deps build
 	$(PYTHON) crossings/run.py
+
+# THD on the transistors beside the model at tt and ss_hot, outside CI; writes doc/thd.md
+thd: deps build
+	$(PYTHON) model/report.py thd
+
+# the model's DAC transfer and noise spectrum at tt, into build/model/
+records: deps build
+	$(PYTHON) model/report.py records
 
 clean:
 	rm -rf build

@@ -2,7 +2,8 @@
 
 from .checks import MeasureError
 from .distortion import harmonics, thd_db
-from .fits import line_slope, slope_factor, tanh_law
+from .fits import line_slope, slope_factor, tanh_law, white_flicker
+from .linearity import dnl_inl
 from .report import emit, worst
 from .spectrum import corner_frequency, density_at, gain_db, phase_margin
 from .table import Table, read_table
@@ -15,6 +16,7 @@ __all__ = [
     "amplitude_at",
     "corner_frequency",
     "density_at",
+    "dnl_inl",
     "drift_before",
     "emit",
     "gain_db",
@@ -30,6 +32,7 @@ __all__ = [
     "step_per_code",
     "tanh_law",
     "thd_db",
+    "white_flicker",
     "worst",
     "zero_crossing",
 ]

@@ -60,3 +60,24 @@ def slope_factor(width, temperature_c):
     if not thermal > 0:
         raise MeasureError(f"temperature {temperature_c} C is below absolute zero")
     return width / (2 * thermal)
+
+
+def white_flicker(frequency, density):
+    """Fit density^2 = white^2 (1 + corner / f) and return (white, corner).
+
+    Each point is weighted by its own size, so that the white floor and the 1/f part count alike
+    across the decades.
+    """
+    frequency, density = _points(frequency, density, 3)
+    if np.any(frequency <= 0):
+        raise MeasureError("a frequency is zero or negative")
+    if np.any(density <= 0):
+        raise MeasureError("a noise density is zero or negative")
+    power = density**2
+    basis = np.column_stack((np.ones_like(frequency), 1 / frequency)) / power[:, None]
+    (floor, flicker), *_ = np.linalg.lstsq(basis, np.ones_like(frequency), rcond=None)
+    if not floor > 0:
+        raise MeasureError(f"the fit gives no white floor ({floor:.3g} V2/Hz)")
+    if flicker < 0:
+        raise MeasureError("the fit gives a negative 1/f part: the density rises with frequency")
+    return float(np.sqrt(floor)), float(flicker / floor)

@@ -5,7 +5,7 @@ import math
 import numpy as np
 import pytest
 
-from measure import MeasureError, harmonics, line_slope, slope_factor, tanh_law, thd_db
+from measure import MeasureError, dnl_inl, harmonics, line_slope, slope_factor, tanh_law, thd_db, white_flicker
 
 TONE = 1e3
 
@@ -130,3 +130,49 @@ def test_line_slope_rejects_garbled_input():
         line_slope([0.4, 0.5], [1.0, 1j])
     with pytest.raises(MeasureError):
         line_slope([0.4, 0.4], [1.0, 2.0])
+
+
+@pytest.mark.parametrize("white, corner", [(6e-9, 300.0), (8e-9, 40.0)])
+def test_white_flicker_fit(white, corner):
+    frequency = np.logspace(1, 5, 41)
+    density = white * np.sqrt(1 + corner / frequency)
+    found_white, found_corner = white_flicker(frequency, density)
+    assert found_white == pytest.approx(white, rel=1e-9)
+    assert found_corner == pytest.approx(corner, rel=1e-9)
+
+
+@pytest.mark.parametrize("frequency, density", [
+    ([10, 100, 1000], [1e-9, 2e-9, 4e-9]),          # rises with frequency
+    ([10, 100, 1000], [1e-9, 0.0, 1e-9]),
+    ([0, 100, 1000], [3e-9, 2e-9, 1e-9]),
+    ([10, 100], [2e-9, 1e-9]),
+    ([10, 100, 1000], [2e-9, 1e-9]),
+])
+def test_white_flicker_rejects_garbled_spectra(frequency, density):
+    with pytest.raises(MeasureError):
+        white_flicker(frequency, density)
+
+
+def test_dnl_inl_of_a_bent_dac():
+    # ideal steps of -0.2 mV with code 2 landing 0.05 mV late
+    values = -0.2e-3 * np.arange(5)
+    values[2] -= 0.05e-3
+    step, dnl, inl = dnl_inl(values)
+    assert step == pytest.approx(-0.2e-3)
+    assert dnl == pytest.approx([0.0, 0.0, 0.25, -0.25, 0.0])
+    assert inl == pytest.approx([0.0, 0.0, 0.25, 0.0, 0.0])
+
+
+@pytest.mark.parametrize("direction", [1, -1])
+def test_dnl_inl_either_direction(direction):
+    values = direction * np.array([0.0, 1.0, 1.5, 3.0])
+    step, dnl, inl = dnl_inl(values)
+    assert step == pytest.approx(direction * 1.0)
+    assert dnl == pytest.approx([0.0, 0.0, -0.5, 0.5])
+    assert inl == pytest.approx([0.0, 0.0, -0.5, 0.0])
+
+
+@pytest.mark.parametrize("values", [[1.0, 2.0], [1.0, 5.0, 1.0], [0.0, float("nan"), 2.0], 3.0, ["a", "b", "c"]])
+def test_dnl_inl_rejects_garbled_codes(values):
+    with pytest.raises(MeasureError):
+        dnl_inl(values)

@@ -1,0 +1,84 @@
+#!/usr/bin/env python3
+"""THD at 1 kHz and 0.5 Vpp differential output, on the transistors and on the model at the same corner."""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+from model import (STAGE, THD_HARMONICS, THD_PERIODS, TONE_HZ, BenchError, SearchError, block_parameters,  # noqa: E402
+                   check_model, model_gain, model_thd, ngspice, parent_cell)
+
+from measure import MeasureError, emit, harmonics, read_table, thd_db  # noqa: E402
+
+# The ac bench's set-up: the tone's amplitude at the sensor comes from an ac point at 1 kHz in the
+# same session, then one period settles before the periods that are analysed.
+DECK = """\
+Baysonde THD on the transistors
+{stage}
+vsig sense inn dc 0 ac 1 sin(0 1m {frequency})
+rloss sense sloss 3k
+csensor sloss inp 1n
+.options reltol=1e-5
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+ac lin 1 {frequency} {frequency}
+let ratio = mag((v(outp)-v(outn))/(v(sense)-v(inn)))
+let amplitude = {peak}/ratio
+echo tone_amplitude $&amplitude
+alter @vsig[sin] = [ 0 $&amplitude {frequency} ]
+save outp outn
+tran {step} {stop} 0 {step}
+let vod = v(outp)-v(outn)
+wrdata thd.dat vod
+.endc
+.end
+"""
+
+
+def transistor_thd(folder, header, netlist):
+    period = 1 / TONE_HZ
+    stage = STAGE.format(header=header, netlist=netlist, parent=parent_cell(), root=ROOT)
+    ngspice(folder, "thd", DECK.format(stage=stage, frequency=TONE_HZ, peak=0.25, step=f"{period / 500:g}",
+                                       stop=f"{(THD_PERIODS + 1) * period:g}"))
+    table = read_table(folder / "thd.dat")
+    amplitudes = harmonics(table["time"], table["vod"], TONE_HZ, period, THD_PERIODS, THD_HARMONICS)
+    return thd_db(amplitudes), amplitudes
+
+
+def main():
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
+        header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
+        netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
+        supply = float(os.environ["SIGNOFF_VDD"])
+        temperature = float(os.environ["SIGNOFF_TEMP"])
+    except KeyError as missing:
+        sys.exit(f"thd bench: {missing} is not set")
+    except ValueError as error:
+        sys.exit(f"thd bench: {error}")
+
+    try:
+        check_model()
+        thd, amplitudes = transistor_thd(folder, header, netlist)
+        parameters, _, vicm = block_parameters(folder, header, netlist, supply, temperature)
+        gain = model_gain(folder, parameters, supply, temperature, vicm)
+        model, _ = model_thd(folder, parameters, supply, temperature, vicm, gain)
+    except (BenchError, MeasureError, SearchError) as error:
+        sys.exit(f"thd bench: {error}")
+
+    emit("transistor_tone_out_mv", 2 * amplitudes[0] * 1e3)
+    for order, amplitude in enumerate(amplitudes[1:], start=2):
+        emit(f"transistor_hd{order}_db", 20 * math.log10(amplitude / amplitudes[0]))
+    emit("transistor_thd_db", thd)
+    emit("model_thd_db", model)
+
+
+if __name__ == "__main__":
+    main()

@@ -112,6 +112,55 @@ signoff/baysonde.toml ac --corner CORNER --samples 20 -j 1`):
 | ff_hot | -9.66 to 6.00 | 3.83 | 3.00 to 5.23 |
 | ss_hot_reslow | -9.60 to 5.59 | 3.73 | 2.87 to 5.06 |
 
+## Verilog-A model
+
+model/baysonde_stage.va describes the stage and the trim DAC by the design's own equations, and
+`make build` compiles it with OpenVAF into build/model/. The pair steers its tail current by a tanh
+law, alpha of the difference reaches the outputs through the cascodes, and each output sees two
+load units to cm_sense in parallel with the output resistance of its cascode and top sources. The
+CMFB sinks the same current from both outputs until cm_sense sits at vocm. The DAC adds one step
+(two unit currents) per code about code 31.5, and while hold is high the half-step unit and the
+search load (four load units across the outputs) come in. The code and hold inputs are read
+against half the supply with a 10 mV soft edge, so the model stays continuous. Input noise, white
+and 1/f, enters as output current through the small-signal gm.
+
+| parameter | meaning | from (benches/model.py) |
+|---|---|---|
+| tail_current | pair's tail | DC gate sweep at code 32, each pair side as the folding resistors' current less the cascode's |
+| slope_factor | n in tanh(vid / 2 n UT) | tanh fit of the pair's current share over the same sweep, -24 to 24 mV |
+| alpha | cascode share of the pair's signal current | ac run at 1 kHz with the outputs shorted by 1 F |
+| load_unit | one res_high_po unit of the bridge | a copy across 10 mV at vocm |
+| output_resistance | cascode and top sources, each output | output impedance at 10 Hz, less the bridge |
+| node_capacitance | each output's own capacitance beside its 10 pF | -3 dB point of the transistors' gain |
+| gate_capacitance | each gate to ground | gate current in the shorted ac run |
+| dac_unit | one DAC unit current | DC runs at codes 32 and 36 |
+| offset | input offset | output at code 32 less the half step |
+| noise_white, noise_corner | input noise | .noise of the transistors with noiseless gate drive (model/records.py) |
+
+No parameter is a measured gain, so model_agreement compares alpha gm (2 R_L parallel r_out)
+from the blocks with the transistors' gain at 1 kHz from an ac run in the same command. The block
+decks take about 100 s a corner and the model runs take a second.
+
+Figures of `signoff sim signoff/baysonde.toml model --corner CORNER` (core extracted, other blocks
+schematic):
+
+| corner | tail (uA) | n | alpha | R_L (kOhm) | r_out (MOhm) | DAC unit (nA) | gain, transistors (dB) | gain, model (dB) | gain_error_db | thd_db (model) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 162.2 | 2.248 | 0.822 | 47.81 | 1.097 | 161.0 | 40.123 | 40.072 | 0.051 | -88.4 |
+| ss_cold | 126.1 | 2.279 | 0.823 | 52.87 | 1.171 | 125.5 | 40.160 | 40.110 | 0.050 | -85.8 |
+| ss_hot | 153.4 | 2.156 | 0.816 | 55.81 | 1.201 | 150.9 | 39.711 | 39.658 | 0.052 | -89.9 |
+| ff_hot | 204.7 | 2.172 | 0.814 | 42.45 | 1.004 | 203.1 | 39.802 | 39.759 | 0.042 | -90.3 |
+| ss_hot_reslow | 207.5 | 2.173 | 0.810 | 41.79 | 0.898 | 203.8 | 39.681 | 39.630 | 0.051 | -90.0 |
+
+The model reads about 0.05 dB low at every corner. The tanh fit over +-24 mV gives a slightly larger
+n than the slope at zero (2.248 against 2.235 at tt), because the pair sits in moderate inversion
+and steers a little more slowly than the tanh law away from balance. The output resistance of about
+1 MOhm takes 8% off the bridge's 2 R_L, so the model must carry it. Alpha here is the exact
+short-circuit share with the cascode's body effect, higher than the ac bench's gm R_F / (1 + gm R_F)
+estimate (0.794 at tt).
+
+The model's THD comes from the tanh law alone, about -88 dB. The transistors' THD is in doc/thd.md.
+
 ## Design failures met on the way
 
 ### Pseudo-resistor below the gmin floor
@@ -544,3 +593,22 @@ vod_drift_steps 0.00016 against 0.00010 and the other figures within 0.15 mV. KL
 power-up transients only, because in the dac bench's DC sweep it settled on a dead operating point.
 Runs: copies of the CI run folders under /tmp, then `signoff sim signoff/baysonde.toml trim
 --corner ss_cold --samples 20` (worst 0.164092 mV, as in CI), dac at ss_cold and noise at ss_hot.
+
+### Model bench's gate sweep with the outputs held
+The first model bench held the outputs together with a floating source, so that the CMFB kept the
+common mode and the short's current was the stage's output current, and it copied the folding and
+load units with B sources on v(xdut.foldp) and v(xdut.vocm). Every point of the gate sweep then fell
+back to gmin stepping, and seven points took 95 s at tt. Even without the short, the B-source copies
+alone forced gmin stepping at each point. The gate sweep now leaves the outputs free (they
+saturate at the sweep's ends, which the fold currents do not mind), the output short is a 1 F
+capacitor that acts in the ac run only, and the resistor units are swept in a deck of their own.
+The bench now takes 107 s at tt. Runs: `signoff sim signoff/baysonde.toml model --corner tt`, and
+its blocks deck by hand with rusage.
+
+### Model at 27 C at the hot and cold corners
+model_agreement missed at ss_hot (1.48 dB) and ss_cold (1.53 dB) in the first runs, with the model
+above the transistors when hot and below them when cold. The model decks had no .temp, so ngspice
+ran them at 27 C and $vt in the tanh law was that of 27 C, while n came from a fit at the corner's
+temperature. The model decks now set the corner's temperature, and the error is 0.05 dB at both.
+Runs: `signoff sim signoff/baysonde.toml model --corner ss_hot` and `--corner ss_cold`.
+
