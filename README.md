@@ -88,10 +88,15 @@ code.
 | latch offset, 20 samples a corner | at most 8.5 mV, and 5 mV against the search's step | 3.15 at ss_cold, sample 8 | latch | schematic (latch alone) |
 
 The stretch noise goal of 8 nV/rtHz is missed at ss_hot (8.18). The planted faults (no start-up in
-the bias, a pair drain moved in the layout script) are caught. Not built yet, and listed in
-signoff/pending: the Verilog-A model (model_agreement, THD), the logic bench and reset test, the
-OpenROAD flow on trim_fsm with its four slacks, the second circuit fault, the logic fault and the
-datasheet. Rows that are not met, and what is not built yet, are listed in signoff/pending, which
+the bias, a pair drain moved in the layout script) are caught. The Verilog-A model of the stage and
+DAC came after that run. Its bench, run alone at each locked corner (`signoff sim
+signoff/baysonde.toml model --corner CORNER`, core extracted, other blocks schematic), puts the
+model within 0.042 to 0.052 dB of the transistors' gain at 1 kHz (model_agreement, at most 0.5 dB),
+and the model's THD at 0.5 Vpp is -85.8 to -90.3 dB. A third planted fault, the bias resistor xrb
+drawn 260.4 um long instead of 206.4 um, brings the gain to 37.80 dB at tt (ac bench on a patched
+copy), so the gain row fails, and the model's tail current falls from 162.2 to 128.0 uA. Not built
+yet, and listed in signoff/pending: the logic bench and reset test, the OpenROAD flow on trim_fsm
+with its four slacks, the logic fault and the datasheet. Rows that are not met, and what is not built yet, are listed in signoff/pending, which
 CI prints.
 
 ## Running
@@ -106,8 +111,8 @@ The tests (measurement code, the loss-noise check and the FSM's own Icarus testb
 
 Both commands set up a fresh machine themselves: they install the Python packages pinned in
 requirements.txt (numpy and pytest) into the Python 3 on PATH, and build the FSM, the drawn core and
-the CMFB bench's netlist. The project also needs ngspice, Icarus Verilog, Magic (for the core's
-GDS), KLayout (for its picture), and `signoff`, the sign-off command installed on this machine. CI (.ci/run) builds everything, runs `make test`, runs
+the CMFB bench's netlist and the Verilog-A model. The project also needs ngspice, OpenVAF, Icarus
+Verilog, Magic (for the core's GDS), KLayout (for its picture), and `signoff`, the sign-off command installed on this machine. CI (.ci/run) builds everything, runs `make test`, runs
 `signoff run` on each configuration in signoff/ and prints signoff/pending. Only a run whose last
 line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the
 pending list.
@@ -115,7 +120,9 @@ pending list.
 Other targets: `make signoff` (the whole sign-off run of signoff/baysonde.toml), `make layout`
 (build/layout/core.gds and doc/core_layout.png), `make crossings` (each block's shortest bench at
 the crossings of the range that the locked corners leave out, outside CI; writes doc/crossings.md),
-`make oppoint` (writes doc/op_point.md, the operating point and noise shares at tt).
+`make oppoint` (writes doc/op_point.md, the operating point and noise shares at tt), `make thd` (THD
+on the transistors beside the model's at tt and ss_hot, outside CI; writes doc/thd.md) and `make
+records` (the model's DAC transfer and input noise spectrum at tt, into build/model/).
 
 ## Files
 
@@ -125,8 +132,9 @@ the crossings of the range that the locked corners leave out, outside CI; writes
 | layout/ | core.tcl, the Magic script that draws the core, and png.py for its picture |
 | crossings/ | the crossings configuration (outside signoff/, so CI does not run it) and run.py |
 | rtl/ | trim_fsm.sv, and trim_fsm_cosim.sv, its wrapper for d_cosim |
-| benches/ | ngspice decks, post.py (figures from each deck's data), latch offset search |
+| benches/ | ngspice decks, post.py (figures from each deck's data), latch offset search, model bench |
+| model/ | baysonde_stage.va (Verilog-A model of the stage and DAC), its THD and records benches and their configuration |
 | measure/ | measurement functions used by post.py |
 | tests/ | pytest tests, test cases, the FSM testbench, planted faults |
 | signoff/ | baysonde.toml (every row, kind models), core.toml (the drawn core, kind analog), the locked limits and the pending list |
-| doc/ | design review, design notes, operating point, crossings, layout picture |
+| doc/ | design review, design notes, operating point, crossings, THD, layout picture |

@@ -159,7 +159,10 @@ and steers a little more slowly than the tanh law away from balance. The output 
 short-circuit share with the cascode's body effect, higher than the ac bench's gm R_F / (1 + gm R_F)
 estimate (0.794 at tt).
 
-The model's THD comes from the tanh law alone, about -88 dB. The transistors' THD is in doc/thd.md.
+The model's THD comes from the tanh law alone, about -88 dB. On the transistors `make thd` gives
+-69.8 dB at tt and -59.3 dB at ss_hot (doc/thd.md), with HD3 the larger harmonic at both, so the
+model has no share in the distortion that the transistors show. The thd row judges the model.
+
 
 ## Design failures met on the way
 
@@ -611,4 +614,12 @@ above the transistors when hot and below them when cold. The model decks had no 
 ran them at 27 C and $vt in the tanh law was that of 27 C, while n came from a fit at the corner's
 temperature. The model decks now set the corner's temperature, and the error is 0.05 dB at both.
 Runs: `signoff sim signoff/baysonde.toml model --corner ss_hot` and `--corner ss_cold`.
+
+### THD of the transistors at ss_hot
+`make thd` at 063ffee gives -59.3 dB on the transistors at ss_hot (HD2 -65.5 dB, HD3 -60.5 dB),
+above the -60 dB that the thd row sets for the model, against -69.8 dB at tt. The model gives -89.9
+dB at the same corner. Its tanh law puts the pair's own HD3 near -90 dB at this swing, so the
+distortion comes from the fold and the outputs at 1.7 V and 85 C, and the model does not describe
+it. The cause within the fold has not been traced yet, and nothing has been changed. Run: `make thd`
+(thd bench of model/records.toml at tt and ss_hot).
 
