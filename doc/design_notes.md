@@ -159,6 +159,13 @@ and steers a little more slowly than the tanh law away from balance. The output 
 short-circuit share with the cascode's body effect, higher than the ac bench's gm R_F / (1 + gm R_F)
 estimate (0.794 at tt).
 
+`make records` runs the model at tt for the datasheet and writes build/model/dac_transfer.csv and
+build/model/noise_spectrum.csv. The transistors' gate-referred noise fits 4.84 nV/rtHz white with
+a 1/f corner at 618 Hz (within 2% from 10 Hz to 100 kHz), and the model then reads 6.89 nV/rtHz at
+1 kHz referred to the sensor, beside 7.07 from the noise bench's worst code. One code cancels
+281.5 uV at the input, and the tanh law bends the transfer by at most 0.023 steps of INL and 0.004
+steps of DNL. The model has no mismatch, so these are the DAC's systematic shape only.
+
 The model's THD comes from the tanh law alone, about -88 dB. On the transistors `make thd` gives
 -69.8 dB at tt and -59.3 dB at ss_hot (doc/thd.md), with HD3 the larger harmonic at both, so the
 model has no share in the distortion that the transistors show. The thd row judges the model.
