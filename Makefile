@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIG := signoff/baysonde.toml
 
-.PHONY: all deps build layout test whole signoff oppoint crossings datasheet flow clean
+.PHONY: all deps build layout test whole signoff oppoint crossings datasheet flow thd records clean
 
 all: build
 
@@ -70,6 +70,13 @@ crossings: deps build
 # trim_fsm through the stock ORFS flow into build/flow
 flow:
 	bash flow/run.sh
+# THD on the transistors beside the model at tt and ss_hot, outside CI; writes doc/thd.md
+thd: deps build
+	$(PYTHON) model/report.py thd
+
+# the model's DAC transfer and noise spectrum at tt, into build/model/
+records: deps build
+	$(PYTHON) model/report.py records
 
 clean:
 	rm -rf build

@@ -101,12 +101,24 @@ core.
 | cmfb_phase_margin_fast_hot_low_supply | at least 55 deg | 78.46 | ff_hot vdd=1.7 | 78.46 to 78.46 | extracted core |
 <!-- end of results table -->
 
-The stretch noise goal of 8 nV/rtHz is missed at ss_hot (8.18). The planted faults (no start-up in
-the bias, a pair drain moved in the layout script) are caught, and so is the logic fault (the
-search's last decision stored with the wrong sign), which fails 52 search checks and 1685 checks
-of the FSM testbench in the logic bench on a patched copy. Not built yet, and listed in signoff/pending: the Verilog-A model (model_agreement,
-THD), the second circuit fault and the datasheet. Rows that are not met, and what is not built yet, are listed in signoff/pending, which
-CI prints.
+The stretch noise goal of 8 nV/rtHz is missed at ss_hot (8.18). The planted faults of that run
+(no start-up in the bias, a pair drain moved in the layout script) are caught.
+
+Later commits added the Verilog-A model, the logic bench and the flow, whose figures are not yet
+from a clean-clone run. The model bench, run alone at each locked corner (`signoff sim
+signoff/baysonde.toml model --corner CORNER`, core extracted, other blocks schematic), puts the
+model within 0.042 to 0.052 dB of the transistors' gain at 1 kHz (model_agreement, at most 0.5 dB),
+and the model's THD at 0.5 Vpp is -85.8 to -90.3 dB. On the transistors THD reads -69.8 dB at tt
+and -59.3 dB at ss_hot (`make thd`, doc/thd.md). The logic bench (`signoff sim
+signoff/baysonde.toml logic`) runs 148 searches with no failed check and no unknown output after
+reset, and the flow (`signoff sim signoff/baysonde.toml flow`) routes trim_fsm with no violation,
+setup slack 997.95 ns (slow) and 999.30 ns (fast) and hold slack 0.209 ns (slow) and 0.127 ns
+(fast). Two more planted faults were each checked on a patched copy: the bias resistor xrb drawn
+260.4 um long instead of 206.4 um (gain 37.80 dB at tt, so the gain row fails, and the model's tail
+current falls from 162.2 to 128.0 uA), and the search's last decision stored with the wrong sign
+(52 failed search checks in the logic bench). The logic bench still runs against a stand-in stage
+model (model/stage_standin.va), not the model above. Rows that are not met, and what is not
+finished, are listed in signoff/pending, which CI prints.
 
 ## Running
 
@@ -122,6 +134,9 @@ Both commands set up a fresh machine themselves: they install the Python package
 requirements.txt (numpy and pytest) into the Python 3 on PATH, and build the FSM, the drawn core and
 the CMFB bench's netlist. The project also needs ngspice, Icarus Verilog, OpenVAF, Magic (for the
 core's GDS), KLayout (for its picture), OpenROAD with its flow in $FLOW_HOME (for trim_fsm), and `signoff`, the sign-off command installed on this machine. CI (.ci/run) builds everything, runs `make test`, runs
+
+the CMFB bench's netlist and the Verilog-A model. The project also needs ngspice, OpenVAF, Icarus
+Verilog, Magic (for the core's GDS), KLayout (for its picture), and `signoff`, the sign-off command installed on this machine. CI (.ci/run) builds everything, runs `make test`, runs
 `signoff run` on each configuration in signoff/ and prints signoff/pending. Only a run whose last
 line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the
 pending list.
@@ -131,6 +146,10 @@ Other targets: `make signoff` (the whole sign-off run of signoff/baysonde.toml),
 the crossings of the range that the locked corners leave out, outside CI; writes doc/crossings.md),
 `make oppoint` (writes doc/op_point.md, the operating point and noise shares at tt), `make flow`
 (the ORFS flow on trim_fsm into build/flow, with its slacks).
+
+`make oppoint` (writes doc/op_point.md, the operating point and noise shares at tt), `make thd` (THD
+on the transistors beside the model's at tt and ss_hot, outside CI; writes doc/thd.md) and `make
+records` (the model's DAC transfer and input noise spectrum at tt, into build/model/).
 
 ## Files
 
@@ -143,7 +162,10 @@ the crossings of the range that the locked corners leave out, outside CI; writes
 | model/ | stage_standin.va, the stand-in stage and DAC for the logic bench |
 | flow/ | ORFS configuration, SDC and scripts for trim_fsm on sky130hd |
 | benches/ | ngspice decks, post.py (figures from each deck's data), latch offset search, logic bench |
+
+| benches/ | ngspice decks, post.py (figures from each deck's data), latch offset search, model bench |
+| model/ | baysonde_stage.va (Verilog-A model of the stage and DAC), its THD and records benches and their configuration |
 | measure/ | measurement functions used by post.py |
 | tests/ | pytest tests, test cases, the FSM testbench, planted faults |
 | signoff/ | baysonde.toml (every row, kind models), core.toml (the drawn core, kind analog), the locked limits and the pending list |
-| doc/ | design review, design notes, operating point, crossings, layout picture |
+| doc/ | design review, design notes, operating point, crossings, THD, layout picture |
