@@ -6,6 +6,7 @@ import os
 import re
 import subprocess
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -326,6 +327,33 @@ def model_thd(folder, parameters, supply, temperature, vicm, gain):
     return thd_db(amplitudes), amplitudes[0]
 
 
+@dataclass(frozen=True)
+class SignoffRun:
+    """What signoff gives a command bench: its folder, the kit's header, the netlist and the corner."""
+
+    folder: Path
+    header: Path
+    netlist: Path
+    corner: str
+    supply: float
+    temperature: float
+
+
+def signoff_run(bench):
+    """The run's settings from signoff's environment; the bench stops if one is missing or garbled."""
+    try:
+        return SignoffRun(folder=Path(os.environ["SIGNOFF_DIR"]).resolve(),
+                          header=Path(os.environ["SIGNOFF_HEADER"]).resolve(),
+                          netlist=Path(os.environ["SIGNOFF_NETLIST"]).resolve(),
+                          corner=os.environ["SIGNOFF_CORNER"],
+                          supply=float(os.environ["SIGNOFF_VDD"]),
+                          temperature=float(os.environ["SIGNOFF_TEMP"]))
+    except KeyError as missing:
+        sys.exit(f"{bench} bench: {missing} is not set")
+    except ValueError as error:
+        sys.exit(f"{bench} bench: {error}")
+
+
 def check_model():
     if not OSDI.exists():
         raise BenchError(f"{OSDI.relative_to(ROOT)} is missing: run make build")
@@ -334,17 +362,8 @@ def check_model():
 
 
 def main():
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
-        header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
-        netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
-        supply = float(os.environ["SIGNOFF_VDD"])
-        temperature = float(os.environ["SIGNOFF_TEMP"])
-    except KeyError as missing:
-        sys.exit(f"model bench: {missing} is not set")
-    except ValueError as error:
-        sys.exit(f"model bench: {error}")
-
+    run = signoff_run("model")
+    folder, header, netlist, supply, temperature = run.folder, run.header, run.netlist, run.supply, run.temperature
     try:
         check_model()
         parameters, transistors, vicm = block_parameters(folder, header, netlist, supply, temperature)

@@ -2,7 +2,6 @@
 """DAC transfer and input noise spectrum of the model, with its parameters from the block decks."""
 
 import math
-import os
 import sys
 from pathlib import Path
 
@@ -12,7 +11,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
 from model import (LOAD_CAPACITANCE, MODEL_STAGE, OSDI, SENSOR_CAPACITANCE, SENSOR_LOSS, STAGE, BenchError,  # noqa: E402
-                   SearchError, block_parameters, check_model, model_card, ngspice, parent_cell)
+                   SearchError, block_parameters, check_model, model_card, ngspice, parent_cell, signoff_run)
 
 from measure import (MeasureError, density_at, dnl_inl, emit, read_table, white_flicker,  # noqa: E402
                      zero_crossing)
@@ -20,50 +19,42 @@ from measure import (MeasureError, density_at, dnl_inl, emit, read_table, white_
 CODES = 64
 NULL_SWEEP = (-15e-3, 15e-3, 0.05e-3)
 
-# Gate-referred noise of the transistors: the gates are driven by noiseless sources.
-TRANSISTOR_NOISE = """\
-Baysonde input noise of the transistors, referred to the gates
+# Input noise of the stage: output noise over the gain from the input source, in one deck shape
+NOISE = """\
+Baysonde input noise: {title}
 {stage}
+{inputs}
+
+.control
+{load}
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+noise v(outp,outn) {source} dec {points} 10 100k
+setplot previous
+wrdata {name}.dat inoise_spectrum
+.endc
+.end
+"""
+
+# the transistors referred to the gates, which are driven by noiseless sources
+TRANSISTOR_INPUTS = """\
 vid id 0 dc 0 ac 1
 bgatep inp 0 v=v(xdut.vicm)+v(id)/2
 bgaten inn 0 v=v(xdut.vicm)-v(id)/2
 * KLU gives wrong noise, so the sparse solver is used here.
 .options sparse
-.options itl1=400 itl2=400
+.options itl1=400 itl2=400"""
 
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-noise v(outp,outn) vid dec 10 10 100k
-setplot previous
-wrdata gate_noise.dat inoise_spectrum
-.endc
-.end
-"""
-
-# as benches/noise.sp: the loss resistor is noiseless, and 1 GOhm sets the gates' DC level
-MODEL_NOISE = """\
-Baysonde model: input noise referred to the sensor
-{stage}
+# the model referred to the sensor, as benches/noise.sp: the loss resistor is noiseless, and
+# 1 GOhm sets the gates' DC level
+MODEL_INPUTS = """\
 vcm cm 0 {vicm}
 rgatep cm inp 1e9 noisy=0
 rgaten cm inn 1e9 noisy=0
 vsig sense inn dc 0 ac 1
 rloss sense sloss {loss} noisy=0
-csensor sloss inp {sensor}
-
-.control
-pre_osdi {osdi}
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-noise v(outp,outn) vsig dec 20 10 100k
-setplot previous
-wrdata model_noise.dat inoise_spectrum
-.endc
-.end
-"""
+csensor sloss inp {sensor}"""
 
 MODEL_CODES = """\
 Baysonde model: input that each code cancels, hold low
@@ -102,7 +93,9 @@ def stage(parameters, supply, temperature):
 
 def noise_parameters(folder, header, netlist):
     deck = STAGE.format(header=header, netlist=netlist, parent=parent_cell(), root=ROOT)
-    ngspice(folder, "gate_noise", TRANSISTOR_NOISE.format(stage=deck))
+    ngspice(folder, "gate_noise", NOISE.format(title="transistors, referred to the gates", stage=deck,
+                                               inputs=TRANSISTOR_INPUTS, load="", source="vid", points=10,
+                                               name="gate_noise"))
     table = read_table(folder / "gate_noise.dat")
     white, corner = white_flicker(table["frequency"], table["inoise_spectrum"])
     return {"noise_white": white, "noise_corner": corner}
@@ -122,9 +115,11 @@ def dac_transfer(folder, parameters, supply, temperature, vicm):
 
 
 def model_noise(folder, parameters, supply, temperature, vicm):
-    ngspice(folder, "model_noise", MODEL_NOISE.format(
-        stage=stage(parameters, supply, temperature), vicm=vicm, osdi=OSDI, loss=SENSOR_LOSS,
-        sensor=SENSOR_CAPACITANCE))
+    inputs = MODEL_INPUTS.format(vicm=vicm, loss=SENSOR_LOSS, sensor=SENSOR_CAPACITANCE)
+    ngspice(folder, "model_noise", NOISE.format(title="model, referred to the sensor",
+                                                stage=stage(parameters, supply, temperature), inputs=inputs,
+                                                load=f"pre_osdi {OSDI}", source="vsig", points=20,
+                                                name="model_noise"))
     table = read_table(folder / "model_noise.dat")
     return table["frequency"], table["inoise_spectrum"]
 
@@ -136,17 +131,9 @@ def write_csv(path, title, names, rows):
 
 
 def main():
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
-        header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
-        netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
-        corner = os.environ["SIGNOFF_CORNER"]
-        supply = float(os.environ["SIGNOFF_VDD"])
-        temperature = float(os.environ["SIGNOFF_TEMP"])
-    except KeyError as missing:
-        sys.exit(f"records bench: {missing} is not set")
-    except ValueError as error:
-        sys.exit(f"records bench: {error}")
+    run = signoff_run("records")
+    folder, header, netlist, corner = run.folder, run.header, run.netlist, run.corner
+    supply, temperature = run.supply, run.temperature
 
     try:
         check_model()

@@ -2,7 +2,6 @@
 """THD at 1 kHz and 0.5 Vpp differential output, on the transistors and on the model at the same corner."""
 
 import math
-import os
 import sys
 from pathlib import Path
 
@@ -10,7 +9,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
 from model import (STAGE, THD_HARMONICS, THD_PERIODS, TONE_HZ, BenchError, SearchError, block_parameters,  # noqa: E402
-                   check_model, model_gain, model_thd, ngspice, parent_cell)
+                   check_model, model_gain, model_thd, ngspice, parent_cell, signoff_run)
 
 from measure import MeasureError, emit, harmonics, read_table, thd_db  # noqa: E402
 
@@ -53,16 +52,8 @@ def transistor_thd(folder, header, netlist):
 
 
 def main():
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
-        header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
-        netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
-        supply = float(os.environ["SIGNOFF_VDD"])
-        temperature = float(os.environ["SIGNOFF_TEMP"])
-    except KeyError as missing:
-        sys.exit(f"thd bench: {missing} is not set")
-    except ValueError as error:
-        sys.exit(f"thd bench: {error}")
+    run = signoff_run("thd")
+    folder, header, netlist, supply, temperature = run.folder, run.header, run.netlist, run.supply, run.temperature
 
     try:
         check_model()
