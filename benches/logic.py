@@ -6,23 +6,50 @@ import subprocess
 import sys
 from pathlib import Path
 
+from latchsearch import divider_share
 from logiccheck import LAST_CODE, MIDDLE, Search, beyond_span, check_search, ideal_code, read_record, read_testbench_summary
 from measure import MeasureError
 
 ROOT = Path(__file__).resolve().parents[1]
-MODEL = ROOT / "model" / "stage_standin.va"
-MODEL_NAME = "stage_standin"
+MODEL = ROOT / "model" / "baysonde_stage.va"
+MODEL_NAME = "baysonde_stage"
 FSM_SOURCES = [ROOT / "rtl" / "trim_fsm.sv", ROOT / "rtl" / "trim_fsm_cosim.sv"]
 TESTBENCH = ROOT / "tests" / "logic" / "trim_fsm_tb.sv"
 
 SUPPLY = 1.8
+TEMPERATURE = 27
 GATE_BIAS = 0.44
 PERIOD = 20e-6
 CLOCK_LIMIT = 10
 
-# Stage at tt: 40 dB, and the 8.82 mV span of the dac bench at tt over 31.5 codes
-GAIN = 100.0
-STEP = 0.28e-3
+# The model's parameters at tt as the model bench printed them from the block decks, core extracted
+# (signoff sim signoff/baysonde.toml model --corner tt, commit 9623816). Its offset is left out:
+# each deck sets its own. vocm's share comes from the divider in spice/bias.spice, as there.
+PARAMETERS = {
+    "tail_current": 162.16e-6, "slope_factor": 2.2483, "alpha": 0.8222, "load_unit": 47.813e3,
+    "output_resistance": 1.0972e6, "node_capacitance": 1.4249e-12, "gate_capacitance": 236.47e-12,
+    "vocm_share": divider_share((ROOT / "spice" / "bias.spice").read_text()), "dac_unit": 161.04e-9,
+}
+
+BOLTZMANN = 1.380649e-23
+CHARGE = 1.602176634e-19
+
+
+def input_step(parameters, temperature=TEMPERATURE):
+    """DAC step at the input (V per code): one step of current over the pair's gm into the fold."""
+    thermal = BOLTZMANN * (temperature + 273.15) / CHARGE
+    gm = parameters["alpha"] * parameters["tail_current"] / (2 * parameters["slope_factor"] * thermal)
+    return 2 * parameters["dac_unit"] / gm
+
+
+def search_step(parameters):
+    """vod per code while hold is high: one step of current into the load bridge, the search load
+    of four units across the outputs and the output resistance."""
+    load = parameters["load_unit"]
+    return 2 * parameters["dac_unit"] / (1 / load + 1 / parameters["output_resistance"])
+
+
+STEP = input_step(PARAMETERS)
 
 # Worst latch offset of the latch bench (ss_cold, 20 samples, sample 8) in DAC steps, through the
 # search's least vod per code (whole bench, ss_cold), so that it is the same share of a step here.
@@ -83,8 +110,8 @@ bcode0 code0 0 v={supply}*v(c0)
 bhold hold 0 v={supply}*v(h)
 
 * stage and DAC
-nstage inp inn outp outn vdd 0 hold code0 code1 code2 code3 code4 code5 stage
-.model stage {model} gain={gain} step={step} offset={stage_offset}
+nstage vdd 0 inp inn outp outn hold code0 code1 code2 code3 code4 code5 stage
+.model stage {model} {parameters} offset={model_offset}
 cloadp outp 0 10p
 cloadn outn 0 10p
 
@@ -178,7 +205,8 @@ def main():
     # searches around the model
     failures = 0
     searches_run = 0
-    latch_volts = LATCH_SHARE * GAIN * STEP
+    latch_volts = LATCH_SHARE * search_step(PARAMETERS)
+    card = " ".join(f"{name}={value:.6g}" for name, value in PARAMETERS.items())
     for setting in DECKS:
         name = setting["name"]
         inputs = inputs_for(setting)
@@ -187,7 +215,7 @@ def main():
         deck.write_text(DECK.format(
             name=name, osdi=osdi, supply=SUPPLY, half_period=f"{PERIOD / 2 - 5e-9:.9g}", period=PERIOD,
             reset=reset, inputs=drive, gate_bias=GATE_BIAS, threshold=SUPPLY / 2, vvp=vvp, model=MODEL_NAME,
-            gain=GAIN, step=STEP, stage_offset=setting["stage_offset"],
+            parameters=card, model_offset=f"{-setting['stage_offset']:.6g}",
             latch_offset=f"{setting['latch_sign'] * latch_volts:.6g}", stop=f"{stop:.9g}"))
 
         code, log = run(["ngspice", "-b", deck.name], folder)

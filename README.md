@@ -110,15 +110,14 @@ signoff/baysonde.toml model --corner CORNER`, core extracted, other blocks schem
 model within 0.042 to 0.052 dB of the transistors' gain at 1 kHz (model_agreement, at most 0.5 dB),
 and the model's THD at 0.5 Vpp is -85.8 to -90.3 dB. On the transistors THD reads -69.8 dB at tt
 and -59.3 dB at ss_hot (`make thd`, doc/thd.md). The logic bench (`signoff sim
-signoff/baysonde.toml logic`) runs 148 searches with no failed check and no unknown output after
-reset, and the flow (`signoff sim signoff/baysonde.toml flow`) routes trim_fsm with no violation,
+signoff/baysonde.toml logic`) runs 148 searches against the model with no failed check and no
+unknown output after reset, and the flow (`signoff sim signoff/baysonde.toml flow`) routes trim_fsm with no violation,
 setup slack 997.95 ns (slow) and 999.30 ns (fast) and hold slack 0.209 ns (slow) and 0.127 ns
 (fast). Two more planted faults were each checked on a patched copy: the bias resistor xrb drawn
 260.4 um long instead of 206.4 um (gain 37.80 dB at tt, so the gain row fails, and the model's tail
 current falls from 162.2 to 128.0 uA), and the search's last decision stored with the wrong sign
-(52 failed search checks in the logic bench). The logic bench still runs against a stand-in stage
-model (model/stage_standin.va), not the model above. Rows that are not met, and what is not
-finished, are listed in signoff/pending, which CI prints.
+(52 failed search checks in the logic bench). Rows that are not met, and what is not finished, are
+listed in signoff/pending, which CI prints.
 
 ## Running
 
@@ -159,11 +158,8 @@ records` (the model's DAC transfer and input noise spectrum at tt, into build/mo
 | layout/ | core.tcl, the Magic script that draws the core, and png.py for its picture |
 | crossings/ | the crossings configuration (outside signoff/, so CI does not run it) and run.py |
 | rtl/ | trim_fsm.sv, and trim_fsm_cosim.sv, its wrapper for d_cosim |
-| model/ | stage_standin.va, the stand-in stage and DAC for the logic bench |
 | flow/ | ORFS configuration, SDC and scripts for trim_fsm on sky130hd |
-| benches/ | ngspice decks, post.py (figures from each deck's data), latch offset search, logic bench |
-
-| benches/ | ngspice decks, post.py (figures from each deck's data), latch offset search, model bench |
+| benches/ | ngspice decks, post.py (figures from each deck's data), latch offset search, model bench, logic bench |
 | model/ | baysonde_stage.va (Verilog-A model of the stage and DAC), its THD and records benches and their configuration |
 | measure/ | measurement functions used by post.py |
 | tests/ | pytest tests, test cases, the FSM testbench, planted faults |

@@ -114,17 +114,22 @@ signoff/baysonde.toml ac --corner CORNER --samples 20 -j 1`):
 
 ## Trim logic
 
-The logic bench (benches/logic.py) runs trim_fsm in Icarus through d_cosim against a
-behavioural stage and latch, so that we can try many offsets in a few seconds. Until the
-Verilog-A model of the stage lands, model/stage_standin.va stands in for it with the same ports.
-It has a gain of 100 and a DAC step of 0.28 mV at the input (the 8.82 mV span of the dac bench at
-tt over 31.5 codes). A higher code steers more units into outp, so vod rises with the code, as in
-the core. The search then clears a bit when cmp is high, and the half-step unit that is on while
-hold is high makes the search land on the nearest code rather than the one below.
+The logic bench (benches/logic.py) runs trim_fsm in Icarus through d_cosim against the Verilog-A
+model of the stage and DAC (model/baysonde_stage.va) and a behavioural latch, so that we can try
+many offsets in a few seconds. The model takes the parameters that the model bench fitted at tt
+from the block decks, core extracted (`signoff sim signoff/baysonde.toml model --corner tt` at
+9623816): 162.16 uA tail, slope factor 2.248, alpha 0.822, load unit 47.81 kOhm, output
+resistance 1.097 MOhm, DAC unit 161.04 nA. That gives a DAC step of 0.281 mV at the input and
+14.8 mV of vod per code while hold is high, with the search load across the outputs. A higher code
+steers more units into outp, so vod rises with the code, as in the core. The search then clears a
+bit when cmp is high, and the half-step unit that is on while hold is high makes the search land
+on the nearest code rather than the one below. Until 9623816 a stand-in with a fixed gain of 100
+and no search load took the model's place.
 
 The latch decides vod against a fixed offset. We take the worst offset of the latch bench
 (3.15 mV at ss_cold, 20 samples, sample 8) and divide it by the search's least vod per code
-(12.78 mV at ss_cold, whole bench), so the latch is off by 0.25 step. One deck runs with that
+(12.78 mV at ss_cold, whole bench), so the latch is off by 0.25 step, 3.64 mV at the model's
+14.8 mV per code. One deck runs with that
 offset positive and each code's centre at the input, and the other with it negative, a 1.3 mV
 stage offset and each threshold between codes at the input. Both also try 9, 9.5, 12 and 20 mV
 and just past each end of the span, either sign. Every search must raise done within 10 clocks,
@@ -137,7 +142,7 @@ search checks (every search beyond the span among them) and 1685 testbench check
 
 | figure | value | run |
 |---|---|---|
-| searches, failed checks | 148, 0 | `signoff sim signoff/baysonde.toml logic --out /tmp/logic_run`, 9 s |
+| searches, failed checks | 148, 0 | `signoff sim signoff/baysonde.toml logic --out /tmp/logic_run`, 11 s, model/baysonde_stage.va |
 | unknown outputs after reset | 0 | same run |
 | route violations | 0 | `signoff sim signoff/baysonde.toml flow --out /tmp/logic_flow_run`, 77 s |
 | setup slack, slow and fast | 997.95 and 999.30 ns | same run |
