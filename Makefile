@@ -7,16 +7,22 @@ CONFIG := signoff/baysonde.toml
 
 all: build
 
-build: build/layout/core.gds build/trim_fsm.vvp build/cmfb/baysonde_cut.spice build/model/baysonde_stage.osdi
+build: build/layout/core.gds build/layout/core_merged.spice build/trim_fsm.vvp build/cmfb/baysonde_cut.spice build/model/baysonde_stage.osdi
 
 # the drawn core, and its picture for doc/ (make layout; the build needs only the GDS)
-layout: build/layout/core.gds doc/core_layout.png
+layout: build/layout/core.gds build/layout/core_merged.spice doc/core_layout.png
 
 build/layout/core.gds: layout/core.tcl
 	@mkdir -p build/layout
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/core.tcl > build/layout/magic.log 2>&1
 	@test -s $@ || { tail -5 build/layout/magic.log; exit 1; }
+
+# the extraction that the benches simulate: flat, parallel devices merged (signoff judges it against the schematic)
+build/layout/core_merged.spice: build/layout/core.gds layout/extract.tcl layout/merged_netlist.py spice/core.spice
+	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/extract.tcl > extract.log 2>&1
+	@test -s build/layout/core_flat.spice || { tail -5 build/layout/extract.log; exit 1; }
+	$(PYTHON) layout/merged_netlist.py build/layout/core_flat.spice spice/core.spice $@
 
 doc/core_layout.png: build/layout/core.gds layout/png.py
 	klayout -b -r layout/png.py -rd gds=$< -rd png=$@
