@@ -13,8 +13,10 @@ csensor sloss inp 1n
 .tran 0.1u {t_sweep+262u} 0 1u
 .save v(vdd) v(rst_n) v(outp) v(outn) v(inp) v(inn) v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
 
+* ngspice cuts trtol from 7 to 1 for any XSPICE A device; the bridges and d_cosim need no less than 7.
 .control
 set num_threads=1
+set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 run
