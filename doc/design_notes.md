@@ -118,8 +118,8 @@ The logic bench (benches/logic.py) runs trim_fsm in Icarus through d_cosim again
 model of the stage and DAC (model/baysonde_stage.va) and a behavioural latch, so that we can try
 many offsets in a few seconds. The model takes the parameters that the model bench fitted at tt
 from the block decks, core extracted (`signoff sim signoff/baysonde.toml model --corner tt` at
-9623816): 162.16 uA tail, slope factor 2.248, alpha 0.822, load unit 47.81 kOhm, output
-resistance 1.097 MOhm, DAC unit 161.04 nA. That gives a DAC step of 0.281 mV at the input and
+56f1d43): 162.16 uA tail, slope factor 2.245, alpha 0.801, load unit 47.81 kOhm, output
+resistance 1.297 MOhm, DAC unit 160.99 nA. That gives a DAC step of 0.288 mV at the input and
 14.8 mV of vod per code while hold is high, with the search load across the outputs. A higher code
 steers more units into outp, so vod rises with the code, as in the core. The search then clears a
 bit when cmp is high, and the half-step unit that is on while hold is high makes the search land
@@ -128,7 +128,7 @@ and no search load took the model's place.
 
 The latch decides vod against a fixed offset. We take the worst offset of the latch bench
 (3.15 mV at ss_cold, 20 samples, sample 8) and divide it by the search's least vod per code
-(12.78 mV at ss_cold, whole bench), so the latch is off by 0.25 step, 3.64 mV at the model's
+(12.78 mV at ss_cold, whole bench), so the latch is off by 0.25 step, 3.66 mV at the model's
 14.8 mV per code. One deck runs with that
 offset positive and each code's centre at the input, and the other with it negative, a 1.3 mV
 stage offset and each threshold between codes at the input. Both also try 9, 9.5, 12 and 20 mV
@@ -689,3 +689,60 @@ distortion comes from the fold and the outputs at 1.7 V and 85 C, and the model 
 it. The cause within the fold has not been traced yet, and nothing has been changed. Run: `make thd`
 (thd bench of model/records.toml at tt and ss_hot).
 
+### Sign-off run over 30 minutes again
+The clean-clone CI run at 9623816, the first with the model, logic and flow, took 2741 s. A local
+`signoff run signoff/baysonde.toml` at 9623816 spent 48.6 min in the spec group (with other runs
+on the machine) and 283 s in the faults. Its run folders showed the 140 power-up transients of trim
+and trim_skew at 90 to 200 s each, and the dac and noise benches at 9 to 11 min a corner. The
+extracted core held 1086 devices, one for each finger of the pair, against 168 in the schematic.
+With rusage, the trim transient at tt took 87 s in ngspice on that netlist and 14 s with the core
+as schematic, over the same 2700 time points. Two changes:
+
+- The core is now extracted by our own script (layout/extract.tcl): Magic with signoff's settings on
+  a flattened copy, with `ext2spice merge conservative`, so that the 944 parallel fingers and
+  dummies become four devices. The kit scales mismatch by 1/sqrt(l w mult), and ngspice's m leaves
+  mult at 1, so layout/merged_netlist.py gives each merged device both mult and m. signoff/core.toml
+  names the netlist as extracted, and its LVS matches it against the schematic (172 devices) beside
+  the layout; the wiring capacitance is Magic's 34172 fF. Flattening matters: extracted as drawn
+  in its subcells, the pair's n-well lost its 19.4 pF to the substrate. The trim transient at tt
+  takes 19 s, with the same residual (0.11906 mV). At ss_hot over 20 samples the worst residual is
+  0.2097 mV (sample 14) against 0.1977 mV before, as the pair's mismatch is now one draw for the
+  merged device instead of one per finger.
+- ngspice lowers trtol from 7 to 1 when a circuit holds an XSPICE A device. The trim and whole decks
+  set xtrtol=7, which takes the trim transient at tt from 4156 to 2700 time points, with the same
+  residual to five digits. In whole at tt every figure is unchanged except vod_drift_steps, which
+  reads 0.00042 against 0.00020 after a 1 us ramp: the drift figure's numerical floor, against a
+  limit of 0.02.
+
+With both, `signoff sim signoff/baysonde.toml dac --corner tt` takes 92 s against about 600 s, and
+the model bench at tt 41 s against 167 s. Runs: copies of the local run folders with rusage, and
+`signoff sim signoff/baysonde.toml trim --corner tt --samples 0` and `whole --corner tt` on each
+netlist and setting.
+
+### Stretch noise at ss_hot
+noise_stretch read 8.18 nV/rtHz at ss_hot (worst of codes 0, 31 and 63), against 8. A breakdown of
+.noise at ss_hot, code 32, schematic, gave the pair 57% of the output noise power, the cascodes 12%,
+the fixed top sources 11%, the folding resistors 11% and the DAC 5%. Each attempt was run with
+`signoff sim signoff/baysonde.toml noise --corner ss_hot`, core extracted.
+
+| attempt | change | en_1k_nv at ss_hot |
+|---|---|---|
+| 1 | top-source degeneration doubled (xrtp, xrtn 7.3 kOhm; xrtop in the replica likewise) | 8.018 |
+| 2 | four folding units a side instead of five, R_F up by 25%, with the replicas in bias | 7.799 |
+| 3 | cascodes at l=20 instead of 10, with their replicas xnr and xnf in bias | 8.095 |
+| 4 | attempts 1 and 3 together | 7.921 |
+
+Attempt 2 met the row, but the dac bench then lost its operating point at tt: in the sweep at code
+0 the point at -1 mV fell back to gmin stepping and landed on vod = 0, so no span was measured
+(`signoff sim signoff/baysonde.toml ac dac cmfb --corner tt,ss_cold,ss_hot,ff_hot,ss_hot_reslow`).
+The higher fold node also takes output swing. We kept attempt 4. The longer cascodes lower alpha
+from about 0.79 to 0.75 to 0.77, so the gain's lowest figure falls from 39.64 to 39.40 dB (ff_hot at
+1.7 V), and the doubled replica degeneration lowers top_bias at ss_cold from 0.248 to 0.121 V, 5.5
+kT/q on xntop, which stays saturated. The fixed part then carries 34.97 uA and the CMFB part 3.60 uA
+at tt (36.07 and 2.59 before). On attempt 4, at the five corners with the core extracted: noise 6.49
+to 7.92, gain 39.40 to 40.08 dB, bandwidth 120.6 to 166.2 kHz, CMFB margin 67.7 to 84.9 degrees,
+DAC span 7.72 mV at least, start-up 10.5 us at most, supply 299.2 uA at tt, residual offset 0.2147 mV
+at most over 100 samples, residual with skew 0.1757 mV at most, vod_drift_steps 0.0034 at most (ss_hot_reslow)
+at the nominal supply. Runs: `signoff sim signoff/baysonde.toml ac dac cmfb noise --corner
+tt,ss_cold,ss_hot,ff_hot,ss_hot_reslow`, the same for whole, startup, supply and pseudo, trim with
+`--samples 20` and trim_skew.
