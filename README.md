@@ -10,7 +10,9 @@ DAC, a StrongARM latch and a successive-approximation FSM null the offset in nin
 50 kHz, while a switch holds each gate at its bias.
 
 Every block is transistors. The core (input pair, load bridge and DAC unit array) is drawn in Magic
-from the kit's device generators, and every bench that includes it simulates its extracted netlist.
+from the kit's device generators, and every bench that includes it simulates its extracted netlist
+(Magic on the flattened layout, parallel fingers merged; signoff/core.toml matches it against the
+schematic).
 The other blocks are simulated from their schematics with estimated wire loads between blocks.
 
 ![core layout](doc/core_layout.png)
@@ -130,32 +132,29 @@ The tests (measurement code, the loss-noise check and the FSM's own Icarus testb
     make test
 
 Both commands set up a fresh machine themselves: they install the Python packages pinned in
-requirements.txt (numpy and pytest) into the Python 3 on PATH, and build the FSM, the drawn core and
-the CMFB bench's netlist. The project also needs ngspice, Icarus Verilog, OpenVAF, Magic (for the
-core's GDS), KLayout (for its picture), OpenROAD with its flow in $FLOW_HOME (for trim_fsm), and `signoff`, the sign-off command installed on this machine. CI (.ci/run) builds everything, runs `make test`, runs
-
-the CMFB bench's netlist and the Verilog-A model. The project also needs ngspice, OpenVAF, Icarus
-Verilog, Magic (for the core's GDS), KLayout (for its picture), and `signoff`, the sign-off command installed on this machine. CI (.ci/run) builds everything, runs `make test`, runs
-`signoff run` on each configuration in signoff/ and prints signoff/pending. Only a run whose last
-line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the
-pending list.
+requirements.txt into the Python 3 on PATH, and build the FSM, the drawn core and its merged
+extraction, the CMFB bench's netlist and the Verilog-A model. The project also needs ngspice,
+OpenVAF, Icarus Verilog, Magic (for the core's GDS and its extraction), KLayout (for its picture),
+OpenROAD with its flow in $FLOW_HOME (for trim_fsm), and `signoff`, the sign-off command installed
+on this machine. CI (.ci/run) builds everything, runs `make test`, runs `signoff run` on each
+configuration in signoff/ and prints signoff/pending. Only a run whose last line is SIGNOFF PASS is
+signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
 
 Other targets: `make signoff` (the whole sign-off run of signoff/baysonde.toml), `make layout`
-(build/layout/core.gds and doc/core_layout.png), `make crossings` (each block's shortest bench at
-the crossings of the range that the locked corners leave out, outside CI; writes doc/crossings.md),
-`make oppoint` (writes doc/op_point.md, the operating point and noise shares at tt), `make flow`
-(the ORFS flow on trim_fsm into build/flow, with its slacks).
-
-`make oppoint` (writes doc/op_point.md, the operating point and noise shares at tt), `make thd` (THD
-on the transistors beside the model's at tt and ss_hot, outside CI; writes doc/thd.md) and `make
-records` (the model's DAC transfer and input noise spectrum at tt, into build/model/).
+(build/layout/core.gds, its merged extraction and doc/core_layout.png), `make crossings` (each
+block's shortest bench at the crossings of the range that the locked corners leave out, outside
+CI; writes doc/crossings.md), `make oppoint` (writes doc/op_point.md, the operating point and
+noise shares at tt), `make flow` (the ORFS flow on trim_fsm into build/flow, with its slacks),
+`make thd` (THD on the transistors beside the model's at tt and ss_hot, outside CI; writes
+doc/thd.md), `make records` (the model's DAC transfer and input noise spectrum at tt, into
+build/model/) and `make datasheet` (plots and results tables from a sign-off run).
 
 ## Files
 
 | path | contents |
 |---|---|
 | spice/ | one subcircuit per block, and the parent baysonde.spice |
-| layout/ | core.tcl, the Magic script that draws the core, and png.py for its picture |
+| layout/ | core.tcl, the Magic script that draws the core; extract.tcl and merged_netlist.py, its extraction with parallel devices merged; png.py for its picture |
 | crossings/ | the crossings configuration (outside signoff/, so CI does not run it) and run.py |
 | rtl/ | trim_fsm.sv, and trim_fsm_cosim.sv, its wrapper for d_cosim |
 | flow/ | ORFS configuration, SDC and scripts for trim_fsm on sky130hd |

@@ -16,7 +16,9 @@ clocks, and the code stays until the next reset.
 ![core layout](core_layout.png)
 
 The drawn core (input pair as a common-centroid array, load bridge, DAC unit sources) is extracted
-for every bench that includes it. The other blocks are simulated from their schematics.
+for every bench that includes it: Magic on the flattened layout, capacitance only, with parallel
+fingers merged (layout/extract.tcl), matched against the schematic by signoff/core.toml. The other
+blocks are simulated from their schematics.
 
 ## Pins
 
