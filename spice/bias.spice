@@ -34,7 +34,7 @@ xnft tail_bias dh tail_raw tail_raw sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad
 * cascode replica, 1/20 of a fold side
 xpr1 cas_bias tail_bias vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=8 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ Ic/20
 xpr2 fold_rep tail_bias vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=8 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58  $ I1/20
-xnr cas_bias cas_bias fold_rep vss sky130_fd_pr__nfet_01v8 w=50 l=20 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58  $ 1/20 of a cascode
+xnr cas_bias cas_bias fold_rep vss sky130_fd_pr__nfet_01v8 w=50 l=10 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58  $ 1/20 of a cascode
 xrr0 fold_rep rr1 vss sky130_fd_pr__res_high_po_1p41 l=90.7  $ 4 in series, 20 x R_F
 xrr1 rr1 rr2 vss sky130_fd_pr__res_high_po_1p41 l=90.7
 xrr2 rr2 rr3 vss sky130_fd_pr__res_high_po_1p41 l=90.7
@@ -66,16 +66,16 @@ xpf2_6 fold_fast tail_raw vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=8 nf=1 ad=9.28 
 xpf2_7 fold_fast tail_raw vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=8 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 xpf2_8 fold_fast tail_raw vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=8 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 xpf2_9 fold_fast tail_raw vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=8 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xnf_0 cas_fast cas_fast fold_fast vss sky130_fd_pr__nfet_01v8 w=50 l=20 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58  $ copy of xnr
-xnf_1 cas_fast cas_fast fold_fast vss sky130_fd_pr__nfet_01v8 w=50 l=20 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xnf_2 cas_fast cas_fast fold_fast vss sky130_fd_pr__nfet_01v8 w=50 l=20 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xnf_3 cas_fast cas_fast fold_fast vss sky130_fd_pr__nfet_01v8 w=50 l=20 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xnf_4 cas_fast cas_fast fold_fast vss sky130_fd_pr__nfet_01v8 w=50 l=20 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xnf_5 cas_fast cas_fast fold_fast vss sky130_fd_pr__nfet_01v8 w=50 l=20 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xnf_6 cas_fast cas_fast fold_fast vss sky130_fd_pr__nfet_01v8 w=50 l=20 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xnf_7 cas_fast cas_fast fold_fast vss sky130_fd_pr__nfet_01v8 w=50 l=20 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xnf_8 cas_fast cas_fast fold_fast vss sky130_fd_pr__nfet_01v8 w=50 l=20 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xnf_9 cas_fast cas_fast fold_fast vss sky130_fd_pr__nfet_01v8 w=50 l=20 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xnf_0 cas_fast cas_fast fold_fast vss sky130_fd_pr__nfet_01v8 w=50 l=10 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58  $ copy of xnr
+xnf_1 cas_fast cas_fast fold_fast vss sky130_fd_pr__nfet_01v8 w=50 l=10 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xnf_2 cas_fast cas_fast fold_fast vss sky130_fd_pr__nfet_01v8 w=50 l=10 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xnf_3 cas_fast cas_fast fold_fast vss sky130_fd_pr__nfet_01v8 w=50 l=10 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xnf_4 cas_fast cas_fast fold_fast vss sky130_fd_pr__nfet_01v8 w=50 l=10 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xnf_5 cas_fast cas_fast fold_fast vss sky130_fd_pr__nfet_01v8 w=50 l=10 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xnf_6 cas_fast cas_fast fold_fast vss sky130_fd_pr__nfet_01v8 w=50 l=10 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xnf_7 cas_fast cas_fast fold_fast vss sky130_fd_pr__nfet_01v8 w=50 l=10 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xnf_8 cas_fast cas_fast fold_fast vss sky130_fd_pr__nfet_01v8 w=50 l=10 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xnf_9 cas_fast cas_fast fold_fast vss sky130_fd_pr__nfet_01v8 w=50 l=10 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
 xrf0 fold_fast rf_mid vss sky130_fd_pr__res_high_po_1p41 l=90.7  $ 2 x 5 units, 2 x R_F
 xrf1 fold_fast rf_mid vss sky130_fd_pr__res_high_po_1p41 l=90.7
 xrf2 fold_fast rf_mid vss sky130_fd_pr__res_high_po_1p41 l=90.7
@@ -102,9 +102,9 @@ xpsc cas_bias dhb cas_fast vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=4 ad=11.6 a
 * It follows the tail diode, as the cascode replica does, so the fixed part tracks the cascode current.
 xptc ntd tail_raw vdd vdd sky130_fd_pr__pfet_01v8 w=27.3 l=8 nf=1 ad=7.92 as=7.92 pd=55.18 ps=55.18  $ 3.4 uA, leaves the CMFB part about 4 uA
 xntd ntd ntd vss vss sky130_fd_pr__nfet_01v8 w=32 l=8 nf=8 ad=9.28 as=9.28 pd=68.64 ps=68.64  $ low density, low vdsat
-xntop top_bias ntd vss vss sky130_fd_pr__nfet_01v8 w=32 l=8 nf=8 ad=9.28 as=9.28 pd=68.64 ps=68.64  $ top_bias 0.12 V at ss, -20 C, 1.7 V: 5.5 kT/q, still saturated
+xntop top_bias ntd vss vss sky130_fd_pr__nfet_01v8 w=32 l=8 nf=8 ad=9.28 as=9.28 pd=68.64 ps=68.64  $ top_bias sits near 0.25 V at ss, -20 C, 1.7 V
 xptop top_bias top_bias tdeg vdd sky130_fd_pr__pfet_01v8 w=36 l=20 nf=2 ad=10.44 as=10.44 pd=73.16 ps=73.16
-xrtop vdd tdeg vss sky130_fd_pr__res_high_po_1p41 l=319.4
+xrtop vdd tdeg vss sky130_fd_pr__res_high_po_1p41 l=159.7
 
 * DAC source and cascode bias, 2.5 uA each
 xnd1a dac_bias nb nd1_s vss sky130_fd_pr__nfet_01v8 w=8 l=20 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ NMOS unit, two in series

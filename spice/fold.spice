@@ -17,17 +17,17 @@ xrfn3 foldn vss vss sky130_fd_pr__res_high_po_1p41 l=90.7
 xrfn4 foldn vss vss sky130_fd_pr__res_high_po_1p41 l=90.7
 
 * cascodes, 40 uA, weak inversion
-xncp outp cas_bias foldp vss sky130_fd_pr__nfet_01v8 w=1000 l=20 nf=20 ad=290 as=290 pd=2011.6 ps=2011.6  $ 20 x replica, long for low 1/f
-xncn outn cas_bias foldn vss sky130_fd_pr__nfet_01v8 w=1000 l=20 nf=20 ad=290 as=290 pd=2011.6 ps=2011.6
+xncp outp cas_bias foldp vss sky130_fd_pr__nfet_01v8 w=1000 l=10 nf=20 ad=290 as=290 pd=2011.6 ps=2011.6  $ 20 x replica, low 1/f
+xncn outn cas_bias foldn vss sky130_fd_pr__nfet_01v8 w=1000 l=10 nf=20 ad=290 as=290 pd=2011.6 ps=2011.6
 
 * top sources: fixed part and CMFB part
 * The fixed part carries all but about 4 uA of the top current, so the CMFB part stays small and quiet.
 * The proportional path alone sinks about 1.3 uA from the CMFB diode, and the CMFB part needs
 * enough above that for the integrator to absorb the fixed part's mismatch (0.5 uA rms).
 xptp outp top_bias ftp vdd sky130_fd_pr__pfet_01v8 w=360 l=20 nf=18 ad=104.4 as=104.4 pd=730.44 ps=730.44  $ 34.6 uA, vdsat near 0.22 V
-xrtp vdd ftp vss sky130_fd_pr__res_high_po_1p41 l=30.4  $ 0.26 V of degeneration against the 1/f noise
+xrtp vdd ftp vss sky130_fd_pr__res_high_po_1p41 l=15.2  $ 0.13 V of degeneration against the 1/f noise
 xptn outn top_bias ftn vdd sky130_fd_pr__pfet_01v8 w=360 l=20 nf=18 ad=104.4 as=104.4 pd=730.44 ps=730.44
-xrtn vdd ftn vss sky130_fd_pr__res_high_po_1p41 l=30.4
+xrtn vdd ftn vss sky130_fd_pr__res_high_po_1p41 l=15.2
 xpcp outp cmfb_ctrl cdp vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ copy of the CMFB diode, about 4 uA
 xrcp vdd cdp vss sky130_fd_pr__res_high_po_1p41 l=197.6  $ 45 kOhm against the 1/f noise, 0.18 V at 4 uA
 xpcn outn cmfb_ctrl cdn vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58

@@ -45,8 +45,8 @@ within about a millivolt of vocm at every corner and crossing.
 
 | device | size | current at tt | why |
 |---|---|---|---|
-| fixed part xptp, xptn | 360/20 with 7.3 kOhm (xrtp, xrtn) | 34.6 uA | vdsat near 0.22 V, degeneration lowers its 1/f noise |
-| top_bias diode xptop | 36/20 with 73 kOhm | 3.4 uA | 1/10 of the fixed part with 10 times its resistor |
+| fixed part xptp, xptn | 360/20 with 3.64 kOhm (xrtp, xrtn) | 34.6 uA | vdsat near 0.22 V, degeneration lowers its 1/f noise |
+| top_bias diode xptop | 36/20 with 36.4 kOhm | 3.4 uA | 1/10 of the fixed part with 10 times its resistor |
 | top_bias sink xntd, xntop | 32/8 in 4 um fingers, fed by xptc (27.3/8) from tail_raw | 3.4 uA | low vdsat, and the same reference as the cascode replica |
 | CMFB part xpcp, xpcn | 16/4 with 45 kOhm | 4.1 uA | small, so little noise and little capacitance on cmfb_ctrl |
 | CMFB diode xpctrl | 16/4 with 45 kOhm | 4.1 uA | copy of the CMFB part |

@@ -5,14 +5,14 @@
 |---|---|---|---|---|---|
 | pair unit (one of 11 a side) | 7.37 | 127.9 | 17.4 | 0.995 | 0.906 |
 | tail half | 81.07 | 838.4 | 10.3 | 1.209 | 0.366 |
-| cascode | 43.64 | 793.2 | 18.2 | 0.710 | 0.504 |
-| top source, fixed | 34.97 | 275.8 | 7.9 | 1.341 | 0.513 |
-| top source, CMFB part | 3.60 | 39.5 | 11.0 | 1.230 | 0.603 |
+| cascode | 43.75 | 911.0 | 20.8 | 0.676 | 0.504 |
+| top source, fixed | 36.07 | 280.8 | 7.8 | 1.317 | 0.631 |
+| top source, CMFB part | 2.59 | 31.7 | 12.2 | 1.181 | 0.688 |
 | beta multiplier mb1 | 2.59 | 45.0 | 17.3 | 0.996 | 0.996 |
 
 | quantity | value |
 |---|---|
-| supply current | 313.3 uA (operating point) |
+| supply current | 312.9 uA (operating point) |
 | pair side: current, gm | 81.1 uA, 1.41 mS |
 | gate capacitance, each gate (Cgg) | 228 pF |
 | capacitive division alpha = Cs / (Cs + Cgg/2) | 0.898 |
@@ -22,19 +22,19 @@
 | v(outn) | 1.018 V |
 | v(xdut.vicm) | 0.440 V |
 | v(xdut.cm_sense) | 1.025 V |
-| v(xdut.cmfb_ctrl) | 0.405 V |
+| v(xdut.cmfb_ctrl) | 0.540 V |
 
-Noise at 1 kHz, from .noise: 6.71 nV/rtHz at the sensor, 601 nV/rtHz at the output; the shares below sum to 601.
+Noise at 1 kHz, from .noise: 6.98 nV/rtHz at the sensor, 635 nV/rtHz at the output; the shares below sum to 635.
 
 | block | share of output noise power |
 |---|---|
-| pair | 63.0% |
-| folding resistors | 10.9% |
-| cascodes | 9.3% |
-| top sources, fixed | 7.5% |
-| DAC and its filter | 5.3% |
-| top sources, CMFB part | 3.2% |
-| load bridge | 0.8% |
+| pair | 58.2% |
+| cascodes | 12.4% |
+| top sources, fixed | 10.4% |
+| folding resistors | 10.1% |
+| DAC and its filter | 4.6% |
+| top sources, CMFB part | 3.6% |
+| load bridge | 0.7% |
 | CMFB amplifier | 0.0% |
 | bias | 0.0% |
 | tail source | 0.0% |
