@@ -23,12 +23,12 @@ PERIOD = 20e-6
 CLOCK_LIMIT = 10
 
 # The model's parameters at tt as the model bench printed them from the block decks, core extracted
-# (signoff sim signoff/baysonde.toml model --corner tt, commit 56f1d43). Its offset is left out:
+# (signoff sim signoff/baysonde.toml model --corner tt, commit 9623816). Its offset is left out:
 # each deck sets its own. vocm's share comes from the divider in spice/bias.spice, as there.
 PARAMETERS = {
-    "tail_current": 162.16e-6, "slope_factor": 2.2447, "alpha": 0.80094, "load_unit": 47.813e3,
-    "output_resistance": 1.2974e6, "node_capacitance": 1.853e-12, "gate_capacitance": 236.68e-12,
-    "vocm_share": divider_share((ROOT / "spice" / "bias.spice").read_text()), "dac_unit": 160.99e-9,
+    "tail_current": 162.16e-6, "slope_factor": 2.2483, "alpha": 0.8222, "load_unit": 47.813e3,
+    "output_resistance": 1.0972e6, "node_capacitance": 1.4249e-12, "gate_capacitance": 236.47e-12,
+    "vocm_share": divider_share((ROOT / "spice" / "bias.spice").read_text()), "dac_unit": 161.04e-9,
 }
 
 BOLTZMANN = 1.380649e-23

@@ -118,8 +118,8 @@ The logic bench (benches/logic.py) runs trim_fsm in Icarus through d_cosim again
 model of the stage and DAC (model/baysonde_stage.va) and a behavioural latch, so that we can try
 many offsets in a few seconds. The model takes the parameters that the model bench fitted at tt
 from the block decks, core extracted (`signoff sim signoff/baysonde.toml model --corner tt` at
-56f1d43): 162.16 uA tail, slope factor 2.245, alpha 0.801, load unit 47.81 kOhm, output
-resistance 1.297 MOhm, DAC unit 160.99 nA. That gives a DAC step of 0.288 mV at the input and
+9623816): 162.16 uA tail, slope factor 2.248, alpha 0.822, load unit 47.81 kOhm, output
+resistance 1.097 MOhm, DAC unit 161.04 nA. That gives a DAC step of 0.281 mV at the input and
 14.8 mV of vod per code while hold is high, with the search load across the outputs. A higher code
 steers more units into outp, so vod rises with the code, as in the core. The search then clears a
 bit when cmp is high, and the half-step unit that is on while hold is high makes the search land
@@ -128,7 +128,7 @@ and no search load took the model's place.
 
 The latch decides vod against a fixed offset. We take the worst offset of the latch bench
 (3.15 mV at ss_cold, 20 samples, sample 8) and divide it by the search's least vod per code
-(12.78 mV at ss_cold, whole bench), so the latch is off by 0.25 step, 3.66 mV at the model's
+(12.78 mV at ss_cold, whole bench), so the latch is off by 0.25 step, 3.64 mV at the model's
 14.8 mV per code. One deck runs with that
 offset positive and each code's centre at the input, and the other with it negative, a 1.3 mV
 stage offset and each threshold between codes at the input. Both also try 9, 9.5, 12 and 20 mV
@@ -735,14 +735,14 @@ the fixed top sources 11%, the folding resistors 11% and the DAC 5%. Each attemp
 Attempt 2 met the row, but the dac bench then lost its operating point at tt: in the sweep at code
 0 the point at -1 mV fell back to gmin stepping and landed on vod = 0, so no span was measured
 (`signoff sim signoff/baysonde.toml ac dac cmfb --corner tt,ss_cold,ss_hot,ff_hot,ss_hot_reslow`).
-The higher fold node also takes output swing. We kept attempt 4. The longer cascodes lower alpha
-from about 0.79 to 0.75 to 0.77, so the gain's lowest figure falls from 39.64 to 39.40 dB (ff_hot at
-1.7 V), and the doubled replica degeneration lowers top_bias at ss_cold from 0.248 to 0.121 V, 5.5
-kT/q on xntop, which stays saturated. The fixed part then carries 34.97 uA and the CMFB part 3.60 uA
-at tt (36.07 and 2.59 before). On attempt 4, at the five corners with the core extracted: noise 6.49
-to 7.92, gain 39.40 to 40.08 dB, bandwidth 120.6 to 166.2 kHz, CMFB margin 67.7 to 84.9 degrees,
-DAC span 7.72 mV at least, start-up 10.5 us at most, supply 299.2 uA at tt, residual offset 0.2147 mV
-at most over 100 samples, residual with skew 0.1757 mV at most, vod_drift_steps 0.0034 at most (ss_hot_reslow)
-at the nominal supply. Runs: `signoff sim signoff/baysonde.toml ac dac cmfb noise --corner
-tt,ss_cold,ss_hot,ff_hot,ss_hot_reslow`, the same for whole, startup, supply and pseudo, trim with
-`--samples 20` and trim_skew.
+The higher fold node also takes output swing. Attempt 4 held every other row at the five corners
+(noise 6.49 to 7.92, gain 39.40 to 40.08 dB, residual offset 0.2147 mV at most over 100 samples;
+`signoff sim` of ac, dac, cmfb, noise, whole, startup, supply, pseudo, trim with `--samples 20` and
+trim_skew), but `make thd` on it gave -63.0 dB at tt and -50.2 dB at ss_hot on the transistors, HD3
+the largest. On their own at ss_hot (`signoff sim model/records.toml thd --corner ss_hot`), attempt
+1 gives -51.1 dB and attempt 3 -57.0 dB, against -59.3 dB before: the degeneration's 0.26 V leaves
+the fixed top sources too little headroom at the positive peak, and the longer cascodes lower their
+gm and so alpha (0.75 to 0.77 against about 0.79), which also cuts the gain's lowest figure from
+39.64 to 39.40 dB. We took attempt 4 out: 2% of noise on a stretch row does not pay for 9 dB of
+distortion. noise_stretch stays unmet at 8.18 nV/rtHz, on signoff/pending, with these four
+attempts as its record.
