@@ -687,7 +687,8 @@ above the -60 dB that the thd row sets for the model, against -69.8 dB at tt. Th
 dB at the same corner. Its tanh law puts the pair's own HD3 near -90 dB at this swing, so the
 distortion comes from the fold and the outputs at 1.7 V and 85 C, and the model does not describe
 it. The cause within the fold has not been traced yet, and nothing has been changed. Run: `make thd`
-(thd bench of model/records.toml at tt and ss_hot).
+(thd bench of model/records.toml at tt and ss_hot). At bc81175, on the merged extraction, `make thd` gives the
+same figures to 0.1 dB.
 
 ### Sign-off run over 30 minutes again
 The clean-clone CI run at 9623816, the first with the model, logic and flow, took 2741 s. A local
