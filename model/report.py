@@ -86,6 +86,8 @@ def records():
             shutil.copy(source, ROOT / "build" / "model" / name)
         else:
             problems.append(f"{name} was not written")
+    # names the records for make datasheet
+    (ROOT / "build" / "model" / "commit").write_text(commit() + "\n")
     for problem in problems:
         print(problem, file=sys.stderr)
     for name, value in figures.items():

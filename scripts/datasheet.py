@@ -73,6 +73,36 @@ def read_values(path):
     return values
 
 
+def read_records(path, columns):
+    """Columns of a CSV that make records wrote ('#' lines are its notes), as arrays."""
+    with open(path, newline="") as handle:
+        reader = csv.DictReader(line for line in handle if not line.startswith("#"))
+        missing = [name for name in columns if name not in (reader.fieldnames or [])]
+        if missing:
+            raise MeasureError(f"{path} has no column {', '.join(missing)}")
+        data = {name: [] for name in columns}
+        for record in reader:
+            for name in columns:
+                try:
+                    value = float(record[name])
+                except (TypeError, ValueError):
+                    raise MeasureError(f"{path}: unreadable {name} {record[name]!r}") from None
+                if not math.isfinite(value):
+                    raise MeasureError(f"{path}: {name} is {value}")
+                data[name].append(value)
+    if not data[columns[0]]:
+        raise MeasureError(f"{path} holds no records")
+    return {name: np.array(values) for name, values in data.items()}
+
+
+def records_label(records):
+    """make records and the commit it ran at, from the commit file it leaves beside its CSVs."""
+    commit = (records / "commit").read_text().strip()
+    if not commit:
+        raise MeasureError(f"{records / 'commit'} is empty")
+    return f"make records at {commit}"
+
+
 def limit_text(row):
     unit = row.get("unit", "")
     if "min" in row and "max" in row:
@@ -87,6 +117,7 @@ def results_table(values):
     for row in rows():
         found = values.get(row["name"])
         if not found:
+            lines.append(f"| {row['name']} | {limit_text(row)} | no value in this run | | | |")
             continue
         value, where = worst(row, found)
         least, greatest = min(found)[0], max(found)[0]
@@ -131,10 +162,8 @@ def plot_noise(plt, spec, records, label):
     figure, axes = plt.subplots(figsize=(6, 3.6))
     data = read_table(spec / "noise" / "tt" / "noise_code31.dat")
     axes.loglog(data["frequency"], data["inoise_spectrum"] * 1e9, label="transistors, code 31, .noise")
-    model = records / "noise_spectrum.csv"
-    if model.exists():
-        frequency, density = np.loadtxt(model, delimiter=",", skiprows=1, usecols=(0, 1), unpack=True)
-        axes.loglog(frequency, density * 1e9, "--", label="model, make records")
+    model = read_records(records / "noise_spectrum.csv", ("frequency_hz", "density_nv_rthz"))
+    axes.loglog(model["frequency_hz"], model["density_nv_rthz"], "--", label=f"model, {records_label(records)}")
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("input noise (nV/rtHz)")
     axes.grid(True, which="both", alpha=0.3)
@@ -180,16 +209,10 @@ def plot_residual(plt, values, label):
 
 
 def plot_dac(plt, records):
-    table = records / "dac_transfer.csv"
-    with open(table, newline="") as handle:
-        reader = csv.DictReader(line for line in handle if not line.startswith("#"))
-        data = {name: [] for name in reader.fieldnames}
-        for record in reader:
-            for name in data:
-                data[name].append(float(record[name]))
-    code = np.array(data["code"])
+    data = read_records(records / "dac_transfer.csv", ("code", "offset_mv", "dnl_steps", "inl_steps"))
+    code = data["code"]
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(6, 4.2), sharex=True)
-    upper.plot(code, np.array(data["offset_mv"]), ".-")
+    upper.plot(code, data["offset_mv"], ".-")
     upper.set_ylabel("offset cancelled (mV)")
     upper.grid(True, alpha=0.3)
     lower.plot(code, data["dnl_steps"], ".-", label="DNL")
@@ -198,7 +221,7 @@ def plot_dac(plt, records):
     lower.set_xlabel("code")
     lower.grid(True, alpha=0.3)
     lower.legend(fontsize=7)
-    upper.set_title("DAC transfer at tt from the model: make records", fontsize=8)
+    upper.set_title(f"DAC transfer at tt from the model: {records_label(records)}", fontsize=8)
     figure.tight_layout()
     figure.savefig(PLOTS / "dac_transfer.png", dpi=90)
 

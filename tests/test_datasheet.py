@@ -49,3 +49,31 @@ def test_markers(tmp_path):
     path.write_text("no markers\n")
     with pytest.raises(MeasureError):
         write_between_markers(path, "new\n")
+
+
+def test_read_records(tmp_path):
+    from datasheet import read_records
+    path = tmp_path / "dac.csv"
+    path.write_text("# from the model\ncode,offset_mv\n0,8.8\n63,-8.8\n")
+    data = read_records(path, ("code", "offset_mv"))
+    assert list(data["code"]) == [0, 63]
+    assert list(data["offset_mv"]) == [8.8, -8.8]
+
+
+@pytest.mark.parametrize("text", ["# notes only\n", "code,offset\n0,1\n", "code,offset_mv\n0,eight\n",
+                                  "code,offset_mv\n0,inf\n", "code,offset_mv\n"])
+def test_read_records_garbled_fails(tmp_path, text):
+    from datasheet import read_records
+    path = tmp_path / "dac.csv"
+    path.write_text(text)
+    with pytest.raises(MeasureError):
+        read_records(path, ("code", "offset_mv"))
+
+
+def test_records_label(tmp_path):
+    from datasheet import records_label
+    (tmp_path / "commit").write_text("93e6263\n")
+    assert records_label(tmp_path) == "make records at 93e6263"
+    (tmp_path / "commit").write_text("\n")
+    with pytest.raises(MeasureError):
+        records_label(tmp_path)
