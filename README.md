@@ -58,17 +58,21 @@ the gates and the DAC filter settle before the first decision.
 
 ## Results
 
-The figures below come from the clean-clone CI run of commit ea95e27 on 2026-12-23 (`.ci/run`,
-which runs `signoff run signoff/baysonde.toml` and `signoff run signoff/core.toml`). It took
-1726 s on 8 cores. In signoff/baysonde.toml the core is extracted from build/layout/core.gds
-(capacitance only) and the other blocks are simulated from their schematics; signoff labels such
-rows "schematic" because not every block is drawn. signoff/core.toml holds the drawn core alone
-(DRC, LVS and the ac bench on its extracted netlist) and ends in SIGNOFF PASS. Corners: tt (1.8 V,
-27 C), ss_cold (1.7 V, -20 C), ss_hot (1.7 V, 85 C), ff_hot (1.9 V, 85 C) and ss_hot_reslow (ss,
-1.7 V, 85 C, low resistors and capacitors). Noise is the small-signal .noise figure at a static
-code. The table below is written by `make datasheet` from that run's values (scripts/datasheet.py),
-as is the one in doc/datasheet.md. "extracted core" means the bench's deck includes the extracted
-core.
+The figures below come from the clean-clone CI run of commit 93e6263 on 2026-12-23 (`.ci/run`,
+which runs `signoff run signoff/baysonde.toml` and `signoff run signoff/core.toml`). It took 699 s
+on 8 cores and ended in SIGNOFF PASS for both configurations. In signoff/baysonde.toml the core is
+our extraction of build/layout/core.gds (Magic on the flattened layout, capacitance only, parallel
+fingers merged) and the other blocks are simulated from their schematics; signoff labels such rows
+"schematic" because not every block is drawn. signoff/core.toml holds the drawn core alone: DRC,
+LVS of the layout and of our extracted netlist against the schematic (168 devices, 26 ports),
+34172 fF of wiring capacitance, and the ac bench on the extracted netlist (bandwidth 131.5 to 176.0
+kHz). Corners: tt (1.8 V, 27 C), ss_cold (1.7 V, -20 C), ss_hot (1.7 V, 85 C), ff_hot (1.9 V, 85
+C) and ss_hot_reslow (ss, 1.7 V, 85 C, low resistors and capacitors). Noise is the small-signal
+.noise figure at a static code. The table below is written by `make datasheet` from that run's
+values (scripts/datasheet.py), as is the one in doc/datasheet.md. "extracted core" means the
+bench's deck includes the extracted core; "model" rows come from the Verilog-A model with its
+parameters fitted at the same corner, "RTL" from trim_fsm in Icarus, "routed layout" from the
+OpenROAD flow on trim_fsm.
 
 <!-- results table: written by make datasheet, do not edit -->
 | row | limit | worst | where | range | view |
@@ -76,26 +80,35 @@ core.
 | noise | at most 12 nV/rtHz | 8.182 | ss_hot | 6.732 to 8.182 | extracted core |
 | gain | 39 to 41 dB | 39.68 | ss_hot_reslow | 39.68 to 40.16 | extracted core |
 | bandwidth | at least 80 kHz | 131.5 | ss_hot | 131.5 to 176 | extracted core |
-| residual_offset | at most 0.4 mV | 0.1977 | ss_hot sample 14 | 0.001417 to 0.1977 | extracted core |
+| residual_offset | at most 0.4 mV | 0.2144 | ff_hot sample 14 | 0.0006687 to 0.2144 | extracted core |
 | cmfb_phase_margin | at least 55 deg | 69.33 | ss_cold | 69.33 to 81.87 | extracted core |
 | calibration | at most 10 clocks | 9 | tt | 9 to 9 | extracted core |
 | supply_current | at most 360 uA | 300 | tt | 300 to 300 | extracted core |
 | noise_stretch (stretch) | at most 8 nV/rtHz | 8.182 | ss_hot | 6.732 to 8.182 | extracted core |
+| thd (stretch) | at most -60 dB | -85.79 | ss_cold | -90.28 to -85.79 | model |
 | function_typ | 39 to 41 dB | 40.12 | tt | 40.12 to 40.12 | extracted core |
 | function | 39 to 41 dB | 39.68 | ss_hot_reslow | 39.68 to 40.16 | extracted core |
-| startup | at most 20 us | 10.52 | ss_hot ramp_us=1 | 0 to 10.52 | extracted core |
+| startup | at most 20 us | 10.51 | ss_hot ramp_us=1 | 0 to 10.51 | extracted core |
 | pseudo_resistance | at least 1 GOhm | 14.74 | ss_hot_reslow | 14.74 to 499.9 | extracted core |
 | dac_span_up | at least 6 mV | 7.543 | ss_cold | 7.543 to 10.28 | extracted core |
 | dac_span_down | at least 6 mV | 7.543 | ss_cold | 7.543 to 10.28 | extracted core |
 | latch_offset | at most 8.5 mV | 3.148 | ss_cold sample 8 | 0.2109 to 3.148 | schematic (latch alone) |
-| residual_offset_skew | at most 0.4 mV | 0.2322 | ss_hot ramp_us=1 skew=-8 | 0.01369 to 0.2322 | extracted core |
+| model_agreement | at most 0.5 dB | 0.05232 | ss_hot | 0.04242 to 0.05232 | model |
+| logic_bench | at most 0 | 0 | tt | 0 to 0 | RTL |
+| logic_reset | at most 0 | 0 | tt | 0 to 0 | RTL |
+| flow_route | at most 0 | 0 | tt | 0 to 0 | routed layout |
+| slack_slow_setup | at least 0 ns | 998 | tt | 998 to 998 | routed layout |
+| slack_slow_hold | at least 0 ns | 0.2088 | tt | 0.2088 to 0.2088 | routed layout |
+| slack_fast_setup | at least 0 ns | 999.3 | tt | 999.3 to 999.3 | routed layout |
+| slack_fast_hold | at least 0 ns | 0.1272 | tt | 0.1272 to 0.1272 | routed layout |
+| residual_offset_skew | at most 0.4 mV | 0.232 | ss_hot ramp_us=1 skew=-8 | 0.01371 to 0.232 | extracted core |
 | function_slow_ramp | 39 to 41 dB | 39.68 | ss_hot_reslow ramp_us=1000 | 39.68 to 40.16 | extracted core |
 | calibration_slow_ramp | at most 10 clocks | 9 | tt ramp_us=1000 | 9 to 9 | extracted core |
 | out_cm_error | at most 50 mV | 1.718 | ss_hot_reslow | 1.358 to 1.718 | extracted core |
 | out_cm_first_decision | at most 50 mV | 1.679 | ss_hot_reslow | 1.313 to 1.679 | extracted core |
-| out_cm_first_decision_slow_ramp | at most 50 mV | 1.679 | ss_hot_reslow ramp_us=1000 | 1.313 to 1.679 | extracted core |
-| search_settled | at most 0.02 steps | 0.001597 | ss_hot_reslow | 9.487e-05 to 0.001597 | extracted core |
-| search_settled_slow_ramp | at most 0.02 steps | 0.001565 | ss_hot_reslow ramp_us=1000 | 9.451e-05 to 0.001565 | extracted core |
+| out_cm_first_decision_slow_ramp | at most 50 mV | 1.679 | ss_hot_reslow ramp_us=1000 | 1.314 to 1.679 | extracted core |
+| search_settled | at most 0.02 steps | 0.001674 | ss_hot_reslow | 0.0003371 to 0.001674 | extracted core |
+| search_settled_slow_ramp | at most 0.02 steps | 0.001826 | ss_hot_reslow ramp_us=1000 | 0.000223 to 0.001826 | extracted core |
 | search_step | at least 10 mV | 12.78 | ss_cold | 12.78 to 16.56 | extracted core |
 | latch_offset_search | at most 5 mV | 3.148 | ss_cold sample 8 | 0.2109 to 3.148 | schematic (latch alone) |
 | gain_fast_hot_low_supply | 39 to 41 dB | 39.64 | ff_hot vdd=1.7 | 39.64 to 39.64 | extracted core |
@@ -103,23 +116,21 @@ core.
 | cmfb_phase_margin_fast_hot_low_supply | at least 55 deg | 78.46 | ff_hot vdd=1.7 | 78.46 to 78.46 | extracted core |
 <!-- end of results table -->
 
-The stretch noise goal of 8 nV/rtHz is missed at ss_hot (8.18). The planted faults of that run
-(no start-up in the bias, a pair drain moved in the layout script) are caught.
+The stretch noise goal of 8 nV/rtHz is missed at ss_hot (8.18). Four attempts are recorded in
+doc/design_notes.md (Stretch noise at ss_hot); the one that met it raised the transistors' THD at
+ss_hot from -59.3 to -50.2 dB and was taken out. The model's THD (the thd stretch row) is -85.8 to
+-90.3 dB; on the transistors THD reads -69.8 dB at tt and -59.3 dB at ss_hot (`make thd` at
+bc81175, doc/thd.md), where the model does not describe the fold's distortion. The model's records
+at tt (`make records` at 700b105, build/model/): DAC step 281.5 uV at the input, DNL 0.004 and INL
+0.023 steps; input noise 4.84 nV/rtHz white with its 1/f corner at 618 Hz at the gates, 6.89
+nV/rtHz at 1 kHz at the sensor. The logic bench runs 148 searches of trim_fsm against the model,
+with no failed check and no unknown output after reset.
 
-Later commits added the Verilog-A model, the logic bench and the flow, whose figures are not yet
-from a clean-clone run. The model bench, run alone at each locked corner (`signoff sim
-signoff/baysonde.toml model --corner CORNER`, core extracted, other blocks schematic), puts the
-model within 0.042 to 0.052 dB of the transistors' gain at 1 kHz (model_agreement, at most 0.5 dB),
-and the model's THD at 0.5 Vpp is -85.8 to -90.3 dB. On the transistors THD reads -69.8 dB at tt
-and -59.3 dB at ss_hot (`make thd`, doc/thd.md). The logic bench (`signoff sim
-signoff/baysonde.toml logic`) runs 148 searches against the model with no failed check and no
-unknown output after reset, and the flow (`signoff sim signoff/baysonde.toml flow`) routes trim_fsm with no violation,
-setup slack 997.95 ns (slow) and 999.30 ns (fast) and hold slack 0.209 ns (slow) and 0.127 ns
-(fast). Two more planted faults were each checked on a patched copy: the bias resistor xrb drawn
-260.4 um long instead of 206.4 um (gain 37.80 dB at tt, so the gain row fails, and the model's tail
-current falls from 162.2 to 128.0 uA), and the search's last decision stored with the wrong sign
-(52 failed search checks in the logic bench). Rows that are not met, and what is not finished, are
-listed in signoff/pending, which CI prints.
+Planted faults, each caught in that run on a patched copy: no start-up in the bias (the startup row
+gets no value), a pair drain moved in the layout script (LVS), the bias resistor xrb drawn 260.4 um
+long instead of 206.4 um (gain 37.34 to 37.85 dB) and the search's last decision stored with the
+wrong sign (1737 failed checks in the logic bench). Rows that are not met, and what is not
+finished, are listed in signoff/pending, which CI prints.
 
 ## Running
 

@@ -61,32 +61,58 @@ figure at a static code.
 | noise | at most 12 nV/rtHz | 8.182 | ss_hot | 6.732 to 8.182 | extracted core |
 | gain | 39 to 41 dB | 39.68 | ss_hot_reslow | 39.68 to 40.16 | extracted core |
 | bandwidth | at least 80 kHz | 131.5 | ss_hot | 131.5 to 176 | extracted core |
-| residual_offset | at most 0.4 mV | 0.1977 | ss_hot sample 14 | 0.001417 to 0.1977 | extracted core |
+| residual_offset | at most 0.4 mV | 0.2144 | ff_hot sample 14 | 0.0006687 to 0.2144 | extracted core |
 | cmfb_phase_margin | at least 55 deg | 69.33 | ss_cold | 69.33 to 81.87 | extracted core |
 | calibration | at most 10 clocks | 9 | tt | 9 to 9 | extracted core |
 | supply_current | at most 360 uA | 300 | tt | 300 to 300 | extracted core |
 | noise_stretch (stretch) | at most 8 nV/rtHz | 8.182 | ss_hot | 6.732 to 8.182 | extracted core |
+| thd (stretch) | at most -60 dB | -85.79 | ss_cold | -90.28 to -85.79 | model |
 | function_typ | 39 to 41 dB | 40.12 | tt | 40.12 to 40.12 | extracted core |
 | function | 39 to 41 dB | 39.68 | ss_hot_reslow | 39.68 to 40.16 | extracted core |
-| startup | at most 20 us | 10.52 | ss_hot ramp_us=1 | 0 to 10.52 | extracted core |
+| startup | at most 20 us | 10.51 | ss_hot ramp_us=1 | 0 to 10.51 | extracted core |
 | pseudo_resistance | at least 1 GOhm | 14.74 | ss_hot_reslow | 14.74 to 499.9 | extracted core |
 | dac_span_up | at least 6 mV | 7.543 | ss_cold | 7.543 to 10.28 | extracted core |
 | dac_span_down | at least 6 mV | 7.543 | ss_cold | 7.543 to 10.28 | extracted core |
 | latch_offset | at most 8.5 mV | 3.148 | ss_cold sample 8 | 0.2109 to 3.148 | schematic (latch alone) |
-| residual_offset_skew | at most 0.4 mV | 0.2322 | ss_hot ramp_us=1 skew=-8 | 0.01369 to 0.2322 | extracted core |
+| model_agreement | at most 0.5 dB | 0.05232 | ss_hot | 0.04242 to 0.05232 | model |
+| logic_bench | at most 0 | 0 | tt | 0 to 0 | RTL |
+| logic_reset | at most 0 | 0 | tt | 0 to 0 | RTL |
+| flow_route | at most 0 | 0 | tt | 0 to 0 | routed layout |
+| slack_slow_setup | at least 0 ns | 998 | tt | 998 to 998 | routed layout |
+| slack_slow_hold | at least 0 ns | 0.2088 | tt | 0.2088 to 0.2088 | routed layout |
+| slack_fast_setup | at least 0 ns | 999.3 | tt | 999.3 to 999.3 | routed layout |
+| slack_fast_hold | at least 0 ns | 0.1272 | tt | 0.1272 to 0.1272 | routed layout |
+| residual_offset_skew | at most 0.4 mV | 0.232 | ss_hot ramp_us=1 skew=-8 | 0.01371 to 0.232 | extracted core |
 | function_slow_ramp | 39 to 41 dB | 39.68 | ss_hot_reslow ramp_us=1000 | 39.68 to 40.16 | extracted core |
 | calibration_slow_ramp | at most 10 clocks | 9 | tt ramp_us=1000 | 9 to 9 | extracted core |
 | out_cm_error | at most 50 mV | 1.718 | ss_hot_reslow | 1.358 to 1.718 | extracted core |
 | out_cm_first_decision | at most 50 mV | 1.679 | ss_hot_reslow | 1.313 to 1.679 | extracted core |
-| out_cm_first_decision_slow_ramp | at most 50 mV | 1.679 | ss_hot_reslow ramp_us=1000 | 1.313 to 1.679 | extracted core |
-| search_settled | at most 0.02 steps | 0.001597 | ss_hot_reslow | 9.487e-05 to 0.001597 | extracted core |
-| search_settled_slow_ramp | at most 0.02 steps | 0.001565 | ss_hot_reslow ramp_us=1000 | 9.451e-05 to 0.001565 | extracted core |
+| out_cm_first_decision_slow_ramp | at most 50 mV | 1.679 | ss_hot_reslow ramp_us=1000 | 1.314 to 1.679 | extracted core |
+| search_settled | at most 0.02 steps | 0.001674 | ss_hot_reslow | 0.0003371 to 0.001674 | extracted core |
+| search_settled_slow_ramp | at most 0.02 steps | 0.001826 | ss_hot_reslow ramp_us=1000 | 0.000223 to 0.001826 | extracted core |
 | search_step | at least 10 mV | 12.78 | ss_cold | 12.78 to 16.56 | extracted core |
 | latch_offset_search | at most 5 mV | 3.148 | ss_cold sample 8 | 0.2109 to 3.148 | schematic (latch alone) |
 | gain_fast_hot_low_supply | 39 to 41 dB | 39.64 | ff_hot vdd=1.7 | 39.64 to 39.64 | extracted core |
 | function_fast_hot_low_supply | 39 to 41 dB | 39.64 | ff_hot vdd=1.7 | 39.64 to 39.64 | extracted core |
 | cmfb_phase_margin_fast_hot_low_supply | at least 55 deg | 78.46 | ff_hot vdd=1.7 | 78.46 to 78.46 | extracted core |
 <!-- end of results table -->
+
+## Distortion and the model's records
+
+THD at 1 kHz and 0.5 Vpp differential output. The model's figure is the thd row of the same
+sign-off run (model bench, parameters fitted at the corner); the transistors' is `make thd` at
+bc81175 (doc/thd.md), core extracted, through the ac bench's sensor. The specification's -60 dB
+applies to the model. At ss_hot the transistors reach -59.3 dB, HD3 the largest, from the fold and
+the outputs at 1.7 V and 85 C, which the model does not describe.
+
+| corner | model, THD (dB) | transistors, THD (dB) |
+|---|---|---|
+| tt | -88.4 | -69.8 |
+| ss_hot | -89.9 | -59.3 |
+
+From the model at tt (`make records` at 700b105): DAC step 281.5 uV at the input over all 64 codes,
+DNL 0.004 and INL 0.023 steps at worst; input noise at the gates 4.84 nV/rtHz white with its 1/f
+corner at 618 Hz, and 6.89 nV/rtHz at 1 kHz referred to the sensor.
 
 ## Plots
 
