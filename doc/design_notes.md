@@ -718,7 +718,8 @@ as schematic, over the same 2700 time points. Two changes:
 With both, `signoff sim signoff/baysonde.toml dac --corner tt` takes 92 s against about 600 s, and
 the model bench at tt 41 s against 167 s. Runs: copies of the local run folders with rusage, and
 `signoff sim signoff/baysonde.toml trim --corner tt --samples 0` and `whole --corner tt` on each
-netlist and setting.
+netlist and setting. The clean-clone CI run at 93e6263 then took 699 s: 466 s in the baysonde
+spec group and 79 s in its faults; the checks of signoff/core.toml add up to 221 s.
 
 ### Stretch noise at ss_hot
 noise_stretch read 8.18 nV/rtHz at ss_hot (worst of codes 0, 31 and 63), against 8. A breakdown of
