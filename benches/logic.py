@@ -8,7 +8,7 @@ from pathlib import Path
 
 from latchsearch import divider_share
 from logiccheck import LAST_CODE, MIDDLE, Search, beyond_span, check_search, ideal_code, read_record, read_testbench_summary
-from measure import MeasureError
+from measure import MeasureError, thermal_voltage
 
 ROOT = Path(__file__).resolve().parents[1]
 MODEL = ROOT / "model" / "baysonde_stage.va"
@@ -31,14 +31,10 @@ PARAMETERS = {
     "vocm_share": divider_share((ROOT / "spice" / "bias.spice").read_text()), "dac_unit": 161.04e-9,
 }
 
-BOLTZMANN = 1.380649e-23
-CHARGE = 1.602176634e-19
-
-
 def input_step(parameters, temperature=TEMPERATURE):
     """DAC step at the input (V per code): one step of current over the pair's gm into the fold."""
-    thermal = BOLTZMANN * (temperature + 273.15) / CHARGE
-    gm = parameters["alpha"] * parameters["tail_current"] / (2 * parameters["slope_factor"] * thermal)
+    slope = 2 * parameters["slope_factor"] * thermal_voltage(temperature)
+    gm = parameters["alpha"] * parameters["tail_current"] / slope
     return 2 * parameters["dac_unit"] / gm
 
 

@@ -2,7 +2,7 @@
 
 from .checks import MeasureError
 from .distortion import harmonics, thd_db
-from .fits import line_slope, slope_factor, tanh_law, white_flicker
+from .fits import line_slope, slope_factor, tanh_law, thermal_voltage, white_flicker
 from .linearity import dnl_inl
 from .report import emit, worst
 from .spectrum import corner_frequency, density_at, gain_db, phase_margin
@@ -29,6 +29,7 @@ __all__ = [
     "rising_edges",
     "settle_time",
     "slope_factor",
+    "thermal_voltage",
     "step_per_code",
     "tanh_law",
     "thd_db",

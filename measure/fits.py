@@ -51,15 +51,20 @@ def tanh_law(input_voltage, share):
     return float(1 / slope), float(-intercept / slope)
 
 
+def thermal_voltage(temperature_c):
+    """kT/q in volts at a temperature in Celsius."""
+    thermal = 1.380649e-23 * (float(temperature_c) + 273.15) / 1.602176634e-19
+    if not thermal > 0:
+        raise MeasureError(f"temperature {temperature_c} C is below absolute zero")
+    return thermal
+
+
 def slope_factor(width, temperature_c):
     """n from the tanh width 2 n UT at a temperature in Celsius."""
     width = float(width)
     if not (math.isfinite(width) and width > 0):
         raise MeasureError(f"tanh width {width!r} is not a positive number")
-    thermal = 1.380649e-23 * (float(temperature_c) + 273.15) / 1.602176634e-19
-    if not thermal > 0:
-        raise MeasureError(f"temperature {temperature_c} C is below absolute zero")
-    return width / (2 * thermal)
+    return width / (2 * thermal_voltage(temperature_c))
 
 
 def white_flicker(frequency, density):

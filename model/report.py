@@ -86,8 +86,12 @@ def records():
             shutil.copy(source, ROOT / "build" / "model" / name)
         else:
             problems.append(f"{name} was not written")
-    # names the records for make datasheet
-    (ROOT / "build" / "model" / "commit").write_text(commit() + "\n")
+    # names the records for make datasheet, and only records that were all written
+    label = ROOT / "build" / "model" / "commit"
+    if problems:
+        label.unlink(missing_ok=True)
+    else:
+        label.write_text(commit() + "\n")
     for problem in problems:
         print(problem, file=sys.stderr)
     for name, value in figures.items():

@@ -5,7 +5,8 @@ import math
 import numpy as np
 import pytest
 
-from measure import MeasureError, dnl_inl, harmonics, line_slope, slope_factor, tanh_law, thd_db, white_flicker
+from measure import (MeasureError, dnl_inl, harmonics, line_slope, slope_factor, tanh_law, thd_db, thermal_voltage,
+                     white_flicker)
 
 TONE = 1e3
 
@@ -106,6 +107,13 @@ def test_tanh_law_leaves_out_a_steered_pair():
 def test_tanh_law_rejects_garbled_sweeps(voltage, share):
     with pytest.raises(MeasureError):
         tanh_law(voltage, share)
+
+
+def test_thermal_voltage():
+    assert thermal_voltage(27) == pytest.approx(25.865e-3, rel=1e-4)
+    assert thermal_voltage(85) > thermal_voltage(-20)
+    with pytest.raises(MeasureError):
+        thermal_voltage(-300)
 
 
 def test_slope_factor_from_width():
