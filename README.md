@@ -117,14 +117,15 @@ OpenROAD flow on trim_fsm.
 <!-- end of results table -->
 
 The stretch noise goal of 8 nV/rtHz is missed at ss_hot (8.18). Four attempts are recorded in
-doc/design_notes.md (Stretch noise at ss_hot); the one that met it raised the transistors' THD at
-ss_hot from -59.3 to -50.2 dB and was taken out. The model's THD (the thd stretch row) is -85.8 to
--90.3 dB; on the transistors THD reads -69.8 dB at tt and -59.3 dB at ss_hot (`make thd` at
-bc81175, doc/thd.md), where the model does not describe the fold's distortion. The model's records
+doc/design_notes.md (Stretch noise at ss_hot). Two of them met it and neither was kept: one made the
+dac bench lose its DC operating point at tt, and the other raised the transistors' THD at ss_hot
+from -59.3 to -50.2 dB. The model's THD (the thd stretch row) is -85.8 to
+-90.3 dB; on the transistors, core extracted, THD reads -69.8 dB at tt and -59.3 dB at ss_hot (`make
+thd` at bc81175, doc/thd.md), where the model does not describe the fold's distortion. The model's records
 at tt (`make records` at 700b105, build/model/): DAC step 281.5 uV at the input, DNL 0.004 and INL
 0.023 steps; input noise 4.84 nV/rtHz white with its 1/f corner at 618 Hz at the gates, 6.89
-nV/rtHz at 1 kHz at the sensor. The logic bench runs 148 searches of trim_fsm against the model,
-with no failed check and no unknown output after reset.
+nV/rtHz at 1 kHz at the sensor. In the CI run the logic bench ran 148 searches of trim_fsm (RTL in
+Icarus) against the model, with no failed check and no unknown output after reset.
 
 Planted faults, each caught in that run on a patched copy: no start-up in the bias (the startup row
 gets no value), a pair drain moved in the layout script (LVS), the bias resistor xrb drawn 260.4 um

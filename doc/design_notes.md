@@ -748,3 +748,12 @@ gm and so alpha (0.75 to 0.77 against about 0.79), which also cuts the gain's lo
 39.64 to 39.40 dB. We took attempt 4 out: 2% of noise on a stretch row does not pay for 9 dB of
 distortion. noise_stretch stays unmet at 8.18 nV/rtHz, on signoff/pending, with these four
 attempts as its record.
+
+### Datasheet script on the model's records
+The first `make datasheet` with the model's records stopped on build/model/noise_spectrum.csv: the
+noise plot skipped one line where the file has a note and a header, and it scaled the density,
+already in nV/rtHz, by 1e9 again. The same script left out of the results table any row with no
+value in the run. Both plots now read the records by their column names and refuse a file that is
+missing, garbled or empty, each records plot names the commit that `make records` ran at, and a
+row with no value is listed as such. Run: `make datasheet RUN=.../build/signoff/baysonde` on the
+clean-clone CI run of 93e6263.
