@@ -60,16 +60,21 @@ def dac():
     emit("offset_before_mv", abs(middle) * 1e3)
 
 
+def resistance_gohm(data, column):
+    current = data[column]
+    slope = (current[-1] - current[0]) / (data["v-sweep"][-1] - data["v-sweep"][0])
+    if not math.isfinite(slope) or slope == 0:
+        raise MeasureError(f"{column}: no current change across the sweep")
+    return abs(1 / slope) / 1e9
+
+
 def pseudo():
-    data = table("pseudo.dat")
-    resistances = []
-    for side in ("currentp", "currentn"):
-        current = data[side]
-        slope = (current[-1] - current[0]) / (data["v-sweep"][-1] - data["v-sweep"][0])
-        if not math.isfinite(slope) or slope == 0:
-            raise MeasureError(f"{side}: no current change across the sweep")
-        resistances.append(abs(1 / slope) / 1e9)
-    emit("r_gohm", min(resistances))
+    gates = table("pseudo.dat")
+    emit("r_gohm", min(resistance_gohm(gates, side) for side in ("currentp", "currentn")))
+    conductance = table("pseudo_alone.dat")["conductance"].real[0]
+    if not math.isfinite(conductance) or conductance <= 0:
+        raise MeasureError(f"pseudo-resistor alone: conductance {conductance} S")
+    emit("r_pseudo_gohm", 1 / conductance / 1e9)
 
 
 def loop_gain(load):

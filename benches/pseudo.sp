@@ -1,4 +1,4 @@
-* Baysonde pseudo: small-signal resistance of each gate-bias pseudo-resistor at its operating point
+* Baysonde pseudo: small-signal resistance of each gate node to vicm, and of a pseudo-resistor alone
 .include ../spice/baysonde.spice
 .include dut.inc
 .include code.inc
@@ -9,6 +9,11 @@ vstep step 0 0
 bgatep inp 0 v=v(xdut.vicm)+v(step)
 bgaten inn 0 v=v(xdut.vicm)+v(step)
 
+* copy of xprinp1 and xprinp2 in gate_bias, outside the IP, between vicm and a gate of its own
+xalone1 amid amid xdut.vicm xdut.vicm sky130_fd_pr__pfet_01v8 w=2.5 l=1 nf=1 ad=0.72 as=0.72 pd=5.58 ps=5.58
+xalone2 amid amid alone xdut.vicm sky130_fd_pr__pfet_01v8 w=2.5 l=1 nf=1 ad=0.72 as=0.72 pd=5.58 ps=5.58
+valone alone xdut.vicm dc 0 ac 1
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -17,5 +22,11 @@ dc vstep -10m 10m 10m
 let currentp = i(bgatep)
 let currentn = i(bgaten)
 wrdata pseudo.dat currentp currentn
+* The copy passes femtoamperes, so gmin and abstol go far below their defaults, and its
+* conductance is the real part of its admittance, clear of its capacitance.
+option gmin=1e-15 abstol=1e-18
+ac lin 1 1u 1u
+let conductance = real(-i(valone))
+wrdata pseudo_alone.dat conductance
 .endc
 .end

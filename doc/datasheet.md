@@ -25,7 +25,7 @@ blocks are simulated from their schematics.
 | pin | direction | function |
 |---|---|---|
 | vdd, vss | supply | 1.7 to 1.9 V |
-| inp, inn | input | sensor across the gates, biased at vicm (0.44 V at tt) through pseudo-resistors of at least 1 GOhm |
+| inp, inn | input | sensor across the gates, biased at vicm (0.44 V at tt) through pseudo-resistors, at least 1 GOhm from each gate to vicm |
 | outp, outn | output | differential output, common mode at 0.57 vdd, 10 pF load each |
 | latch_clk | input | latch clock from trim_fsm: precharge while low, decide on the rising edge |
 | cmp | output | latch decision to trim_fsm |

@@ -74,7 +74,7 @@ The common-mode offset under mismatch comes from the integrator's copies against
 loads. Every 1 uA of imbalance between the sides moves the output common mode by about 24 mV,
 because the degenerated pair is slow to correct it. The loads and copies are therefore 4 um long,
 which gives 16 times the area of the first 1/1 copies at the same 1/16 ratio, and the NMOS mirror
-is 8/8. The offset is now 3.8 mV rms, down from 9.5 mV. The loop The loop
+is 8/8. The offset is now 3.8 mV rms, down from 9.5 mV. The loop
 gain is about 1800 at 100 Hz. The integral path dominates up to some tens of kilohertz, where the
 phase dips to about -137 degrees with the loop gain still above 10, and the proportional path
 then carries the crossover: 0.25 to 0.7 MHz with no load and 63 to 89 kHz with 10 pF (cmfb bench
@@ -220,7 +220,22 @@ model has no share in the distortion that the transistors show. The thd row judg
 ### Pseudo-resistor below the gmin floor
 The pseudo bench printed a resistance set by ngspice's gmin rather than by the devices. The diode-connected pfets had their wells on vdd, so the
 well-to-drain junction leaked into the gate. We put the wells of both pfets on vicm and gave the
-NMOS switch an isolated body on vicm too. pseudo now reads 34 to 500 GOhm over the corners.
+NMOS switch an isolated body on vicm too. The gate node's resistance to vicm then read 34 to 500 GOhm
+over the corners. See the next note for what that figure is.
+
+### Gate node's resistance read as the pseudo-resistor's
+The pseudo bench's figure r_gohm read 499.88 to 500.11 GOhm at every cold corner and 14.69 to
+14.74 GOhm at every hot corner whatever the process, and the documents called it the
+pseudo-resistors' value. The cold figure is exactly 1/(2 pS), the gmin that ngspice puts across the
+two junctions on each gate (the pseudo-resistor's source and the gate switch's drain), and the hot
+figure is those junctions' leakage. r_gohm is the gate node's resistance, which the row
+pseudo_resistance judges, and it can only be lower than the pseudo-resistor's. The bench now also
+prints r_pseudo_gohm, the resistance of a copy of one gate's pseudo-resistor alone between vicm and
+a source of its own, taken from the real part of its admittance at 1 uHz with gmin at 1e-15 S and
+abstol at 1e-18 A: 20,128 GOhm at tt, 946,570 GOhm at ss_cold and 50.35 GOhm at ss_hot, against
+460, 500 and 14.7 GOhm for the gate node (`signoff sim signoff/baysonde.toml pseudo --corner C`,
+core extracted, other blocks schematic). A dc sweep of the copy with the lowered gmin jumped to
+another operating point at ss_cold and read 4 GOhm, so the copy is read from an ac point instead.
 
 ### DAC filter nodes floating in DC
 DC sweeps of the dac bench with hold low took minutes and failed in gmin stepping. With the
@@ -289,7 +304,7 @@ them at 80 us, and the two 0.42 um gate switches, with the sensor's 1 nF across 
 it with a 14.5 us time constant. The first decisions were taken with 0.4 to 0.8 mV still between
 the gates. We widened the switches to 4 um. The difference now stays under 6 mV and is gone by
 100 us, and the worst residual at ss_hot fell to 0.167 mV. The off switches leak more at 85 C, so
-the pseudo bench now reads 14.7 GOhm there (34 GOhm before). Before finding this we enlarged the DAC
+the gate node's resistance in the pseudo bench now reads 14.7 GOhm there (34 GOhm before). Before finding this we enlarged the DAC
 units from 1/8 to 2/16 um, on the guess that unit mismatch at the 31-to-32 carry caused it. That
 alone left the worst sample at 0.400 mV, but it halves the unit mismatch, so we kept it. Runs:
 `signoff sim signoff/baysonde.toml trim --corner ss_hot`, before and after each change.
