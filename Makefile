@@ -7,24 +7,28 @@ CONFIG := signoff/baysonde.toml
 
 all: build
 
-build: build/layout/core.gds build/layout/core_merged.spice build/trim_fsm.vvp build/cmfb/baysonde_cut.spice build/model/baysonde_stage.osdi
+DRAWN := core fold
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-# the drawn core, and its picture for doc/ (make layout; the build needs only the GDS)
-layout: build/layout/core.gds build/layout/core_merged.spice doc/core_layout.png
+build: $(DRAWN:%=build/layout/%.gds) $(DRAWN:%=build/layout/%_merged.spice) build/trim_fsm.vvp build/cmfb/baysonde_cut.spice build/model/baysonde_stage.osdi
 
-build/layout/core.gds: layout/core.tcl
+# the drawn cells, and their pictures for doc/ (make layout; the build needs no picture)
+layout: $(DRAWN:%=build/layout/%.gds) $(DRAWN:%=build/layout/%_merged.spice) $(DRAWN:%=doc/%_layout.png)
+
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@mkdir -p build/layout
 	rm -f $@
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/core.tcl > build/layout/magic.log 2>&1
-	@test -s $@ || { tail -5 build/layout/magic.log; exit 1; }
+	$(MAGIC) layout/$*.tcl > build/layout/$*_magic.log 2>&1
+	@test -s $@ || { tail -5 build/layout/$*_magic.log; exit 1; }
 
 # the extraction that the benches simulate: flat, parallel devices merged (signoff judges it against the schematic)
-build/layout/core_merged.spice: build/layout/core.gds layout/extract.tcl layout/merged_netlist.py spice/core.spice
-	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/extract.tcl > extract.log 2>&1
-	@test -s build/layout/core_flat.spice || { tail -5 build/layout/extract.log; exit 1; }
-	$(PYTHON) layout/merged_netlist.py build/layout/core_flat.spice spice/core.spice $@
+build/layout/%_merged.spice: build/layout/%.gds layout/extract.tcl layout/merged_netlist.py spice/%.spice
+	rm -f build/layout/$*_flat.spice
+	cd build/layout && CELL=$* $(MAGIC) ../../layout/extract.tcl > $*_extract.log 2>&1
+	@test -s build/layout/$*_flat.spice || { tail -5 build/layout/$*_extract.log; exit 1; }
+	$(PYTHON) layout/merged_netlist.py $* build/layout/$*_flat.spice spice/$*.spice $@
 
-doc/core_layout.png: build/layout/core.gds layout/png.py
+doc/%_layout.png: build/layout/%.gds layout/png.py
 	klayout -b -r layout/png.py -rd gds=$< -rd png=$@
 
 build/trim_fsm.vvp: rtl/trim_fsm.sv rtl/trim_fsm_cosim.sv

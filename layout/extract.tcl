@@ -1,12 +1,13 @@
-# Baysonde core extracted for simulation: signoff's own Magic settings, on a flattened copy,
-# with parallel devices merged. Run from build/layout: reads core.gds, writes core_flat.spice.
+# A drawn cell extracted for simulation: signoff's own Magic settings, on a flattened copy, with
+# parallel devices merged. Run from build/layout with CELL set: reads CELL.gds, writes CELL_flat.spice.
+set cell $env(CELL)
 crashbackups stop
 drc off
-gds read core.gds
-load core
-# Extracted as drawn in subcells, the pair's n-well loses its 19 pF to the substrate; flat, it keeps it.
-flatten core_flat
-load core_flat
+gds read $cell.gds
+load $cell
+# Extracted as drawn in subcells, the core pair's n-well loses its 19 pF to the substrate; flat, it keeps it.
+flatten ${cell}_flat
+load ${cell}_flat
 select top cell
 expand
 extract do local
@@ -14,10 +15,10 @@ ext2spice lvs
 ext2spice hierarchy off
 ext2spice subcircuit top on
 ext2spice cthresh 0
-# the 880 pair fingers and the dummies become four devices with M=
+# parallel fingers and dummies become one device each, with M=
 ext2spice merge conservative
 extract no resistance
 extract do aliases
 extract all
-ext2spice -o core_flat.spice
+ext2spice -o ${cell}_flat.spice
 quit -noprompt

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""The core's merged extraction as the subcircuit core, with the schematic's ports.
+"""A drawn cell's merged extraction as the cell's subcircuit, with the schematic's ports.
 
 Magic writes merged parallel devices with M=N. The kit's mismatch scales with 1/sqrt(l*w*mult), and
 ngspice's m multiplies the devices but leaves mult at 1, so each merged device gets mult=N m=N.
@@ -57,14 +57,14 @@ def convert(extracted, ports, name, source):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("cell")
     parser.add_argument("extracted", type=Path)
     parser.add_argument("schematic", type=Path)
     parser.add_argument("output", type=Path)
-    parser.add_argument("--name", default="core")
     arguments = parser.parse_args()
     try:
-        ports = schematic_ports(arguments.schematic.read_text(), arguments.name)
-        text, merged = convert(arguments.extracted.read_text(), ports, arguments.name, arguments.extracted.name)
+        ports = schematic_ports(arguments.schematic.read_text(), arguments.cell)
+        text, merged = convert(arguments.extracted.read_text(), ports, arguments.cell, arguments.extracted.name)
     except (OSError, NetlistError) as error:
         sys.exit(f"merged_netlist: {error}")
     arguments.output.write_text(text)
