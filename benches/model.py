@@ -71,14 +71,14 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* gate sweep at code 32, outputs free
-save xdut.foldp xdut.foldn @m.xdut.xfold.xncp.msky130_fd_pr__nfet_01v8[id] @m.xdut.xfold.xncn.msky130_fd_pr__nfet_01v8[id]
+* gate sweep at code 32, outputs free, the pair's currents from the sources in the fold nodes
+save xdut.foldp xdut.foldn v.xdut.vpairp#branch v.xdut.vpairn#branch
 dc vid {gate_sweep}
 let foldp = v(xdut.foldp)
 let foldn = v(xdut.foldn)
-let cascodep = @m.xdut.xfold.xncp.msky130_fd_pr__nfet_01v8[id]
-let cascoden = @m.xdut.xfold.xncn.msky130_fd_pr__nfet_01v8[id]
-wrdata gates.dat foldp foldn cascodep cascoden
+let pairp = i(v.xdut.vpairp)
+let pairn = i(v.xdut.vpairn)
+wrdata gates.dat foldp foldn pairp pairn
 
 * codes 32 and 36
 save outp outn xdut.vicm
@@ -202,8 +202,21 @@ def unit_length(pattern, text, name):
 
 
 def parent_cell():
-    """The parent subcircuit alone: its blocks come from $SIGNOFF_NETLIST."""
-    return "\n".join(line for line in PARENT.read_text().splitlines() if not line.lower().startswith(".include"))
+    """The parent subcircuit alone, its blocks from $SIGNOFF_NETLIST, with a 0 V source in each fold
+    node between the core and the fold, which carries the pair's current."""
+    lines, found = [], 0
+    for line in PARENT.read_text().splitlines():
+        if line.lower().startswith(".include"):
+            continue
+        if line.startswith("xfold "):
+            line = " ".join(f"{field}_fold" if field in ("foldp", "foldn") else field for field in line.split())
+            lines += [line, "vpairp foldp foldp_fold 0", "vpairn foldn foldn_fold 0"]
+            found += 1
+            continue
+        lines.append(line)
+    if found != 1:
+        raise BenchError(f"{found} fold instances in {PARENT.name}, not one")
+    return "\n".join(lines)
 
 
 def ngspice(folder, name, text):
@@ -256,12 +269,11 @@ def block_parameters(folder, header, netlist, supply, temperature):
     transistors = read_table(folder / "ac.dat")
     fold_voltage, fold_current = resistors["v-sweep"], resistors["fold"]
 
-    # pair currents: the folding resistors carry the pair's current and the cascode's
+    # fold nodes inside the folding unit's sweep, for the cascode share below
     for side in ("foldp", "foldn"):
         if not (fold_voltage[0] <= gates[side].min() and gates[side].max() <= fold_voltage[-1]):
             raise BenchError(f"{side} leaves the folding unit's sweep ({fold_voltage[0]:g} to {fold_voltage[-1]:g} V)")
-    pair_p = fold_units * np.interp(gates["foldp"], fold_voltage, fold_current) - gates["cascodep"]
-    pair_n = fold_units * np.interp(gates["foldn"], fold_voltage, fold_current) - gates["cascoden"]
+    pair_p, pair_n = gates["pairp"], gates["pairn"]
     tail = float(np.mean(pair_p + pair_n))
     width, _ = tanh_law(gates["v-sweep"], (pair_p - pair_n) / (pair_p + pair_n))
     slope = slope_factor(width, temperature)

@@ -1,11 +1,13 @@
 """layout/merged_netlist.py: ports from the schematic, merged devices given mult and m."""
 
+import subprocess
 import sys
 from pathlib import Path
 
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "layout"))
+SCRIPT = Path(__file__).resolve().parents[1] / "layout" / "merged_netlist.py"
+sys.path.insert(0, str(SCRIPT.parent))
 
 from merged_netlist import NetlistError, convert, schematic_ports  # noqa: E402
 
@@ -60,3 +62,27 @@ def test_two_subcircuits_fail():
 def test_top_cell_with_ports_fails():
     with pytest.raises(NetlistError):
         convert(EXTRACTED.replace(".subckt pair_flat", ".subckt pair_flat out"), ["out"], "pair", "x")
+
+
+def run_script(tmp_path, cell, extracted):
+    (tmp_path / "flat.spice").write_text(extracted)
+    (tmp_path / "cells.spice").write_text(SCHEMATIC)
+    output = tmp_path / "merged.spice"
+    result = subprocess.run([sys.executable, str(SCRIPT), cell, str(tmp_path / "flat.spice"),
+                             str(tmp_path / "cells.spice"), str(output)], capture_output=True, text=True)
+    return result, output
+
+
+def test_command_names_the_cell(tmp_path):
+    result, output = run_script(tmp_path, "pair", EXTRACTED)
+    assert result.returncode == 0, result.stderr
+    text = output.read_text()
+    assert ".subckt pair vdd out in tail" in text.splitlines()
+    assert "from flat.spice" in text
+
+
+def test_command_fails_on_another_cell_or_a_garbled_extraction(tmp_path):
+    result, output = run_script(tmp_path, "other", EXTRACTED)
+    assert result.returncode != 0 and "ports not found" in result.stderr
+    result, output = run_script(tmp_path, "pair", EXTRACTED.replace(".subckt pair_flat", "* no subcircuit"))
+    assert result.returncode != 0 and not output.exists()

@@ -9,13 +9,16 @@ bridge's midpoint senses the output common mode for the CMFB loop. At power-up a
 DAC, a StrongARM latch and a successive-approximation FSM null the offset in nine clocks of
 50 kHz, while a switch holds each gate at its bias.
 
-Every block is transistors. The core (input pair, load bridge and DAC unit array) is drawn in Magic
-from the kit's device generators, and every bench that includes it simulates its extracted netlist
-(Magic on the flattened layout, parallel fingers merged; signoff/core.toml matches it against the
-schematic).
-The other blocks are simulated from their schematics with estimated wire loads between blocks.
+Every block is transistors. The core (input pair, load bridge and DAC unit array) and the fold
+(tail source, folding resistors, cascodes, top sources and search load) are drawn in Magic from the
+kit's device generators, and every bench that includes them simulates their extracted netlists
+(Magic on the flattened layout, parallel fingers merged; signoff/core.toml and signoff/fold.toml
+match them against the schematics). The other blocks are simulated from their schematics with
+estimated wire loads between blocks.
 
 ![core layout](doc/core_layout.png)
+
+![fold layout](doc/fold_layout.png)
 
 ## Block diagram
 
@@ -144,16 +147,17 @@ The tests (measurement code, the loss-noise check and the FSM's own Icarus testb
     make test
 
 Both commands set up a fresh machine themselves: they install the Python packages pinned in
-requirements.txt into the Python 3 on PATH, and build the FSM, the drawn core and its merged
-extraction, the CMFB bench's netlist and the Verilog-A model. The project also needs ngspice,
-OpenVAF, Icarus Verilog, Magic (for the core's GDS and its extraction), KLayout (for its picture),
+requirements.txt into the Python 3 on PATH, and build the FSM, the drawn core and fold and their
+merged extractions, the CMFB bench's netlist and the Verilog-A model. The project also needs ngspice,
+OpenVAF, Icarus Verilog, Magic (for the drawn cells' GDS and extractions), KLayout (for their pictures),
 OpenROAD with its flow in $FLOW_HOME (for trim_fsm), and `signoff`, the sign-off command installed
 on this machine. CI (.ci/run) builds everything, runs `make test`, runs `signoff run` on each
 configuration in signoff/ and prints signoff/pending. Only a run whose last line is SIGNOFF PASS is
 signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
 
 Other targets: `make signoff` (the whole sign-off run of signoff/baysonde.toml), `make layout`
-(build/layout/core.gds, its merged extraction and doc/core_layout.png), `make crossings` (each
+(build/layout/core.gds and fold.gds, their merged extractions, doc/core_layout.png and
+doc/fold_layout.png), `make crossings` (each
 block's shortest bench at the crossings of the range that the locked corners leave out, outside
 CI; writes doc/crossings.md), `make oppoint` (writes doc/op_point.md, the operating point and
 noise shares at tt), `make flow` (the ORFS flow on trim_fsm into build/flow, with its slacks),
@@ -166,7 +170,7 @@ build/model/) and `make datasheet` (plots and results tables from a sign-off run
 | path | contents |
 |---|---|
 | spice/ | one subcircuit per block, and the parent baysonde.spice |
-| layout/ | core.tcl, the Magic script that draws the core; extract.tcl and merged_netlist.py, its extraction with parallel devices merged; png.py for its picture |
+| layout/ | core.tcl and fold.tcl, the Magic scripts that draw the core and the fold, and draw.tcl, their drawing procedures; extract.tcl and merged_netlist.py, the extraction of a drawn cell with parallel devices merged; png.py for the pictures |
 | crossings/ | the crossings configuration (outside signoff/, so CI does not run it) and run.py |
 | rtl/ | trim_fsm.sv, and trim_fsm_cosim.sv, its wrapper for d_cosim |
 | flow/ | ORFS configuration, SDC and scripts for trim_fsm on sky130hd |
@@ -174,5 +178,5 @@ build/model/) and `make datasheet` (plots and results tables from a sign-off run
 | model/ | baysonde_stage.va (Verilog-A model of the stage and DAC), its THD and records benches and their configuration |
 | measure/ | measurement functions used by post.py |
 | tests/ | pytest tests, test cases, the FSM testbench, planted faults |
-| signoff/ | baysonde.toml (every row, kind models), core.toml (the drawn core, kind analog), the locked limits and the pending list |
-| doc/ | design review, design notes, operating point, crossings, THD, layout picture |
+| signoff/ | baysonde.toml (every row, kind models), core.toml and fold.toml (the drawn core and fold, kind analog), the locked limits and the pending list |
+| doc/ | design review, design notes, operating point, crossings, THD, layout pictures |
