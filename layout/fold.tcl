@@ -306,7 +306,16 @@ set x_ftp [expr {$column_right + 2.0}]
 set x_ftn [expr {$rx - 2.5}]
 set well_left [expr {$column_right + 5.5}]
 set rows_x [expr {$well_left + 2.5}]
-set row_y [expr {$base + 3.0 - [bottom_tap pfet]}]
+
+# The vdd ends of the degeneration units sit between the rows, where no track runs, and their
+# source stubs stay below row 0's gate line at any length, so heights are taken from row 0.
+set standing [expr {$length(degeneration) + 2 * $head}]
+set vdd_rise [expr {[dict get $cell(pfet) bottom] + $width + 0.905}]
+set foot [expr {$vdd_rise - $standing + 2.16}]
+set stub_rise [expr {min($foot, -3.0)}]
+set lowest [expr {min($stub_rise - 2.4, $foot - 1.08)}]
+set row_y [expr {max($base + 3.0 - [bottom_tap pfet], $base + 1.5 - $lowest)}]
+set first_row $row_y
 set top_rows {}
 for {set row 0} {$row < 2} {incr row} {
     set order {}
@@ -329,10 +338,12 @@ to_bus vdd [expr {$well_right - 0.4}] {*}[around [list $well_bottom $well_bottom
 jog top_bias $gate_x [list [dict get $row0 gate] [dict get $row1 gate]]
 label_at top_bias m3 [expr {$gate_x + 0.5}] [expr {[lindex [dict get $row0 gate] 1] + 2.0}]
 
-# The vdd ends of the degeneration units sit between the rows, where no track runs.
-set vdd_y [expr {[dict get $row0 top_tap] + 0.1}]
-set ry [expr {$vdd_y - $length(degeneration) - 2 * $head + 1.08}]
+# degeneration units
+set vdd_y [expr {$first_row + $vdd_rise}]
+set ry [expr {$vdd_y - $standing + 1.08}]
 set bottom_y [expr {$ry + 1.08}]
+set ftp_y [expr {$first_row + $stub_rise}]
+set ftn_y [expr {$ftp_y - 2.0}]
 for {set i 0} {$i < 4} {incr i} {
     set x [expr {$rx + $resistor_pitch * $i}]
     resistor degeneration_$i $length(degeneration) $x $ry
@@ -343,17 +354,17 @@ for {set i 0} {$i < 4} {incr i} {
     }
 }
 set x [expr {$rx + $resistor_pitch}]
-standing_via $x $bottom_y
-rect m2 [expr {$x + 0.2}] [expr {$bottom_y - 0.4}] [expr {$x_ftp + 1.0}] [expr {$bottom_y + 0.4}]
+rect m1 [expr {$x + 0.3}] [expr {$ftp_y - 0.4}] [expr {$x + 1.1}] $bottom_y
+standing_via $x $ftp_y
+rect m2 [expr {$x + 0.2}] [expr {$ftp_y - 0.4}] [expr {$x_ftp + 1.0}] [expr {$ftp_y + 0.4}]
 set x [expr {$rx + 2 * $resistor_pitch}]
-rect m1 [expr {$x + 0.3}] [expr {$bottom_y - 2.4}] [expr {$x + 1.1}] $bottom_y
-standing_via $x [expr {$bottom_y - 2.0}]
-rect m2 $x_ftn [expr {$bottom_y - 2.4}] [expr {$x + 1.2}] [expr {$bottom_y - 1.6}]
+rect m1 [expr {$x + 0.3}] [expr {$ftn_y - 0.4}] [expr {$x + 1.1}] $bottom_y
+standing_via $x $ftn_y
+rect m2 $x_ftn [expr {$ftn_y - 0.4}] [expr {$x + 1.2}] [expr {$ftn_y + 0.4}]
 rect m2 [expr {$rx + $resistor_pitch + 0.2}] [expr {$vdd_y - 0.4}] [expr {$well_left + 0.4}] [expr {$vdd_y + 0.4}]
 flat_via $well_left $vdd_y
 
-foreach {net x stub} [list ftp $x_ftp [around [list $bottom_y $bottom_y] 0.4] \
-        ftn $x_ftn [around [list [expr {$bottom_y - 2.0}] [expr {$bottom_y - 2.0}]] 0.4]] {
+foreach {net x stub} [list ftp $x_ftp [around [list $ftp_y $ftp_y] 0.4] ftn $x_ftn [around [list $ftn_y $ftn_y] 0.4]] {
     set ranges [list $stub]
     foreach result $top_rows {
         set track [dict get $result tracks $net]
@@ -381,24 +392,6 @@ widen $block_right
 set base [expr {$block_top + 2.0}]
 set fold_count [expr {2 * $fold_units + 2}]
 set column_right [expr {$rx + ($fold_count - 1) * $resistor_pitch + 1.41}]
-set ry [expr {$base + 3.0}]
-set fold_top [expr {$ry + $length(fold) + 2 * $head}]
-set foldp_y [expr {$fold_top + 1.5}]
-set foldn_y [expr {$foldp_y + 2.0}]
-set block_top [expr {$foldn_y + 3.0}]
-for {set i 0} {$i < $fold_count} {incr i} {
-    set x [expr {$rx + $resistor_pitch * $i}]
-    resistor fold_$i $length(fold) $x $ry
-    if {$i == 0 || $i == $fold_count - 1} {
-        rect m1 [expr {$x + 0.3}] [expr {$fold_top - 1.0}] [expr {$x + 1.1}] $block_top
-    } else {
-        set y [expr {$i % 2 ? $foldp_y : $foldn_y}]
-        rect m1 [expr {$x + 0.3}] [expr {$fold_top - 1.0}] [expr {$x + 1.1}] [expr {$y + 0.4}]
-        standing_via $x $y
-    }
-}
-rect m1 [expr {$rx + 0.05}] $base [expr {$column_right - 0.05}] [expr {$ry + 1.0}]
-
 lassign [fingers cascode] width count
 set cascode_length [dict get $size(cascode) l]
 set unit [expr {$count % 4 ? 2 : 4}]
@@ -422,6 +415,24 @@ ring p $rows_left [dict get $row0 bottom_tap] $rows_right [dict get $row1 top_ta
 taps p $rows_left $rows_right [dict get $row0 top_tap]
 jog cas_bias $gate_x [list [dict get $row0 gate] [dict get $row1 gate]]
 label_at cas_bias m3 [expr {$gate_x + 0.5}] [expr {[lindex [dict get $row0 gate] 1] + 2.0}]
+
+set ry [expr {$base + 3.0}]
+set fold_top [expr {$ry + $length(fold) + 2 * $head}]
+set foldp_y [expr {max($fold_top + 1.5, [dict get $row1 top_tap] + 2.0)}]
+set foldn_y [expr {$foldp_y + 2.0}]
+set block_top [expr {$foldn_y + 3.0}]
+for {set i 0} {$i < $fold_count} {incr i} {
+    set x [expr {$rx + $resistor_pitch * $i}]
+    resistor fold_$i $length(fold) $x $ry
+    if {$i == 0 || $i == $fold_count - 1} {
+        rect m1 [expr {$x + 0.3}] [expr {$fold_top - 1.0}] [expr {$x + 1.1}] $block_top
+    } else {
+        set y [expr {$i % 2 ? $foldp_y : $foldn_y}]
+        rect m1 [expr {$x + 0.3}] [expr {$fold_top - 1.0}] [expr {$x + 1.1}] [expr {$y + 0.4}]
+        standing_via $x $y
+    }
+}
+rect m1 [expr {$rx + 0.05}] $base [expr {$column_right - 0.05}] [expr {$ry + 1.0}]
 
 foreach {net x y} [list foldp $x_foldp $foldp_y foldn $x_foldn $foldn_y] {
     set line [list [expr {$y - 0.4}] [expr {$y + 0.4}]]
@@ -488,8 +499,8 @@ foreach run $bus_runs {
 }
 foreach net {vdd outp outn} {
     lassign [span $reach($net)] y1 y2
-    rect m3 $bus_at($net) [expr {$y1 - 0.1}] [expr {$bus_at($net) + $bus_width}] [expr {$y2 + 0.1}]
-    label_at $net m3 [expr {$bus_at($net) + $bus_width / 2}] [expr {($y1 + $y2) / 2}]
+    rect m3 $bus_at($net) [expr {$y1 - 0.1}] [expr {$bus_at($net) + $bus_width}] [expr {$y2 + 2.0}]
+    label_at $net m3 [expr {$bus_at($net) + $bus_width / 2}] [expr {$y2 + 1.0}]
 }
 
 gds write build/layout/fold.gds

@@ -215,6 +215,63 @@ The model's THD comes from the tanh law alone, about -88 dB. On the transistors 
 model has no share in the distortion that the transistors show. The thd row judges the model.
 
 
+## Drawn fold
+
+The fold is drawn by layout/fold.tcl from the kit's generators, with the drawing procedures it
+shares with the core in layout/draw.tcl. Its blocks are stacked from the bottom up: the search load,
+the CMFB parts, the top sources, the cascodes beside the folding units, and the tail. The outputs
+and vdd run up three m3 lines along the right edge, every gate leaves on m2 to the left edge, and
+the substrate rings are joined by one m1 line on the left. Every size sits in the first lines of
+the script.
+
+| devices | as drawn |
+|---|---|
+| tail, xptaila and xptailb | one row, the two halves of 32 fingers of 20 um side by side, a dummy finger at each end |
+| folding units | one standing row, A B A B (foldp, foldn), a dummy unit at each end |
+| cascodes, xncp and xncn | units of four 25 um fingers, ten a row, A B A B over B A B A, a dummy finger at each row end |
+| fixed top sources, xptp and xptn | units of two 20 um fingers, nine a row, A B A B over B A B A, a dummy finger at each row end |
+| degeneration, xrtp and xrtn | standing beside the top-source rows between two dummy units, their vdd ends between the rows |
+| CMFB parts, xpcp and xpcn | one finger each between dummy fingers, above their two resistors, which lie between dummy units |
+| search load | its four units flat between two dummy units, xpsw above them in its own n-well, whose ring is cm_sense |
+
+The schematic's tail and cascode fingers (40 and 50 um) are split in two, so that the tap lines
+above and below each row keep every part of the diffusion within the 15 um of LU.3. Both widths
+sit in the kit's widest width bin (7 to 100 um), and LVS compares the merged widths, as for the
+core's pair. The units of each matched pair are separate cells. No two of their stripes share a net, so a
+dummy finger between two units would be a device, for example between foldp and foldn.
+
+`signoff run signoff/fold.toml` ends in SIGNOFF PASS in 27 s: no DRC error in KLayout or Magic,
+27 devices and 13 ports matched, and the merged extraction (layout/extract.tcl with CELL=fold)
+holds 38 devices, nine of them merged from fingers and eight dummy resistors, with 7521 fF of
+wiring capacitance. Each output carries about 620 fF of it. The layout is 577 by 278 um. The
+bandwidth row reads 127.9 to 171.5 kHz over the five corners, with the core from its schematic.
+
+Figures with the core extracted, from signoff/baysonde.toml with the fold extracted and from a copy
+of it without the fold's layout key (fold schematic):
+
+| figure | bench, corner | fold schematic | fold extracted |
+|---|---|---|---|
+| gain_db | ac, tt | 40.123 | 40.218 |
+| f3db_khz | ac, tt | 158.37 | 152.30 |
+| gain_db | ac, ss_hot | 39.711 | 39.781 |
+| f3db_khz | ac, ss_hot | 131.52 | 127.08 |
+| en_1k_nv, worst code | noise, ss_hot | 8.182 | 8.129 |
+| tail_ua | model, tt | 162.16 | 164.48 |
+| node_capacitance_pf | model, tt | 1.425 | 1.877 |
+| gain_error_db | model, tt | 0.051 | 0.048 |
+
+Runs: `signoff sim CONFIG ac --corner tt`, `... ac --corner ss_hot`, `... noise --corner ss_hot`
+and `... model --corner tt`. The output nodes gain about 0.45 pF, which costs 3 to 4% of
+bandwidth. The tail carries 1.4% more, because its 20 um fingers mirror the single 40 um finger of
+xpt in bias, and narrower fingers carry a little more current at the same gate voltage. That lifts
+the gain by 0.07 to 0.1 dB and lowers the noise by 0.6%. When the bias is drawn, xpt and the
+cascode replica xnr (one 50 um finger against the cascodes' 25 um) will have to be split the same
+way for LU.3, and the ratios then return to their schematic values; their schematics should change
+with them. Every other bench of signoff/baysonde.toml ran at tt with the fold extracted (cmfb, dac,
+pseudo, startup, supply, trim over its 20 samples, trim_skew and whole) and met its rows there, on
+the layout of d273d49, before the degeneration stubs moved below row 0. The other corners were not
+run on it.
+
 ## Design failures met on the way
 
 ### Pseudo-resistor below the gmin floor
@@ -757,3 +814,27 @@ value in the run. Both plots now read the records by their column names and refu
 missing, garbled or empty, each records plot names the commit that `make records` ran at, and a
 row with no value is listed as such. Run: `make datasheet RUN=.../build/signoff/baysonde` on the
 clean-clone CI run of 93e6263.
+
+### Source stubs across the other net's jog
+The first extraction of the drawn fold put both top sources on one source node: the stub from
+xrtn's lower end ran under the ftp jog at the height of row 0's ftp track, and the jog's via2
+joined them. The ftn jog now runs left of the degeneration units, so neither stub crosses the
+other net's jog, and the stubs sit below row 0's gate line whatever the units' length. Run:
+`make build`, build/layout/fold_merged.spice.
+
+### Minimum-length switch in the row procedure
+DRC of the first fold failed at xpsw (l=0.15): its gate strip came out 0.11 um wide between the
+stripes (met1.1), and 0.4 um vias on stripes 0.44 um apart broke the m1 spacing (met1.2). Vias
+flush with the m3 edges also failed m3.4 in KLayout. The gate strip now runs under the stripes'
+ends, vias are 0.26 um wide where the finger pitch is under 1 um, and every via2 is set 0.1 um
+inside its m3. Run: `signoff run signoff/fold.toml --only drc,lvs`.
+
+### Benches probing devices inside the fold
+With the fold extracted, the ac bench (alpha, cmfb_part_ua) and the model bench (cascode currents in
+its gate sweep) stopped with "no such device or model name m.xdut.xfold.xncp...", because the
+extracted devices carry Magic's names. The ac bench now prints only its gain, bandwidth and output
+common mode, and alpha comes from the model bench. The model bench puts a 0 V source in each fold
+node between core and fold in its own copy of the parent and reads the pair's currents there. On
+the schematic fold it gives the recorded parameters to every printed digit (tail 162.16 uA, n
+2.2483, alpha 0.8222, gain_error_db 0.0508 at tt). Run: `signoff sim signoff/fold.toml ac --corner
+tt`, then the model at tt on a copy of signoff/baysonde.toml without the fold's layout key.
