@@ -1,4 +1,4 @@
-# Baysonde fold: tail source, folding resistors, cascodes, top sources and search load, drawn from the kit's device generators
+# Baysonde fold: tail, folding resistors, cascodes, top sources and search load, from the kit's generators
 drc off
 units microns
 snap internal
@@ -75,8 +75,6 @@ proc mos_row {type width length unit order nets x y {dummies 1}} {
     }
 
     set xc $x
-    set stripes {}
-    set index 0
     if {$dummies} {
         device $generator [dict merge $base {nf 1}] dummy_[incr ::dummy_count] $xc $y
         set s0 [expr {$xc + $stripe}]
