@@ -16,8 +16,8 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 from latchsearch import SearchError, divider_share  # noqa: E402
-from measure import (MeasureError, corner_frequency, emit, gain_db, harmonics, line_slope, read_table,  # noqa: E402
-                     slope_factor, tanh_law, thd_db)
+from measure import (MeasureError, corner_frequency, emit, gain_db, harmonics, line_slope,  # noqa: E402
+                     output_conductance, read_table, slope_factor, tanh_law, thd_db)
 
 PARENT = ROOT / "spice" / "baysonde.spice"
 SOURCE = ROOT / "model" / "baysonde_stage.va"
@@ -39,6 +39,13 @@ THD_HARMONICS = 5
 GATE_SWEEP = (-24e-3, 24e-3, 8e-3)
 # the folding unit's small-signal conductance is fitted this close to the fold nodes
 FOLD_WINDOW = 0.05
+# Each output is swept 0.2 V either way and its conductance fitted over the THD tone's own swing,
+# because a quadratic conductance fitted out to 0.2 V follows the steep ends and overstates the
+# harmonics at 0.125 V by about 3 dB.
+OUTPUT_SWEEP = (-0.2, 0.2, 5e-3)
+OUTPUT_WINDOW = OUTPUT_PEAK / 2
+# the fitted conductances at vocm against the output resistance from the ac run
+OUTPUT_AGREEMENT = 0.1
 
 STAGE = """\
 .include "{header}"
@@ -133,6 +140,50 @@ wrdata resistors.dat fold load
 .end
 """
 
+# Outputs forced in antiphase about their operating point at code 32 with the gates at vicm, so the
+# pair's current stays put. The CMFB loop is opened by holding cmfb_ctrl at its operating level,
+# so the CMFB parts carry a fixed current, which drops out with the rest of the current at the
+# operating point.
+OUTPUTS = """\
+Baysonde model parameters: each output's conductance
+{stage}
+bgatep inp 0 v=v(xdut.vicm)
+bgaten inn 0 v=v(xdut.vicm)
+vcenterp centerp 0 0
+vcentern centern 0 0
+vswing swing 0 0
+bforcep drivep 0 v=v(centerp)+v(swing)
+bforcen driven 0 v=v(centern)-v(swing)
+rforcep drivep sensep 1e12
+rforcen driven sensen 1e12
+vsensep sensep outp 0
+vsensen sensen outn 0
+.options itl1=400 itl2=400
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+op
+let centerp = v(outp)
+let centern = v(outn)
+let control = v(xdut.cmfb_ctrl)
+alter vcenterp dc = centerp
+alter vcentern dc = centern
+alter v.xdut.vcontrol dc = control
+alter r.xdut.rcontrol = 1e-3
+alter rforcep = 1e-3
+alter rforcen = 1e-3
+save outp outn xdut.cm_sense vsensep#branch vsensen#branch
+dc vswing {sweep}
+let sense = v(xdut.cm_sense)
+let currentp = i(vsensep)
+let currentn = i(vsensen)
+wrdata swing.dat outp outn sense currentp currentn
+.endc
+.end
+"""
+
 MODEL_STAGE = """\
 .temp {temperature}
 .model stage baysonde_stage {parameters}
@@ -201,9 +252,10 @@ def unit_length(pattern, text, name):
     return found[0]
 
 
-def parent_cell():
+def parent_cell(hold_control=False):
     """The parent subcircuit alone, its blocks from $SIGNOFF_NETLIST, with a 0 V source in each fold
-    node between the core and the fold, which carries the pair's current."""
+    node between the core and the fold, which carries the pair's current. With hold_control,
+    cmfb_ctrl gets a source behind 1 TOhm, which the deck can set and connect."""
     lines, found = [], 0
     for line in PARENT.read_text().splitlines():
         if line.lower().startswith(".include"):
@@ -213,6 +265,8 @@ def parent_cell():
             lines += [line, "vpairp foldp foldp_fold 0", "vpairn foldn foldn_fold 0"]
             found += 1
             continue
+        if hold_control and line.startswith(".ends"):
+            lines += ["rcontrol cmfb_ctrl control_level 1e12", "vcontrol control_level vss 0"]
         lines.append(line)
     if found != 1:
         raise BenchError(f"{found} fold instances in {PARENT.name}, not one")
@@ -245,8 +299,23 @@ def at(table, name, frequency):
     return complex(table[name][index])
 
 
+def output_shapes(folder, header, netlist, vocm, unit):
+    """Each output's conductance, cascode, top sources and DAC stack without the bridge, as
+    (g0, g1, g2) in g0 + g1 u + g2 u^2 at u from vocm."""
+    stage = STAGE.format(header=header, netlist=netlist, parent=parent_cell(hold_control=True), root=ROOT)
+    ngspice(folder, "swing", OUTPUTS.format(stage=stage, sweep=" ".join(f"{value:g}" for value in OUTPUT_SWEEP)))
+    table = read_table(folder / "swing.dat")
+    shapes = {}
+    for side in ("p", "n"):
+        voltage = table[f"out{side}"]
+        stage_current = table[f"current{side}"] - (voltage - table["sense"]) / (2 * unit)
+        shapes[side] = output_conductance(voltage, stage_current, vocm, OUTPUT_WINDOW)
+    return shapes
+
+
 def block_parameters(folder, header, netlist, supply, temperature):
-    """Parameters of the model from the transistors at this corner, and the transistors' ac table."""
+    """Parameters of the model from the transistors at this corner, the transistors' ac table, vicm
+    and each output's fitted conductance."""
     core = (ROOT / "spice" / "core.spice").read_text()
     fold = (ROOT / "spice" / "fold.spice").read_text()
     bias = (ROOT / "spice" / "bias.spice").read_text()
@@ -297,6 +366,13 @@ def block_parameters(folder, header, netlist, supply, temperature):
     node_capacitance = 1 / (2 * math.pi * corner * side) - LOAD_CAPACITANCE
     gate_capacitance = at(shorted, "gate", TONE_HZ).imag / (2 * math.pi * TONE_HZ * 0.5)
 
+    # each output's conductance, its value at vocm checked against the ac run's
+    shapes = output_shapes(folder, header, netlist, vocm, unit)
+    for output, (conductance, _, _) in shapes.items():
+        if abs(conductance * output_resistance - 1) > OUTPUT_AGREEMENT:
+            raise BenchError(f"out{output}'s conductance at vocm, {conductance * 1e6:.4g} uS, is more than "
+                             f"{OUTPUT_AGREEMENT:.0%} from the ac run's {1e6 / output_resistance:.4g} uS")
+
     # DAC from codes 32 and 36, and the offset left at code 32 once the half step is taken out
     vod = codes["vod"]
     step = float(vod[1] - vod[0]) / (4 * side)
@@ -307,10 +383,13 @@ def block_parameters(folder, header, netlist, supply, temperature):
         "load_unit": unit, "output_resistance": output_resistance, "node_capacitance": node_capacitance,
         "gate_capacitance": gate_capacitance, "vocm_share": vocm_share, "dac_unit": step / 2,
     }
+    for output, (_, slope, curvature) in shapes.items():
+        parameters[f"conductance_slope_{output}"] = slope
+        parameters[f"conductance_curvature_{output}"] = curvature
     for name, value in parameters.items():
         if not math.isfinite(value):
             raise BenchError(f"model parameter {name} is {value}")
-    return parameters, transistors, float(codes["vicm"][0])
+    return parameters, transistors, float(codes["vicm"][0]), shapes
 
 
 def model_card(parameters):
@@ -326,7 +405,8 @@ def model_gain(folder, parameters, supply, temperature, vicm):
 
 
 def model_thd(folder, parameters, supply, temperature, vicm, gain):
-    """THD of the model at 1 kHz with 0.5 Vpp differential output, after one period of settling."""
+    """Amplitudes of the model's fundamental and harmonics at 1 kHz with 0.5 Vpp differential output,
+    after one period of settling."""
     stage = MODEL_STAGE.format(parameters=model_card(parameters), vdd=supply, load=LOAD_CAPACITANCE,
                                temperature=temperature)
     amplitude = OUTPUT_PEAK / 10 ** (gain / 20)
@@ -335,8 +415,11 @@ def model_thd(folder, parameters, supply, temperature, vicm, gain):
         stage=stage, vicm=vicm, osdi=OSDI, amplitude=f"{amplitude:.9g}", frequency=TONE_HZ,
         step=f"{period / 1000:g}", stop=f"{(THD_PERIODS + 1) * period:g}"))
     table = read_table(folder / "model_tran.dat")
-    amplitudes = harmonics(table["time"], table["vod"], TONE_HZ, period, THD_PERIODS, THD_HARMONICS)
-    return thd_db(amplitudes), amplitudes[0]
+    return harmonics(table["time"], table["vod"], TONE_HZ, period, THD_PERIODS, THD_HARMONICS)
+
+
+def harmonic_db(amplitudes, order):
+    return 20 * math.log10(amplitudes[order - 1] / amplitudes[0])
 
 
 @dataclass(frozen=True)
@@ -378,10 +461,11 @@ def main():
     folder, header, netlist, supply, temperature = run.folder, run.header, run.netlist, run.supply, run.temperature
     try:
         check_model()
-        parameters, transistors, vicm = block_parameters(folder, header, netlist, supply, temperature)
+        parameters, transistors, vicm, shapes = block_parameters(folder, header, netlist, supply, temperature)
         transistor_gain = gain_db(transistors["frequency"], transistors["vod"] / transistors["gates"], TONE_HZ)
         gain = model_gain(folder, parameters, supply, temperature, vicm)
-        thd, fundamental = model_thd(folder, parameters, supply, temperature, vicm, gain)
+        amplitudes = model_thd(folder, parameters, supply, temperature, vicm, gain)
+        thd = thd_db(amplitudes)
     except (BenchError, MeasureError, SearchError) as error:
         sys.exit(f"model bench: {error}")
 
@@ -390,6 +474,10 @@ def main():
     emit("alpha", parameters["alpha"])
     emit("load_unit_kohm", parameters["load_unit"] / 1e3)
     emit("output_resistance_mohm", parameters["output_resistance"] / 1e6)
+    for output, (conductance, slope, curvature) in shapes.items():
+        emit(f"conductance_{output}_us", conductance * 1e6)
+        emit(f"conductance_slope_{output}_us_per_v", slope * 1e6)
+        emit(f"conductance_curvature_{output}_us_per_v2", curvature * 1e6)
     emit("node_capacitance_pf", parameters["node_capacitance"] * 1e12)
     emit("gate_capacitance_pf", parameters["gate_capacitance"] * 1e12)
     emit("dac_unit_na", parameters["dac_unit"] * 1e9)
@@ -397,7 +485,9 @@ def main():
     emit("transistor_gain_db", transistor_gain)
     emit("gain_db", gain)
     emit("gain_error_db", abs(gain - transistor_gain))
-    emit("tone_out_mv", 2 * fundamental * 1e3)
+    emit("tone_out_mv", 2 * amplitudes[0] * 1e3)
+    emit("hd2_db", harmonic_db(amplitudes, 2))
+    emit("hd3_db", harmonic_db(amplitudes, 3))
     emit("thd_db", thd)
 
 

@@ -2,7 +2,7 @@
 
 from .checks import MeasureError
 from .distortion import harmonics, thd_db
-from .fits import line_slope, slope_factor, tanh_law, thermal_voltage, white_flicker
+from .fits import line_slope, output_conductance, slope_factor, tanh_law, thermal_voltage, white_flicker
 from .linearity import dnl_inl
 from .report import emit, worst
 from .spectrum import corner_frequency, density_at, gain_db, phase_margin
@@ -24,6 +24,7 @@ __all__ = [
     "line_slope",
     "mean_between",
     "null_input",
+    "output_conductance",
     "phase_margin",
     "read_table",
     "rising_edges",

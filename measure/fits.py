@@ -1,10 +1,10 @@
-"""Straight-line and tanh-law fits for the model's parameters."""
+"""Straight-line, tanh-law and output-conductance fits for the model's parameters."""
 
 import math
 
 import numpy as np
 
-from .checks import MeasureError, series
+from .checks import MeasureError, number, series
 
 # Points where the pair has steered almost all of its current are left out of the tanh fit,
 # because atanh amplifies their error.
@@ -86,3 +86,24 @@ def white_flicker(frequency, density):
     if flicker < 0:
         raise MeasureError("the fit gives a negative 1/f part: the density rises with frequency")
     return float(np.sqrt(floor)), float(flicker / floor)
+
+
+def output_conductance(voltage, current, reference, window):
+    """Fit current = c + g0 u + g1 u^2 / 2 + g2 u^3 / 3 with u = voltage - reference, over
+    |u| <= window, and return (g0, g1, g2): the conductance g0 + g1 u + g2 u^2 that the current
+    integrates."""
+    voltage, current = _points(voltage, current, 4)
+    reference = number(reference, "reference")
+    window = number(window, "window")
+    if window <= 0:
+        raise MeasureError(f"window {window:g} V is not positive")
+    swing = voltage - reference
+    kept = np.abs(swing) <= window * (1 + 1e-9)
+    if swing.min() > -0.9 * window or swing.max() < 0.9 * window:
+        raise MeasureError(f"the sweep ({swing.min():.3g} to {swing.max():.3g} V about {reference:g} V) "
+                           f"does not span +-{window:g} V")
+    if np.count_nonzero(kept) < 8:
+        raise MeasureError(f"{np.count_nonzero(kept)} points within +-{window:g} V, at least 8 are needed")
+    basis = np.column_stack([swing[kept] ** power for power in range(4)])
+    (_, linear, square, cube), *_ = np.linalg.lstsq(basis, current[kept], rcond=None)
+    return float(linear), float(2 * square), float(3 * cube)

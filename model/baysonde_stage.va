@@ -1,4 +1,4 @@
-// Baysonde stage and trim DAC: the pair's tanh law, the fold, the load bridge and the CMFB
+// Baysonde stage and trim DAC: the pair's tanh law, the fold, the load bridge, the outputs and the CMFB
 `include "constants.vams"
 `include "disciplines.vams"
 
@@ -17,6 +17,10 @@ module baysonde_stage(vdd, vss, inp, inn, outp, outn, hold, code0, code1, code2,
     // outputs
     parameter real load_unit = 47e3 from (0:inf);
     parameter real output_resistance = 3e6 from (0:inf);
+    parameter real conductance_slope_p = 0;
+    parameter real conductance_curvature_p = 0;
+    parameter real conductance_slope_n = 0;
+    parameter real conductance_curvature_n = 0;
     parameter real node_capacitance = 1e-12 from [0:inf);
     parameter real gate_capacitance = 228e-12 from [0:inf);
     parameter real vocm_share = 0.57 from (0:1);
@@ -31,6 +35,7 @@ module baysonde_stage(vdd, vss, inp, inn, outp, outn, hold, code0, code1, code2,
     parameter real noise_corner = 100 from [0:inf);
 
     real drive, differential, gm, threshold, code, held, step, dac, output_current, common_mode, density;
+    real swing_p, swing_n;
 
     analog begin
         // pair: differential current in weak to moderate inversion, alpha of it reaches the outputs
@@ -63,8 +68,14 @@ module baysonde_stage(vdd, vss, inp, inn, outp, outn, hold, code0, code1, code2,
         I(outn, cm_sense) <+ V(outn, cm_sense) / (2 * load_unit);
         I(outp, outn) <+ held * V(outp, outn) / (4 * load_unit);
 
-        // cascodes and top sources, each output
-        I(outp, outn) <+ V(outp, outn) / (2 * output_resistance);
+        // Cascode, top sources and DAC stack, each output on its own: the conductance
+        // g(u) = 1 / output_resistance + slope u + curvature u^2 at u from vocm, integrated to a current.
+        swing_p = V(outp, vss) - vocm_share * V(vdd, vss);
+        swing_n = V(outn, vss) - vocm_share * V(vdd, vss);
+        I(outp, vss) <+ swing_p / output_resistance + conductance_slope_p * swing_p * swing_p / 2
+                      + conductance_curvature_p * swing_p * swing_p * swing_p / 3;
+        I(outn, vss) <+ swing_n / output_resistance + conductance_slope_n * swing_n * swing_n / 2
+                      + conductance_curvature_n * swing_n * swing_n * swing_n / 3;
 
         // CMFB sinks the same current from both outputs until cm_sense sits at vocm
         common_mode = cmfb_gm * (V(cm_sense, vss) - vocm_share * V(vdd, vss));

@@ -137,7 +137,7 @@ def main():
 
     try:
         check_model()
-        parameters, _, vicm = block_parameters(folder, header, netlist, supply, temperature)
+        parameters, _, vicm, _ = block_parameters(folder, header, netlist, supply, temperature)
         parameters.update(noise_parameters(folder, header, netlist))
         offsets = dac_transfer(folder, parameters, supply, temperature, vicm)
         step, dnl, inl = dnl_inl(offsets)

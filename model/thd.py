@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """THD at 1 kHz and 0.5 Vpp differential output, on the transistors and on the model at the same corner."""
 
-import math
 import sys
 from pathlib import Path
 
@@ -9,7 +8,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
 from model import (STAGE, THD_HARMONICS, THD_PERIODS, TONE_HZ, BenchError, SearchError, block_parameters,  # noqa: E402
-                   check_model, model_gain, model_thd, ngspice, parent_cell, signoff_run)
+                   check_model, harmonic_db, model_gain, model_thd, ngspice, parent_cell, signoff_run)
 
 from measure import MeasureError, emit, harmonics, read_table, thd_db  # noqa: E402
 
@@ -58,17 +57,22 @@ def main():
     try:
         check_model()
         thd, amplitudes = transistor_thd(folder, header, netlist)
-        parameters, _, vicm = block_parameters(folder, header, netlist, supply, temperature)
+        parameters, _, vicm, _ = block_parameters(folder, header, netlist, supply, temperature)
         gain = model_gain(folder, parameters, supply, temperature, vicm)
-        model, _ = model_thd(folder, parameters, supply, temperature, vicm, gain)
+        model_amplitudes = model_thd(folder, parameters, supply, temperature, vicm, gain)
+        model = thd_db(model_amplitudes)
     except (BenchError, MeasureError, SearchError) as error:
         sys.exit(f"thd bench: {error}")
 
     emit("transistor_tone_out_mv", 2 * amplitudes[0] * 1e3)
-    for order, amplitude in enumerate(amplitudes[1:], start=2):
-        emit(f"transistor_hd{order}_db", 20 * math.log10(amplitude / amplitudes[0]))
+    for order in range(2, len(amplitudes) + 1):
+        emit(f"transistor_hd{order}_db", harmonic_db(amplitudes, order))
     emit("transistor_thd_db", thd)
+    emit("model_tone_out_mv", 2 * model_amplitudes[0] * 1e3)
+    emit("model_hd2_db", harmonic_db(model_amplitudes, 2))
+    emit("model_hd3_db", harmonic_db(model_amplitudes, 3))
     emit("model_thd_db", model)
+    emit("thd_agreement_db", abs(model - thd))
 
 
 if __name__ == "__main__":

@@ -5,8 +5,8 @@ import math
 import numpy as np
 import pytest
 
-from measure import (MeasureError, dnl_inl, harmonics, line_slope, slope_factor, tanh_law, thd_db, thermal_voltage,
-                     white_flicker)
+from measure import (MeasureError, dnl_inl, harmonics, line_slope, output_conductance, slope_factor, tanh_law, thd_db,
+                     thermal_voltage, white_flicker)
 
 TONE = 1e3
 
@@ -184,3 +184,51 @@ def test_dnl_inl_either_direction(direction):
 def test_dnl_inl_rejects_garbled_codes(values):
     with pytest.raises(MeasureError):
         dnl_inl(values)
+
+
+def output_current(voltage, conductance, slope, curvature, reference=0.97):
+    swing = np.asarray(voltage) - reference
+    return 3e-8 + conductance * swing + slope * swing**2 / 2 + curvature * swing**3 / 3
+
+
+@pytest.mark.parametrize("slope", [0.5e-6, -2e-6])
+def test_output_conductance_known_polynomial(slope):
+    voltage = np.arange(0.77, 1.1701, 0.005)
+    current = output_current(voltage, 0.8e-6, slope, 10e-6)
+    conductance, found_slope, curvature = output_conductance(voltage, current, 0.97, 0.125)
+    assert conductance == pytest.approx(0.8e-6, rel=1e-9)
+    assert found_slope == pytest.approx(slope, rel=1e-9)
+    assert curvature == pytest.approx(10e-6, rel=1e-9)
+
+
+def test_output_conductance_leaves_out_the_ends():
+    # a steep rise beyond the window, as a cascode entering triode gives, must not bend the fit
+    voltage = np.arange(1.17, 0.7699, -0.005)
+    current = output_current(voltage, 0.8e-6, 0.5e-6, 10e-6)
+    beyond = np.abs(voltage - 0.97) > 0.125 + 1e-9
+    current[beyond] += 1e-4 * (np.abs(voltage[beyond] - 0.97) - 0.125)
+    conductance, slope, curvature = output_conductance(voltage, current, 0.97, 0.125)
+    assert (conductance, slope, curvature) == pytest.approx((0.8e-6, 0.5e-6, 10e-6), rel=1e-6)
+
+
+def test_output_conductance_about_its_reference():
+    voltage = np.arange(0.77, 1.1701, 0.005)
+    current = output_current(voltage, 0.8e-6, 0.5e-6, 10e-6, reference=1.0)
+    _, slope, _ = output_conductance(voltage, current, 1.0, 0.125)
+    assert slope == pytest.approx(0.5e-6, rel=1e-9)
+    _, shifted, _ = output_conductance(voltage, current, 0.97, 0.125)
+    assert shifted != pytest.approx(0.5e-6, rel=0.1)
+
+
+@pytest.mark.parametrize("voltage, current, reference, window", [
+    (np.linspace(0.77, 1.17, 81), np.linspace(0, 1e-6, 80), 0.97, 0.125),      # lengths differ
+    (np.linspace(0.77, 1.17, 81), np.full(81, np.nan), 0.97, 0.125),
+    (np.linspace(0.97, 1.17, 41), np.linspace(0, 1e-6, 41), 0.97, 0.125),      # one side only
+    (np.linspace(0.77, 1.17, 81), np.linspace(0, 1e-6, 81), 0.97, 0.0),
+    (np.linspace(0.77, 1.17, 5), np.linspace(0, 1e-6, 5), 0.97, 0.125),        # too few points
+    (np.linspace(0.77, 1.17, 81), np.linspace(0, 1e-6, 81) * 1j, 0.97, 0.125),
+    (np.linspace(0.77, 1.17, 81), np.linspace(0, 1e-6, 81), "vocm", 0.125),
+])
+def test_output_conductance_rejects_garbled_sweeps(voltage, current, reference, window):
+    with pytest.raises(MeasureError):
+        output_conductance(voltage, current, reference, window)
