@@ -80,7 +80,7 @@ crossings: deps build
 # trim_fsm through the stock ORFS flow into build/flow
 flow:
 	bash flow/run.sh
-# THD on the transistors beside the model at tt and ss_hot, outside CI; writes doc/thd.md
+# THD on the transistors beside the model at tt, ss_hot and ss_hot_reslow; writes doc/thd.md
 thd: deps build
 	$(PYTHON) model/report.py thd
 

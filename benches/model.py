@@ -39,10 +39,12 @@ THD_HARMONICS = 5
 GATE_SWEEP = (-24e-3, 24e-3, 8e-3)
 # the folding unit's small-signal conductance is fitted this close to the fold nodes
 FOLD_WINDOW = 0.05
-# Each output is swept 0.2 V either way and its conductance fitted over the THD tone's own swing,
-# because a quadratic conductance fitted out to 0.2 V follows the steep ends and overstates the
-# harmonics at 0.125 V by about 3 dB.
-OUTPUT_SWEEP = (-0.2, 0.2, 5e-3)
+# The outputs are driven about 0.23 V either way and each conductance is fitted over the THD tone's
+# own swing, because a quadratic conductance fitted out to 0.2 V follows the steep ends and
+# overstates the harmonics at 0.125 V by about 3 dB.
+OUTPUT_SWEEP = (-0.3, 0.3, 5e-3)
+COMMON_SWEEP = (-5e-3, 5e-3, 1e-3)
+FORCE_RESISTANCE = 30e3
 OUTPUT_WINDOW = OUTPUT_PEAK / 2
 # the fitted conductances at vocm against the output resistance from the ac run
 OUTPUT_AGREEMENT = 0.1
@@ -140,10 +142,11 @@ wrdata resistors.dat fold load
 .end
 """
 
-# Outputs forced in antiphase about their operating point at code 32 with the gates at vicm, so the
-# pair's current stays put. The CMFB loop is opened by holding cmfb_ctrl at its operating level,
-# so the CMFB parts carry a fixed current, which drops out with the rest of the current at the
-# operating point.
+# Outputs driven in antiphase about their operating point at code 32 with the gates at vicm, so the
+# pair's current stays put. The drive goes through 30 kOhm, because at tt every DC sweep with the
+# outputs held hard started in a false operating point (cas_bias at vdd). The CMFB keeps working,
+# and a common step of the drive gives the CMFB parts' current per volt of cmfb_ctrl, so that
+# their share can be taken out of each output's current.
 OUTPUTS = """\
 Baysonde model parameters: each output's conductance
 {stage}
@@ -152,10 +155,11 @@ bgaten inn 0 v=v(xdut.vicm)
 vcenterp centerp 0 0
 vcentern centern 0 0
 vswing swing 0 0
-bforcep drivep 0 v=v(centerp)+v(swing)
-bforcen driven 0 v=v(centern)-v(swing)
-rforcep drivep sensep 1e12
-rforcen driven sensen 1e12
+vcommon common 0 0
+bdrivep drivep 0 v=v(centerp)+v(common)+v(swing)
+bdriven driven 0 v=v(centern)+v(common)-v(swing)
+rdrivep drivep sensep 1e12
+rdriven driven sensen 1e12
 vsensep sensep outp 0
 vsensen sensen outn 0
 .options itl1=400 itl2=400
@@ -167,19 +171,25 @@ set wr_vecnames
 op
 let centerp = v(outp)
 let centern = v(outn)
-let control = v(xdut.cmfb_ctrl)
 alter vcenterp dc = centerp
 alter vcentern dc = centern
-alter v.xdut.vcontrol dc = control
-alter r.xdut.rcontrol = 1e-3
-alter rforcep = 1e-3
-alter rforcen = 1e-3
-save outp outn xdut.cm_sense vsensep#branch vsensen#branch
+alter rdrivep = {resistance}
+alter rdriven = {resistance}
+save outp outn xdut.cm_sense xdut.cmfb_ctrl vsensep#branch vsensen#branch
+
 dc vswing {sweep}
 let sense = v(xdut.cm_sense)
+let control = v(xdut.cmfb_ctrl)
 let currentp = i(vsensep)
 let currentn = i(vsensen)
-wrdata swing.dat outp outn sense currentp currentn
+wrdata swing.dat outp outn sense control currentp currentn
+
+dc vcommon {common}
+let sense = v(xdut.cm_sense)
+let control = v(xdut.cmfb_ctrl)
+let currentp = i(vsensep)
+let currentn = i(vsensen)
+wrdata common.dat outp outn sense control currentp currentn
 .endc
 .end
 """
@@ -252,10 +262,9 @@ def unit_length(pattern, text, name):
     return found[0]
 
 
-def parent_cell(hold_control=False):
+def parent_cell():
     """The parent subcircuit alone, its blocks from $SIGNOFF_NETLIST, with a 0 V source in each fold
-    node between the core and the fold, which carries the pair's current. With hold_control,
-    cmfb_ctrl gets a source behind 1 TOhm, which the deck can set and connect."""
+    node between the core and the fold, which carries the pair's current."""
     lines, found = [], 0
     for line in PARENT.read_text().splitlines():
         if line.lower().startswith(".include"):
@@ -265,8 +274,6 @@ def parent_cell(hold_control=False):
             lines += [line, "vpairp foldp foldp_fold 0", "vpairn foldn foldn_fold 0"]
             found += 1
             continue
-        if hold_control and line.startswith(".ends"):
-            lines += ["rcontrol cmfb_ctrl control_level 1e12", "vcontrol control_level vss 0"]
         lines.append(line)
     if found != 1:
         raise BenchError(f"{found} fold instances in {PARENT.name}, not one")
@@ -302,14 +309,21 @@ def at(table, name, frequency):
 def output_shapes(folder, header, netlist, vocm, unit):
     """Each output's conductance, cascode, top sources and DAC stack without the bridge, as
     (g0, g1, g2) in g0 + g1 u + g2 u^2 at u from vocm."""
-    stage = STAGE.format(header=header, netlist=netlist, parent=parent_cell(hold_control=True), root=ROOT)
-    ngspice(folder, "swing", OUTPUTS.format(stage=stage, sweep=" ".join(f"{value:g}" for value in OUTPUT_SWEEP)))
-    table = read_table(folder / "swing.dat")
+    stage = STAGE.format(header=header, netlist=netlist, parent=parent_cell(), root=ROOT)
+    ngspice(folder, "swing", OUTPUTS.format(stage=stage, resistance=f"{FORCE_RESISTANCE:g}",
+                                            sweep=" ".join(f"{value:g}" for value in OUTPUT_SWEEP),
+                                            common=" ".join(f"{value:g}" for value in COMMON_SWEEP)))
+    swing = read_table(folder / "swing.dat")
+    common = read_table(folder / "common.dat")
+
+    def stage_current(table, side):
+        return table[f"current{side}"] - (table[f"out{side}"] - table["sense"]) / (2 * unit)
+
     shapes = {}
     for side in ("p", "n"):
-        voltage = table[f"out{side}"]
-        stage_current = table[f"current{side}"] - (voltage - table["sense"]) / (2 * unit)
-        shapes[side] = output_conductance(voltage, stage_current, vocm, OUTPUT_WINDOW)
+        cmfb = line_slope(common["control"], stage_current(common, side))
+        current = stage_current(swing, side) - cmfb * swing["control"]
+        shapes[side] = output_conductance(swing[f"out{side}"], current, vocm, OUTPUT_WINDOW)
     return shapes
 
 

@@ -97,6 +97,9 @@ def output_conductance(voltage, current, reference, window):
     window = number(window, "window")
     if window <= 0:
         raise MeasureError(f"window {window:g} V is not positive")
+    # A false operating point in the sweep shows as a step against the current's rise.
+    if np.any(np.diff(voltage) * np.diff(current) <= 0):
+        raise MeasureError("the current does not rise with the voltage at every step of the sweep")
     swing = voltage - reference
     kept = np.abs(swing) <= window * (1 + 1e-9)
     if swing.min() > -0.9 * window or swing.max() < 0.9 * window:

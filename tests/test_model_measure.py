@@ -205,8 +205,9 @@ def test_output_conductance_leaves_out_the_ends():
     # a steep rise beyond the window, as a cascode entering triode gives, must not bend the fit
     voltage = np.arange(1.17, 0.7699, -0.005)
     current = output_current(voltage, 0.8e-6, 0.5e-6, 10e-6)
-    beyond = np.abs(voltage - 0.97) > 0.125 + 1e-9
-    current[beyond] += 1e-4 * (np.abs(voltage[beyond] - 0.97) - 0.125)
+    swing = voltage - 0.97
+    beyond = np.abs(swing) > 0.125 + 1e-9
+    current[beyond] += 1e-4 * np.sign(swing[beyond]) * (np.abs(swing[beyond]) - 0.125) ** 2
     conductance, slope, curvature = output_conductance(voltage, current, 0.97, 0.125)
     assert (conductance, slope, curvature) == pytest.approx((0.8e-6, 0.5e-6, 10e-6), rel=1e-6)
 
@@ -228,6 +229,9 @@ def test_output_conductance_about_its_reference():
     (np.linspace(0.77, 1.17, 5), np.linspace(0, 1e-6, 5), 0.97, 0.125),        # too few points
     (np.linspace(0.77, 1.17, 81), np.linspace(0, 1e-6, 81) * 1j, 0.97, 0.125),
     (np.linspace(0.77, 1.17, 81), np.linspace(0, 1e-6, 81), "vocm", 0.125),
+    (np.linspace(0.77, 1.17, 81), np.concatenate((np.linspace(0, 1e-6, 41), np.linspace(-1e-4, -9e-5, 40))), 0.97,
+     0.125),                                                                     # a jump to a false point
+    (np.linspace(0.77, 1.17, 81), -np.linspace(0, 1e-6, 81), 0.97, 0.125),     # negative conductance
 ])
 def test_output_conductance_rejects_garbled_sweeps(voltage, current, reference, window):
     with pytest.raises(MeasureError):
