@@ -290,8 +290,9 @@ def ngspice(folder, name, text):
         raise BenchError(f"ngspice exited with {result.returncode} on {name}.sp")
     for line in log.splitlines():
         lowered = line.lower()
-        # gmin stepping reports its own failure before the fallback that succeeds
-        if "gmin stepping" in lowered or "source stepping" in lowered:
+        # gmin stepping reports its own failure before the fallback that succeeds, and source
+        # stepping is the last fallback, so only its failure counts
+        if "gmin stepping" in lowered or ("source stepping" in lowered and "failed" not in lowered):
             continue
         if any(word in lowered for word in FAILURES):
             raise BenchError(f"ngspice on {name}.sp: {line.strip()}")

@@ -7,19 +7,26 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
-from model import (STAGE, THD_HARMONICS, THD_PERIODS, TONE_HZ, BenchError, SearchError, block_parameters,  # noqa: E402
-                   check_model, harmonic_db, model_gain, model_thd, ngspice, parent_cell, signoff_run)
+from model import (OUTPUT_PEAK, STAGE, THD_HARMONICS, THD_PERIODS, TONE_HZ, BenchError, SearchError,  # noqa: E402
+                   block_parameters, check_model, harmonic_db, model_gain, model_thd, ngspice, parent_cell,
+                   signoff_run)
 
 from measure import MeasureError, emit, harmonics, read_table, thd_db  # noqa: E402
 
+# the tone at the output against 0.5 Vpp, so that a run off its operating point fails
+TONE_TOLERANCE = 0.02
+
 # The ac bench's set-up: the tone's amplitude at the sensor comes from an ac point at 1 kHz in the
-# same session, then one period settles before the periods that are analysed.
+# same session, then one period settles before the periods that are analysed. The gates hang on
+# the pseudo-resistors alone, and at tt the operating point failed from scratch (gates near 0.22 V,
+# cas_bias near vss), so the gates get a nodeset at vicm from the block decks.
 DECK = """\
 Baysonde THD on the transistors
 {stage}
 vsig sense inn dc 0 ac 1 sin(0 1m {frequency})
 rloss sense sloss 3k
 csensor sloss inp 1n
+.nodeset v(inp)={vicm} v(inn)={vicm}
 .options reltol=1e-5
 
 .control
@@ -40,14 +47,21 @@ wrdata thd.dat vod
 """
 
 
-def transistor_thd(folder, header, netlist):
+def transistor_thd(folder, header, netlist, vicm):
     period = 1 / TONE_HZ
     stage = STAGE.format(header=header, netlist=netlist, parent=parent_cell(), root=ROOT)
-    ngspice(folder, "thd", DECK.format(stage=stage, frequency=TONE_HZ, peak=0.25, step=f"{period / 500:g}",
-                                       stop=f"{(THD_PERIODS + 1) * period:g}"))
+    ngspice(folder, "thd", DECK.format(stage=stage, frequency=TONE_HZ, peak=OUTPUT_PEAK, vicm=f"{vicm:.6f}",
+                                       step=f"{period / 500:g}", stop=f"{(THD_PERIODS + 1) * period:g}"))
     table = read_table(folder / "thd.dat")
     amplitudes = harmonics(table["time"], table["vod"], TONE_HZ, period, THD_PERIODS, THD_HARMONICS)
+    check_tone(amplitudes[0], "the transistors'")
     return thd_db(amplitudes), amplitudes
+
+
+def check_tone(fundamental, source):
+    if abs(fundamental / OUTPUT_PEAK - 1) > TONE_TOLERANCE:
+        raise BenchError(f"{source} tone is {2 * fundamental * 1e3:.4g} mVpp at the output, "
+                         f"not {2 * OUTPUT_PEAK * 1e3:g}")
 
 
 def main():
@@ -56,10 +70,11 @@ def main():
 
     try:
         check_model()
-        thd, amplitudes = transistor_thd(folder, header, netlist)
         parameters, _, vicm, _ = block_parameters(folder, header, netlist, supply, temperature)
+        thd, amplitudes = transistor_thd(folder, header, netlist, vicm)
         gain = model_gain(folder, parameters, supply, temperature, vicm)
         model_amplitudes = model_thd(folder, parameters, supply, temperature, vicm, gain)
+        check_tone(model_amplitudes[0], "the model's")
         model = thd_db(model_amplitudes)
     except (BenchError, MeasureError, SearchError) as error:
         sys.exit(f"thd bench: {error}")
