@@ -122,9 +122,10 @@ OpenROAD flow on trim_fsm.
 The stretch noise goal of 8 nV/rtHz is missed at ss_hot (8.18). Four attempts are recorded in
 doc/design_notes.md (Stretch noise at ss_hot). Two of them met it and neither was kept: one made the
 dac bench lose its DC operating point at tt, and the other raised the transistors' THD at ss_hot
-from -59.3 to -50.2 dB. The model's THD (the thd stretch row) is -85.8 to
--90.3 dB; on the transistors, core extracted, THD reads -69.8 dB at tt and -59.3 dB at ss_hot (`make
-thd` at bc81175, doc/thd.md), where the model does not describe the fold's distortion. The model's records
+from -59.3 to -50.2 dB. The table's thd row predates the model's output conductance. With it, the
+thd bench (`signoff sim signoff/baysonde.toml thd --corner CORNER`, core and fold extracted) reads
+-70.1 dB on the transistors at tt, -59.4 dB at ss_hot and -55.6 dB at ss_hot_reslow, and the model
+lies within 0.5 dB of them at every corner (doc/design_notes.md, Output conductance). The model's records
 at tt (`make records` at 700b105, build/model/): DAC step 281.5 uV at the input, DNL 0.004 and INL
 0.023 steps; input noise 4.84 nV/rtHz white with its 1/f corner at 618 Hz at the gates, 6.89
 nV/rtHz at 1 kHz at the sensor. In the CI run the logic bench ran 148 searches of trim_fsm (RTL in
@@ -161,8 +162,8 @@ doc/fold_layout.png), `make crossings` (each
 block's shortest bench at the crossings of the range that the locked corners leave out, outside
 CI; writes doc/crossings.md), `make oppoint` (writes doc/op_point.md, the operating point and
 noise shares at tt), `make flow` (the ORFS flow on trim_fsm into build/flow, with its slacks),
-`make thd` (THD on the transistors beside the model's at tt and ss_hot, outside CI; writes
-doc/thd.md), `make records` (the model's DAC transfer and input noise spectrum at tt, into
+`make thd` (the thd bench at tt, ss_hot and ss_hot_reslow, THD, HD2 and HD3 of the transistors
+beside the model's; writes doc/thd.md), `make records` (the model's DAC transfer and input noise spectrum at tt, into
 build/model/) and `make datasheet` (plots and results tables from a sign-off run).
 
 ## Files

@@ -161,8 +161,8 @@ behind the synchroniser. Note that both corners use the flow's nominal extractio
 model/baysonde_stage.va describes the stage and the trim DAC by the design's own equations, and
 `make build` compiles it with OpenVAF into build/model/. The pair steers its tail current by a tanh
 law, alpha of the difference reaches the outputs through the cascodes, and each output sees two
-load units to cm_sense in parallel with the output resistance of its cascode and top sources. The
-CMFB sinks the same current from both outputs until cm_sense sits at vocm. The DAC adds one step
+load units to cm_sense in parallel with its own output conductance (cascode, top sources and DAC
+stack), which moves with that output's voltage. The CMFB sinks the same current from both outputs until cm_sense sits at vocm. The DAC adds one step
 (two unit currents) per code about code 31.5, and while hold is high the half-step unit and the
 search load (four load units across the outputs) come in. The code and hold inputs are read
 against half the supply with a 10 mV soft edge, so the model stays continuous. Input noise, white
@@ -174,7 +174,9 @@ and 1/f, enters as output current through the small-signal gm.
 | slope_factor | n in tanh(vid / 2 n UT) | tanh fit of the pair's current share over the same sweep, -24 to 24 mV |
 | alpha | cascode share of the pair's signal current | ac run at 1 kHz with the outputs shorted by 1 F |
 | load_unit | one res_high_po unit of the bridge | a copy across 10 mV at vocm |
-| output_resistance | cascode and top sources, each output | output impedance at 10 Hz, less the bridge |
+| output_resistance | cascode, top sources and DAC stack, each output at vocm | output impedance at 10 Hz, less the bridge |
+| conductance_slope_p, _n | each output's conductance per volt from vocm | antiphase DC sweep of the outputs (below) |
+| conductance_curvature_p, _n | each output's conductance per volt squared | the same sweep |
 | node_capacitance | each output's own capacitance beside its 10 pF | -3 dB point of the transistors' gain |
 | gate_capacitance | each gate to ground | gate current in the shorted ac run |
 | dac_unit | one DAC unit current | DC runs at codes 32 and 36 |
@@ -188,7 +190,7 @@ decks take about 100 s a corner and the model runs take a second.
 Figures of `signoff sim signoff/baysonde.toml model --corner CORNER` (core extracted, other blocks
 schematic):
 
-| corner | tail (uA) | n | alpha | R_L (kOhm) | r_out (MOhm) | DAC unit (nA) | gain, transistors (dB) | gain, model (dB) | gain_error_db | thd_db (model) |
+| corner | tail (uA) | n | alpha | R_L (kOhm) | r_out (MOhm) | DAC unit (nA) | gain, transistors (dB) | gain, model (dB) | gain_error_db | thd_db (model, tanh law alone) |
 |---|---|---|---|---|---|---|---|---|---|---|
 | tt | 162.2 | 2.248 | 0.822 | 47.81 | 1.097 | 161.0 | 40.123 | 40.072 | 0.051 | -88.4 |
 | ss_cold | 126.1 | 2.279 | 0.823 | 52.87 | 1.171 | 125.5 | 40.160 | 40.110 | 0.050 | -85.8 |
@@ -210,9 +212,71 @@ a 1/f corner at 618 Hz (within 2% from 10 Hz to 100 kHz), and the model then rea
 281.5 uV at the input, and the tanh law bends the transfer by at most 0.023 steps of INL and 0.004
 steps of DNL. The model has no mismatch, so these are the DAC's systematic shape only.
 
-The model's THD comes from the tanh law alone, about -88 dB. On the transistors `make thd` gives
--69.8 dB at tt and -59.3 dB at ss_hot (doc/thd.md), with HD3 the larger harmonic at both, so the
-model has no share in the distortion that the transistors show. The thd row judges the model.
+The table above predates the output conductance, so its thd_db column is the tanh law's alone.
+
+### Output conductance
+
+At 0.5 Vpp differential each output swings 125 mV about vocm, and the conductance of its cascode,
+top sources and DAC stack moves with it. That modulation, not the pair's tanh, sets the
+distortion. The model gives each output its own conductance
+
+    g(u) = 1 / output_resistance + conductance_slope u + conductance_curvature u^2,  u = V(out) - vocm
+
+and integrates it to a current from that output to vss. At vocm the two outputs keep the
+10 Hz output resistance, so gain, bandwidth and noise are as before (gain_error_db 0.0489 dB at
+ss_hot against 0.0483 dB before). The outputs are not mirror images: at code 32 outp carries the
+MSB's 32 DAC units through one switch and outn the other 31 through five. A slope that differs
+between the outputs gives HD2, and the curvature gives HD3.
+
+benches/model.py (output_shapes) fits the slopes and curvatures at each corner in its own deck at
+code 32, the code that the search reaches on the stage without mismatch. The gates sit at vicm, so
+the pair's current stays put. Two B sources drive outp and outn in antiphase through 30 kOhm each,
+from their operating point out to about 0.23 V either way, and 0 V sources read each output's
+current. The bridge's current, (V(out) - V(cm_sense)) / 2 R_L, is taken out. The CMFB keeps
+working during the sweep and moves cmfb_ctrl by a few millivolts to cancel the outputs' common
+current. A second sweep steps the drive's common mode by +-5 mV, which the CMFB's integrator
+answers with cmfb_ctrl alone, and so gives the CMFB parts' current per volt of cmfb_ctrl (11.8 uS
+at tt). That share is taken out too. A cubic in u is then fitted to each output's current over
++-125 mV, the THD tone's own swing (measure.output_conductance). Fitted out to 200 mV, the quadratic
+follows the steep ends, where the cascode nears triode, and the harmonics came out about 3 dB high
+at ss_hot. The fitted conductance at vocm must lie within 10% of 1 / output_resistance, and the
+current must rise at every step of the sweep, so a sweep that lands in a false operating point
+fails the bench.
+
+We chose forced outputs over a gate sweep with the outputs free. A gate sweep mixes the pair's
+tanh, the fold and the bridge into one gain curve, and reads only the sum of the two outputs'
+effects. Forcing the outputs reads each output's own current directly.
+
+Figures of `signoff sim signoff/baysonde.toml model --corner CORNER` (model bench, core and fold
+extracted, other blocks schematic; g0 is the sweep's own conductance at vocm):
+
+| corner | g0, outp (uS) | slope, outp (uS/V) | curvature, outp (uS/V2) | g0, outn (uS) | slope, outn (uS/V) | curvature, outn (uS/V2) | 1 / output_resistance (uS) |
+|---|---|---|---|---|---|---|---|
+| tt | 0.908 | 0.144 | 2.08 | 0.906 | 0.098 | 1.95 | 0.908 |
+| ss_hot | 0.830 | 0.048 | 6.81 | 0.823 | -0.051 | 6.33 | 0.829 |
+
+The thd bench of signoff/baysonde.toml runs the transistors' THD through the ac bench's sensor and
+the model's THD with the parameters fitted in the same run, and prints the difference as
+thd_agreement_db for the row thd_model_agreement (at most 3 dB). It runs at every corner in CI and
+adds about 6.5 CPU-minutes over the five corners. Figures of `signoff sim
+signoff/baysonde.toml thd --corner CORNER` (core and fold extracted, other blocks schematic):
+
+| corner | transistors, THD (dB) | HD2 (dB) | HD3 (dB) | model, THD (dB) | HD2 (dB) | HD3 (dB) | thd_agreement_db | CPU time (s) |
+|---|---|---|---|---|---|---|---|---|
+| tt | -70.12 | -75.78 | -71.50 | -70.40 | -77.06 | -71.46 | 0.29 | 70 |
+| ss_cold | -74.05 | -83.52 | -74.58 | -73.58 | -84.24 | -73.97 | 0.47 | 94 |
+| ss_hot | -59.43 | -65.59 | -60.65 | -59.91 | -66.60 | -60.96 | 0.47 | 76 |
+| ff_hot | -66.72 | -71.76 | -68.36 | -67.07 | -72.81 | -68.42 | 0.35 | 83 |
+| ss_hot_reslow | -55.58 | -60.83 | -57.13 | -56.04 | -61.59 | -57.45 | 0.46 | 61 |
+
+The model lies within 0.5 dB of the transistors at every corner, 0.3 to 0.5 dB better except at
+ss_cold, where it is 0.47 dB worse. HD3 agrees within 0.6 dB, and the model's HD2 is 0.7 to 1.3 dB
+better. We have not split the rest of HD2 further. The model leaves out the fold nodes, which move a
+little with the signal and take the cascodes' Vds with them, and any nonlinearity of the bridge. The
+transistors miss the row thd_transistors (a stretch row, at most -60 dB) at ss_hot and
+ss_hot_reslow, and the model bench's thd row (model.thd_db, -59.91 dB at ss_hot) now misses at
+ss_hot as well, as the circuit does. The CPU time is the user time of the whole `signoff sim`
+command under `/usr/bin/time`.
 
 
 ## Drawn fold
@@ -761,6 +825,9 @@ distortion comes from the fold and the outputs at 1.7 V and 85 C, and the model 
 it. The cause within the fold has not been traced yet, and nothing has been changed. Run: `make thd`
 (thd bench of model/records.toml at tt and ss_hot). At bc81175, on the merged extraction, `make thd` gives the
 same figures to 0.1 dB.
+The cause is the output conductance of the cascode, top sources and DAC stack, which moves with
+the output voltage (Verilog-A model, Output conductance). The model now carries it and reads -59.91
+dB at ss_hot (thd bench). The output stage itself is unchanged.
 
 ### Sign-off run over 30 minutes again
 The clean-clone CI run at 9623816, the first with the model, logic and flow, took 2741 s. A local
@@ -853,3 +920,25 @@ node between core and fold in its own copy of the parent and reads the pair's cu
 the schematic fold it gives the recorded parameters to every printed digit (tail 162.16 uA, n
 2.2483, alpha 0.8222, gain_error_db 0.0508 at tt). Run: `signoff sim signoff/fold.toml ac --corner
 tt`, then the model at tt on a copy of signoff/baysonde.toml without the fold's layout key.
+
+### Output sweep in a false operating point at tt
+The first output sweep held both outputs with sources through 1 mOhm and held cmfb_ctrl at its
+operating level, so that the CMFB parts carried a fixed current. It ran at ss_hot, but at tt the
+sweep's first point failed gmin and source stepping and settled with cas_bias at vdd and hundreds
+of microamperes in the outputs, and the bench stopped on the fitted conductance (-697 uS against
+0.908 uS). Driving the outputs through 1 Ohm or 1 kOhm failed the same way with cmfb_ctrl held
+or free, and 30 kOhm failed with cmfb_ctrl held. Through 30 kOhm with the CMFB working the sweep
+converges, and the CMFB's share is taken out through cmfb_ctrl (Output conductance). At ss_hot the two ways give the same slopes and
+curvatures within 2%. Runs: `signoff sim signoff/baysonde.toml thd --corner tt`, then the swing deck
+by hand with each variant.
+
+### THD bench's operating point at tt
+The transistors' THD at tt read -44.9 dB with a tone of 4e-6 mVpp. The deck's operating point had
+failed gmin and source stepping from scratch, with the gates, which hang on the pseudo-resistors
+alone, near 0.22 V and cas_bias near vss. The ac point then gave a wrong tone amplitude, and the
+transient started from another state with no gain. ngspice printed no error, and the bench read
+past it, since it let every line about source stepping through. The deck now gives the gates a
+nodeset at vicm from the block decks and the operating point converges at tt (-70.12 dB). A failed
+source stepping now fails every deck of the model bench, and a tone more than 2% off 0.5 Vpp
+fails the thd bench. The figures at ss_hot did not move. Runs: `signoff sim signoff/baysonde.toml
+thd --corner tt` and `--corner ss_hot`, before and after.
