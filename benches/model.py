@@ -16,8 +16,8 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 from latchsearch import SearchError, divider_share  # noqa: E402
-from measure import (MeasureError, corner_frequency, emit, gain_db, harmonics, line_slope, read_table,  # noqa: E402
-                     slope_factor, tanh_law, thd_db)
+from measure import (MeasureError, corner_frequency, emit, gain_db, harmonics, line_slope,  # noqa: E402
+                     output_conductance, read_table, slope_factor, tanh_law, thd_db)
 
 PARENT = ROOT / "spice" / "baysonde.spice"
 SOURCE = ROOT / "model" / "baysonde_stage.va"
@@ -39,6 +39,15 @@ THD_HARMONICS = 5
 GATE_SWEEP = (-24e-3, 24e-3, 8e-3)
 # the folding unit's small-signal conductance is fitted this close to the fold nodes
 FOLD_WINDOW = 0.05
+# The outputs are driven about 0.23 V either way and each conductance is fitted over the THD tone's
+# own swing, because a quadratic conductance fitted out to 0.2 V follows the steep ends and
+# overstates the harmonics at 0.125 V by about 3 dB.
+OUTPUT_SWEEP = (-0.3, 0.3, 5e-3)
+COMMON_SWEEP = (-5e-3, 5e-3, 1e-3)
+FORCE_RESISTANCE = 30e3
+OUTPUT_WINDOW = OUTPUT_PEAK / 2
+# the fitted conductances at vocm against the output resistance from the ac run
+OUTPUT_AGREEMENT = 0.1
 
 STAGE = """\
 .include "{header}"
@@ -129,6 +138,58 @@ dc vfold 0.2 0.9 0.01
 let fold = -i(vfold)
 let load = -i(vloada)
 wrdata resistors.dat fold load
+.endc
+.end
+"""
+
+# Outputs driven in antiphase about their operating point at code 32 with the gates at vicm, so the
+# pair's current stays put. The drive goes through 30 kOhm, because at tt every DC sweep with the
+# outputs held hard started in a false operating point (cas_bias at vdd). The CMFB keeps working,
+# and a common step of the drive gives the CMFB parts' current per volt of cmfb_ctrl, so that
+# their share can be taken out of each output's current.
+OUTPUTS = """\
+Baysonde model parameters: each output's conductance
+{stage}
+bgatep inp 0 v=v(xdut.vicm)
+bgaten inn 0 v=v(xdut.vicm)
+vcenterp centerp 0 0
+vcentern centern 0 0
+vswing swing 0 0
+vcommon common 0 0
+bdrivep drivep 0 v=v(centerp)+v(common)+v(swing)
+bdriven driven 0 v=v(centern)+v(common)-v(swing)
+rdrivep drivep sensep 1e12
+rdriven driven sensen 1e12
+vsensep sensep outp 0
+vsensen sensen outn 0
+.options itl1=400 itl2=400
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+op
+let centerp = v(outp)
+let centern = v(outn)
+alter vcenterp dc = centerp
+alter vcentern dc = centern
+alter rdrivep = {resistance}
+alter rdriven = {resistance}
+save outp outn xdut.cm_sense xdut.cmfb_ctrl vsensep#branch vsensen#branch
+
+dc vswing {sweep}
+let sense = v(xdut.cm_sense)
+let control = v(xdut.cmfb_ctrl)
+let currentp = i(vsensep)
+let currentn = i(vsensen)
+wrdata swing.dat outp outn sense control currentp currentn
+
+dc vcommon {common}
+let sense = v(xdut.cm_sense)
+let control = v(xdut.cmfb_ctrl)
+let currentp = i(vsensep)
+let currentn = i(vsensen)
+wrdata common.dat outp outn sense control currentp currentn
 .endc
 .end
 """
@@ -229,8 +290,9 @@ def ngspice(folder, name, text):
         raise BenchError(f"ngspice exited with {result.returncode} on {name}.sp")
     for line in log.splitlines():
         lowered = line.lower()
-        # gmin stepping reports its own failure before the fallback that succeeds
-        if "gmin stepping" in lowered or "source stepping" in lowered:
+        # gmin stepping reports its own failure before the fallback that succeeds, and source
+        # stepping is the last fallback, so only its failure counts
+        if "gmin stepping" in lowered or ("source stepping" in lowered and "failed" not in lowered):
             continue
         if any(word in lowered for word in FAILURES):
             raise BenchError(f"ngspice on {name}.sp: {line.strip()}")
@@ -245,8 +307,30 @@ def at(table, name, frequency):
     return complex(table[name][index])
 
 
+def output_shapes(folder, header, netlist, vocm, unit):
+    """Each output's conductance, cascode, top sources and DAC stack without the bridge, as
+    (g0, g1, g2) in g0 + g1 u + g2 u^2 at u from vocm."""
+    stage = STAGE.format(header=header, netlist=netlist, parent=parent_cell(), root=ROOT)
+    ngspice(folder, "swing", OUTPUTS.format(stage=stage, resistance=f"{FORCE_RESISTANCE:g}",
+                                            sweep=" ".join(f"{value:g}" for value in OUTPUT_SWEEP),
+                                            common=" ".join(f"{value:g}" for value in COMMON_SWEEP)))
+    swing = read_table(folder / "swing.dat")
+    common = read_table(folder / "common.dat")
+
+    def stage_current(table, side):
+        return table[f"current{side}"] - (table[f"out{side}"] - table["sense"]) / (2 * unit)
+
+    shapes = {}
+    for side in ("p", "n"):
+        cmfb = line_slope(common["control"], stage_current(common, side))
+        current = stage_current(swing, side) - cmfb * swing["control"]
+        shapes[side] = output_conductance(swing[f"out{side}"], current, vocm, OUTPUT_WINDOW)
+    return shapes
+
+
 def block_parameters(folder, header, netlist, supply, temperature):
-    """Parameters of the model from the transistors at this corner, and the transistors' ac table."""
+    """Parameters of the model from the transistors at this corner, the transistors' ac table, vicm
+    and each output's fitted conductance."""
     core = (ROOT / "spice" / "core.spice").read_text()
     fold = (ROOT / "spice" / "fold.spice").read_text()
     bias = (ROOT / "spice" / "bias.spice").read_text()
@@ -297,6 +381,13 @@ def block_parameters(folder, header, netlist, supply, temperature):
     node_capacitance = 1 / (2 * math.pi * corner * side) - LOAD_CAPACITANCE
     gate_capacitance = at(shorted, "gate", TONE_HZ).imag / (2 * math.pi * TONE_HZ * 0.5)
 
+    # each output's conductance, its value at vocm checked against the ac run's
+    shapes = output_shapes(folder, header, netlist, vocm, unit)
+    for output, (conductance, _, _) in shapes.items():
+        if abs(conductance * output_resistance - 1) > OUTPUT_AGREEMENT:
+            raise BenchError(f"out{output}'s conductance at vocm, {conductance * 1e6:.4g} uS, is more than "
+                             f"{OUTPUT_AGREEMENT:.0%} from the ac run's {1e6 / output_resistance:.4g} uS")
+
     # DAC from codes 32 and 36, and the offset left at code 32 once the half step is taken out
     vod = codes["vod"]
     step = float(vod[1] - vod[0]) / (4 * side)
@@ -307,10 +398,13 @@ def block_parameters(folder, header, netlist, supply, temperature):
         "load_unit": unit, "output_resistance": output_resistance, "node_capacitance": node_capacitance,
         "gate_capacitance": gate_capacitance, "vocm_share": vocm_share, "dac_unit": step / 2,
     }
+    for output, (_, slope, curvature) in shapes.items():
+        parameters[f"conductance_slope_{output}"] = slope
+        parameters[f"conductance_curvature_{output}"] = curvature
     for name, value in parameters.items():
         if not math.isfinite(value):
             raise BenchError(f"model parameter {name} is {value}")
-    return parameters, transistors, float(codes["vicm"][0])
+    return parameters, transistors, float(codes["vicm"][0]), shapes
 
 
 def model_card(parameters):
@@ -326,7 +420,8 @@ def model_gain(folder, parameters, supply, temperature, vicm):
 
 
 def model_thd(folder, parameters, supply, temperature, vicm, gain):
-    """THD of the model at 1 kHz with 0.5 Vpp differential output, after one period of settling."""
+    """Amplitudes of the model's fundamental and harmonics at 1 kHz with 0.5 Vpp differential output,
+    after one period of settling."""
     stage = MODEL_STAGE.format(parameters=model_card(parameters), vdd=supply, load=LOAD_CAPACITANCE,
                                temperature=temperature)
     amplitude = OUTPUT_PEAK / 10 ** (gain / 20)
@@ -335,8 +430,11 @@ def model_thd(folder, parameters, supply, temperature, vicm, gain):
         stage=stage, vicm=vicm, osdi=OSDI, amplitude=f"{amplitude:.9g}", frequency=TONE_HZ,
         step=f"{period / 1000:g}", stop=f"{(THD_PERIODS + 1) * period:g}"))
     table = read_table(folder / "model_tran.dat")
-    amplitudes = harmonics(table["time"], table["vod"], TONE_HZ, period, THD_PERIODS, THD_HARMONICS)
-    return thd_db(amplitudes), amplitudes[0]
+    return harmonics(table["time"], table["vod"], TONE_HZ, period, THD_PERIODS, THD_HARMONICS)
+
+
+def harmonic_db(amplitudes, order):
+    return 20 * math.log10(amplitudes[order - 1] / amplitudes[0])
 
 
 @dataclass(frozen=True)
@@ -378,10 +476,11 @@ def main():
     folder, header, netlist, supply, temperature = run.folder, run.header, run.netlist, run.supply, run.temperature
     try:
         check_model()
-        parameters, transistors, vicm = block_parameters(folder, header, netlist, supply, temperature)
+        parameters, transistors, vicm, shapes = block_parameters(folder, header, netlist, supply, temperature)
         transistor_gain = gain_db(transistors["frequency"], transistors["vod"] / transistors["gates"], TONE_HZ)
         gain = model_gain(folder, parameters, supply, temperature, vicm)
-        thd, fundamental = model_thd(folder, parameters, supply, temperature, vicm, gain)
+        amplitudes = model_thd(folder, parameters, supply, temperature, vicm, gain)
+        thd = thd_db(amplitudes)
     except (BenchError, MeasureError, SearchError) as error:
         sys.exit(f"model bench: {error}")
 
@@ -390,6 +489,10 @@ def main():
     emit("alpha", parameters["alpha"])
     emit("load_unit_kohm", parameters["load_unit"] / 1e3)
     emit("output_resistance_mohm", parameters["output_resistance"] / 1e6)
+    for output, (conductance, slope, curvature) in shapes.items():
+        emit(f"conductance_{output}_us", conductance * 1e6)
+        emit(f"conductance_slope_{output}_us_per_v", slope * 1e6)
+        emit(f"conductance_curvature_{output}_us_per_v2", curvature * 1e6)
     emit("node_capacitance_pf", parameters["node_capacitance"] * 1e12)
     emit("gate_capacitance_pf", parameters["gate_capacitance"] * 1e12)
     emit("dac_unit_na", parameters["dac_unit"] * 1e9)
@@ -397,7 +500,9 @@ def main():
     emit("transistor_gain_db", transistor_gain)
     emit("gain_db", gain)
     emit("gain_error_db", abs(gain - transistor_gain))
-    emit("tone_out_mv", 2 * fundamental * 1e3)
+    emit("tone_out_mv", 2 * amplitudes[0] * 1e3)
+    emit("hd2_db", harmonic_db(amplitudes, 2))
+    emit("hd3_db", harmonic_db(amplitudes, 3))
     emit("thd_db", thd)
 
 
