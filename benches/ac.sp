@@ -20,7 +20,7 @@ set wr_singlescale
 set wr_vecnames
 op
 * share of the pair's signal current that the cascode carries, alpha = gm R_F / (1 + gm R_F)
-let gm_r = @m.xdut.xfold.xncp.msky130_fd_pr__nfet_01v8[gm]*v(rfref)/10u/5
+let gm_r = @m.xdut.xfold.xncp.msky130_fd_pr__nfet_01v8[gm]*v(rfref)/10u/10
 let alpha = gm_r/(1+gm_r)
 print alpha
 * output common mode against vocm, signed and in magnitude

@@ -26,19 +26,17 @@ xpt tail_raw tail_raw vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=8 nf=1 ad=11.6 as=1
 
 * tail bias filter, bypassed while hold is high
 * Bias noise turns differential when the trim unbalances the pair. The tail gates, about
-* 50 pF, are the capacitor; wells and p-well sit on the driven side.
+* 60 pF, are the capacitor; wells and p-well sit on the driven side.
 xpft1 ftm ftm tail_raw tail_raw sky130_fd_pr__pfet_01v8 w=2.5 l=1 nf=1 ad=0.72 as=0.72 pd=5.58 ps=5.58  $ pseudo-resistor, as in gate_bias
 xpft2 ftm ftm tail_bias tail_raw sky130_fd_pr__pfet_01v8 w=2.5 l=1 nf=1 ad=0.72 as=0.72 pd=5.58 ps=5.58  $ back to back
 xnft tail_bias dh tail_raw tail_raw sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ start-up charge path, isolated p-well in deep n-well on tail_raw
 
 * cascode replica, 1/20 of a fold side
 xpr1 cas_bias tail_bias vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=8 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ Ic/20
-xpr2 fold_rep tail_bias vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=8 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58  $ I1/20
+xpr2 fold_rep tail_bias vdd vdd sky130_fd_pr__pfet_01v8 w=39.2 l=8 nf=1 ad=11.37 as=11.37 pd=78.98 ps=78.98  $ I1/20, follows the tail ratio
 xnr cas_bias cas_bias fold_rep vss sky130_fd_pr__nfet_01v8 w=50 l=10 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58  $ 1/20 of a cascode
-xrr0 fold_rep rr1 vss sky130_fd_pr__res_high_po_1p41 l=90.7  $ 4 in series, 20 x R_F
-xrr1 rr1 rr2 vss sky130_fd_pr__res_high_po_1p41 l=90.7
-xrr2 rr2 rr3 vss sky130_fd_pr__res_high_po_1p41 l=90.7
-xrr3 rr3 vss vss sky130_fd_pr__res_high_po_1p41 l=90.7
+xrr0 fold_rep rr1 vss sky130_fd_pr__res_high_po_1p41 l=90.7  $ 2 in series, 20 x R_F
+xrr1 rr1 vss vss sky130_fd_pr__res_high_po_1p41 l=90.7
 
 * fast cascode replica while hold is high, ten copies of the replica on 2 x R_F
 * Each copy is its own nf=1 instance, because the multi-finger models shift the ratio by 0.1% at
@@ -56,16 +54,16 @@ xpf1_6 cas_fast tail_raw vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=8 nf=1 ad=4.64 a
 xpf1_7 cas_fast tail_raw vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=8 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xpf1_8 cas_fast tail_raw vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=8 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xpf1_9 cas_fast tail_raw vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=8 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xpf2_0 fold_fast tail_raw vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=8 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58  $ copy of xpr2
-xpf2_1 fold_fast tail_raw vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=8 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xpf2_2 fold_fast tail_raw vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=8 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xpf2_3 fold_fast tail_raw vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=8 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xpf2_4 fold_fast tail_raw vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=8 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xpf2_5 fold_fast tail_raw vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=8 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xpf2_6 fold_fast tail_raw vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=8 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xpf2_7 fold_fast tail_raw vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=8 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xpf2_8 fold_fast tail_raw vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=8 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xpf2_9 fold_fast tail_raw vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=8 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xpf2_0 fold_fast tail_raw vdd vdd sky130_fd_pr__pfet_01v8 w=39.2 l=8 nf=1 ad=11.37 as=11.37 pd=78.98 ps=78.98  $ copy of xpr2
+xpf2_1 fold_fast tail_raw vdd vdd sky130_fd_pr__pfet_01v8 w=39.2 l=8 nf=1 ad=11.37 as=11.37 pd=78.98 ps=78.98
+xpf2_2 fold_fast tail_raw vdd vdd sky130_fd_pr__pfet_01v8 w=39.2 l=8 nf=1 ad=11.37 as=11.37 pd=78.98 ps=78.98
+xpf2_3 fold_fast tail_raw vdd vdd sky130_fd_pr__pfet_01v8 w=39.2 l=8 nf=1 ad=11.37 as=11.37 pd=78.98 ps=78.98
+xpf2_4 fold_fast tail_raw vdd vdd sky130_fd_pr__pfet_01v8 w=39.2 l=8 nf=1 ad=11.37 as=11.37 pd=78.98 ps=78.98
+xpf2_5 fold_fast tail_raw vdd vdd sky130_fd_pr__pfet_01v8 w=39.2 l=8 nf=1 ad=11.37 as=11.37 pd=78.98 ps=78.98
+xpf2_6 fold_fast tail_raw vdd vdd sky130_fd_pr__pfet_01v8 w=39.2 l=8 nf=1 ad=11.37 as=11.37 pd=78.98 ps=78.98
+xpf2_7 fold_fast tail_raw vdd vdd sky130_fd_pr__pfet_01v8 w=39.2 l=8 nf=1 ad=11.37 as=11.37 pd=78.98 ps=78.98
+xpf2_8 fold_fast tail_raw vdd vdd sky130_fd_pr__pfet_01v8 w=39.2 l=8 nf=1 ad=11.37 as=11.37 pd=78.98 ps=78.98
+xpf2_9 fold_fast tail_raw vdd vdd sky130_fd_pr__pfet_01v8 w=39.2 l=8 nf=1 ad=11.37 as=11.37 pd=78.98 ps=78.98
 xnf_0 cas_fast cas_fast fold_fast vss sky130_fd_pr__nfet_01v8 w=50 l=10 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58  $ copy of xnr
 xnf_1 cas_fast cas_fast fold_fast vss sky130_fd_pr__nfet_01v8 w=50 l=10 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
 xnf_2 cas_fast cas_fast fold_fast vss sky130_fd_pr__nfet_01v8 w=50 l=10 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
@@ -76,16 +74,26 @@ xnf_6 cas_fast cas_fast fold_fast vss sky130_fd_pr__nfet_01v8 w=50 l=10 nf=1 ad=
 xnf_7 cas_fast cas_fast fold_fast vss sky130_fd_pr__nfet_01v8 w=50 l=10 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
 xnf_8 cas_fast cas_fast fold_fast vss sky130_fd_pr__nfet_01v8 w=50 l=10 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
 xnf_9 cas_fast cas_fast fold_fast vss sky130_fd_pr__nfet_01v8 w=50 l=10 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xrf0 fold_fast rf_mid vss sky130_fd_pr__res_high_po_1p41 l=90.7  $ 2 x 5 units, 2 x R_F
+xrf0 fold_fast rf_mid vss sky130_fd_pr__res_high_po_1p41 l=90.7  $ 2 x 10 units, 2 x R_F
 xrf1 fold_fast rf_mid vss sky130_fd_pr__res_high_po_1p41 l=90.7
 xrf2 fold_fast rf_mid vss sky130_fd_pr__res_high_po_1p41 l=90.7
 xrf3 fold_fast rf_mid vss sky130_fd_pr__res_high_po_1p41 l=90.7
 xrf4 fold_fast rf_mid vss sky130_fd_pr__res_high_po_1p41 l=90.7
-xrf5 rf_mid rf_foot vss sky130_fd_pr__res_high_po_1p41 l=90.5  $ lower half shorter by the footer
-xrf6 rf_mid rf_foot vss sky130_fd_pr__res_high_po_1p41 l=90.5
-xrf7 rf_mid rf_foot vss sky130_fd_pr__res_high_po_1p41 l=90.5
-xrf8 rf_mid rf_foot vss sky130_fd_pr__res_high_po_1p41 l=90.5
-xrf9 rf_mid rf_foot vss sky130_fd_pr__res_high_po_1p41 l=90.5
+xrf5 fold_fast rf_mid vss sky130_fd_pr__res_high_po_1p41 l=90.7
+xrf6 fold_fast rf_mid vss sky130_fd_pr__res_high_po_1p41 l=90.7
+xrf7 fold_fast rf_mid vss sky130_fd_pr__res_high_po_1p41 l=90.7
+xrf8 fold_fast rf_mid vss sky130_fd_pr__res_high_po_1p41 l=90.7
+xrf9 fold_fast rf_mid vss sky130_fd_pr__res_high_po_1p41 l=90.7
+xrf10 rf_mid rf_foot vss sky130_fd_pr__res_high_po_1p41 l=90.3  $ lower half shorter by the footer
+xrf11 rf_mid rf_foot vss sky130_fd_pr__res_high_po_1p41 l=90.3
+xrf12 rf_mid rf_foot vss sky130_fd_pr__res_high_po_1p41 l=90.3
+xrf13 rf_mid rf_foot vss sky130_fd_pr__res_high_po_1p41 l=90.3
+xrf14 rf_mid rf_foot vss sky130_fd_pr__res_high_po_1p41 l=90.3
+xrf15 rf_mid rf_foot vss sky130_fd_pr__res_high_po_1p41 l=90.3
+xrf16 rf_mid rf_foot vss sky130_fd_pr__res_high_po_1p41 l=90.3
+xrf17 rf_mid rf_foot vss sky130_fd_pr__res_high_po_1p41 l=90.3
+xrf18 rf_mid rf_foot vss sky130_fd_pr__res_high_po_1p41 l=90.3
+xrf19 rf_mid rf_foot vss sky130_fd_pr__res_high_po_1p41 l=90.3
 xnff_0 rf_foot dh vss vss sky130_fd_pr__nfet_01v8 w=25 l=0.5 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58  $ footer, 9 Ohm in all
 xnff_1 rf_foot dh vss vss sky130_fd_pr__nfet_01v8 w=25 l=0.5 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
 xnff_2 rf_foot dh vss vss sky130_fd_pr__nfet_01v8 w=25 l=0.5 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
@@ -96,14 +104,17 @@ xnff_6 rf_foot dh vss vss sky130_fd_pr__nfet_01v8 w=25 l=0.5 nf=1 ad=7.25 as=7.2
 xnff_7 rf_foot dh vss vss sky130_fd_pr__nfet_01v8 w=25 l=0.5 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
 xnff_8 rf_foot dh vss vss sky130_fd_pr__nfet_01v8 w=25 l=0.5 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
 xnff_9 rf_foot dh vss vss sky130_fd_pr__nfet_01v8 w=25 l=0.5 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
-xpsc cas_bias dhb cas_fast vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32  $ switch, wide because its resistance adds to the 10 kOhm of the fast replica
+* cas_bias sits near 0.9 V at ss_cold with the lower fold nodes, where the PMOS alone barely
+* conducts, so the switch is a CMOS pair and the PMOS has its own n-well on cas_fast.
+xpsc cas_bias dhb cas_fast cas_fast sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32  $ switch, wide because its resistance adds to that of the fast replica
+xnsc cas_bias dh cas_fast vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32
 
 * top source bias, 1/10 of the fixed part with 10 times its degeneration
 * It follows the tail diode, as the cascode replica does, so the fixed part tracks the cascode current.
 xptc ntd tail_raw vdd vdd sky130_fd_pr__pfet_01v8 w=27.3 l=8 nf=1 ad=7.92 as=7.92 pd=55.18 ps=55.18  $ 3.4 uA, leaves the CMFB part about 4 uA
 xntd ntd ntd vss vss sky130_fd_pr__nfet_01v8 w=32 l=8 nf=8 ad=9.28 as=9.28 pd=68.64 ps=68.64  $ low density, low vdsat
 xntop top_bias ntd vss vss sky130_fd_pr__nfet_01v8 w=32 l=8 nf=8 ad=9.28 as=9.28 pd=68.64 ps=68.64  $ top_bias sits near 0.25 V at ss, -20 C, 1.7 V
-xptop top_bias top_bias tdeg vdd sky130_fd_pr__pfet_01v8 w=36 l=20 nf=2 ad=10.44 as=10.44 pd=73.16 ps=73.16
+xptop top_bias top_bias tdeg vdd sky130_fd_pr__pfet_01v8 w=36 l=10 nf=2 ad=10.44 as=10.44 pd=73.16 ps=73.16
 xrtop vdd tdeg vss sky130_fd_pr__res_high_po_1p41 l=159.7
 
 * DAC source and cascode bias, 2.5 uA each
@@ -150,8 +161,9 @@ xnmfb nmf_d nb nmf_s vss sky130_fd_pr__nfet_01v8 w=33.3 l=5 nf=1 ad=9.66 as=9.66
 xnmfc nmf_s nb vss vss sky130_fd_pr__nfet_01v8 w=33.3 l=5 nf=1 ad=9.66 as=9.66 pd=67.18 ps=67.18
 xnsm vicm dh vicm_fast vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ switch, NMOS because vicm is low
 
-* output common mode at 0.57 of the supply
-* The fold nodes reach 0.58 V when hot, so the cascodes need the output higher than half the supply.
-xro1 vdd vocm vss sky130_fd_pr__res_high_po_1p41 l=1116
-xro2 vocm vss vss sky130_fd_pr__res_high_po_1p41 l=1480
+* output common mode at 0.53 of the supply
+* The fold nodes sit near 0.33 V hot, so vocm comes down to leave the top sources and the DAC
+* stack their flat gds at the high output while the cascodes keep 0.4 V at the low output.
+xro1 vdd vocm vss sky130_fd_pr__res_high_po_1p41 l=1220
+xro2 vocm vss vss sky130_fd_pr__res_high_po_1p41 l=1376
 .ends bias

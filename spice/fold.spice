@@ -1,20 +1,30 @@
 * Tail source, resistive fold, NMOS cascodes, PMOS top sources and the search load
 .subckt fold vdd vss tail foldp foldn outp outn tail_bias cas_bias top_bias cmfb_ctrl dhb cm_sense
 
-xptaila tail tail_bias vdd vdd sky130_fd_pr__pfet_01v8 w=640 l=8 nf=16 ad=185.6 as=185.6 pd=1289.28 ps=1289.28  $ 160 uA, 32 x bias, two halves
-xptailb tail tail_bias vdd vdd sky130_fd_pr__pfet_01v8 w=640 l=8 nf=16 ad=185.6 as=185.6 pd=1289.28 ps=1289.28
+xptaila tail tail_bias vdd vdd sky130_fd_pr__pfet_01v8 w=784 l=8 nf=16 ad=227.36 as=227.36 pd=1577.28 ps=1577.28  $ 196 uA, 39.2 x bias, two halves; the extra gm1 makes up alpha
+xptailb tail tail_bias vdd vdd sky130_fd_pr__pfet_01v8 w=784 l=8 nf=16 ad=227.36 as=227.36 pd=1577.28 ps=1577.28
 
-* folding resistors, 5 units in parallel, about 4.2 kOhm
-xrfp0 foldp vss vss sky130_fd_pr__res_high_po_1p41 l=90.7  $ no 1/f noise
+* folding resistors, 10 units in parallel, about 2.1 kOhm
+xrfp0 foldp vss vss sky130_fd_pr__res_high_po_1p41 l=90.7  $ no 1/f noise; fold node near 0.33 V hot, so the cascode keeps 0.4 V at the low output
 xrfp1 foldp vss vss sky130_fd_pr__res_high_po_1p41 l=90.7
 xrfp2 foldp vss vss sky130_fd_pr__res_high_po_1p41 l=90.7
 xrfp3 foldp vss vss sky130_fd_pr__res_high_po_1p41 l=90.7
 xrfp4 foldp vss vss sky130_fd_pr__res_high_po_1p41 l=90.7
+xrfp5 foldp vss vss sky130_fd_pr__res_high_po_1p41 l=90.7
+xrfp6 foldp vss vss sky130_fd_pr__res_high_po_1p41 l=90.7
+xrfp7 foldp vss vss sky130_fd_pr__res_high_po_1p41 l=90.7
+xrfp8 foldp vss vss sky130_fd_pr__res_high_po_1p41 l=90.7
+xrfp9 foldp vss vss sky130_fd_pr__res_high_po_1p41 l=90.7
 xrfn0 foldn vss vss sky130_fd_pr__res_high_po_1p41 l=90.7
 xrfn1 foldn vss vss sky130_fd_pr__res_high_po_1p41 l=90.7
 xrfn2 foldn vss vss sky130_fd_pr__res_high_po_1p41 l=90.7
 xrfn3 foldn vss vss sky130_fd_pr__res_high_po_1p41 l=90.7
 xrfn4 foldn vss vss sky130_fd_pr__res_high_po_1p41 l=90.7
+xrfn5 foldn vss vss sky130_fd_pr__res_high_po_1p41 l=90.7
+xrfn6 foldn vss vss sky130_fd_pr__res_high_po_1p41 l=90.7
+xrfn7 foldn vss vss sky130_fd_pr__res_high_po_1p41 l=90.7
+xrfn8 foldn vss vss sky130_fd_pr__res_high_po_1p41 l=90.7
+xrfn9 foldn vss vss sky130_fd_pr__res_high_po_1p41 l=90.7
 
 * cascodes, 40 uA, weak inversion
 xncp outp cas_bias foldp vss sky130_fd_pr__nfet_01v8 w=1000 l=10 nf=20 ad=290 as=290 pd=2011.6 ps=2011.6  $ 20 x replica, low 1/f
@@ -24,9 +34,9 @@ xncn outn cas_bias foldn vss sky130_fd_pr__nfet_01v8 w=1000 l=10 nf=20 ad=290 as
 * The fixed part carries all but about 4 uA of the top current, so the CMFB part stays small and quiet.
 * The proportional path alone sinks about 1.3 uA from the CMFB diode, and the CMFB part needs
 * enough above that for the integrator to absorb the fixed part's mismatch (0.5 uA rms).
-xptp outp top_bias ftp vdd sky130_fd_pr__pfet_01v8 w=360 l=20 nf=18 ad=104.4 as=104.4 pd=730.44 ps=730.44  $ 34.6 uA, vdsat near 0.22 V
+xptp outp top_bias ftp vdd sky130_fd_pr__pfet_01v8 w=360 l=10 nf=18 ad=104.4 as=104.4 pd=730.44 ps=730.44  $ 34.6 uA, vdsat near 0.16 V so its gds stays flat at the high output
 xrtp vdd ftp vss sky130_fd_pr__res_high_po_1p41 l=15.2  $ 0.13 V of degeneration against the 1/f noise
-xptn outn top_bias ftn vdd sky130_fd_pr__pfet_01v8 w=360 l=20 nf=18 ad=104.4 as=104.4 pd=730.44 ps=730.44
+xptn outn top_bias ftn vdd sky130_fd_pr__pfet_01v8 w=360 l=10 nf=18 ad=104.4 as=104.4 pd=730.44 ps=730.44
 xrtn vdd ftn vss sky130_fd_pr__res_high_po_1p41 l=15.2
 xpcp outp cmfb_ctrl cdp vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ copy of the CMFB diode, about 4 uA
 xrcp vdd cdp vss sky130_fd_pr__res_high_po_1p41 l=197.6  $ 45 kOhm against the 1/f noise, 0.18 V at 4 uA

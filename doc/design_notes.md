@@ -757,3 +757,55 @@ value in the run. Both plots now read the records by their column names and refu
 missing, garbled or empty, each records plot names the commit that `make records` ran at, and a
 row with no value is listed as such. Run: `make datasheet RUN=.../build/signoff/baysonde` on the
 clean-clone CI run of 93e6263.
+
+### Output stage rescaled for linearity
+The output stage was rescaled to lower the transistor THD: ten folding units a side, a tail of
+196 uA, fixed top parts of 360/10, vocm at 0.53 of the supply, and a CMOS switch on cas_bias.
+Most attempts were judged first by a scratch deck, not kept, that sweeps the gates in DC at code
+32 and takes the harmonics of a 0.5 Vpp output from the swept curve. On today's circuit it reads
+-59.3 dB at ss_hot and -55.4 dB at ss_hot_reslow, as the transient thd bench does. Six failures
+were met on the way.
+
+Scaling the fold by 1.4 (seven units, cascode and fixed top part at 1.4 times their current) lost
+the output common mode at ss_hot_reslow: the outputs sat at 0.58 V against vocm at 0.969 V and the
+cascodes were in triode. The DAC's 6.5 uA a side does not scale, so the CMFB part had to carry
+about 8 uA and ran out of range. Sizing the fixed part as the cascode current less the DAC's
+share less 4.1 uA held the common mode, and the final circuit leaves the cascode current as it was.
+
+A cascode replica at 1/40 of a side (8/8 PMOS from the tail diode) ran the cascodes 8% above their
+design current. The CMFB part then ran out of range: at tt cmfb_ctrl sat at 0.11 V with the output
+common mode 84 mV under vocm, and at ss_cold the outputs fell to 0.32 V. The likely cause is the
+8 um device's narrow width, which moves its threshold against the 40 um tail diode as in "Mirror
+ratio set by a narrow finger"; it was not traced further. The replica now stays at 1/20 with
+today's 16/8 PMOS (39.2/8 for the pair's share), and its resistor chain is two units in series,
+20 x R_F with ten units a side.
+
+With vocm at 0.51 of the supply, the dac bench at tt read span_down_mv = 4.74 against span_up_mv =
+8.44 (`signoff sim signoff/baysonde.toml dac --corner tt,ss_cold`). Its DC sweep at code 0 fell onto
+a false state at -10 mV, with cas_bias at 1.787 V and the fold nodes near 1.05 V, and came back
+only at +3 mV. An operating point at each input puts the circuit's own null at 8.37 mV. The
+filtered tail_bias is held only by its pseudo-resistors while hold is low, so a sweep point that
+falls back to source stepping can land with tail_bias low. At 0.53, 0.55 and 0.57 the same sweep
+stays on the right branch (null at 8.436 mV, ngspice on copies of the bench's deck), so vocm is
+0.53.
+
+Cascodes of 2 x 1000/10 a side and fixed top parts of 720/20 doubled the gate capacitance on
+cas_bias and top_bias. After a 1 us ramp at ss_cold the whole bench then read out_cm_first_mv =
+292.7 and vod_drift_steps = 0.188 (`signoff sim signoff/baysonde.toml whole --corner ss_cold`).
+A power-up transient of the parent with hold high (scratch deck, not kept) showed top_bias
+reaching its value near 80 us instead of 40 us, and the CMFB integrator winding up meanwhile. The
+cascodes went back to 1000/10, which costs about 0.6 dB of THD at ss_hot_reslow, and the top part
+became 360/10, which has the W/L of 720/20 and the same THD in the DC sweep, with a quarter of
+its gate area.
+
+With those sizes the same bench still read out_cm_first_mv = 59.0. cas_bias now settles near
+0.92 V at ss_cold instead of 1.15 V, and the PMOS switch from cas_fast, with its gate at 0 V and its
+well on vdd, barely conducts there, so cas_bias trailed cas_fast by about 20 us. The switch is now
+a CMOS pair, and the PMOS sits in its own n-well on cas_fast. The bench then reads 1.82 mV at
+ss_cold and 2.65 mV at ss_hot_reslow after either ramp (`signoff sim signoff/baysonde.toml whole
+--corner ss_cold,ss_hot_reslow`).
+
+The thd bench at tt on the merged extraction stops with "timestep too small": the operating point
+of its ac run lands on the same false state (gain 3e-8, tone amplitude 7.9e6 V). Today's circuit
+does the same in that deck. THD at tt is therefore taken from model/records.toml as committed,
+which simulates signoff's own extraction of the core, and from the schematic.
