@@ -106,7 +106,7 @@ xntop top_bias ntd vss vss sky130_fd_pr__nfet_01v8 w=32 l=8 nf=8 ad=9.28 as=9.28
 xptop top_bias top_bias tdeg vdd sky130_fd_pr__pfet_01v8 w=36 l=20 nf=2 ad=10.44 as=10.44 pd=73.16 ps=73.16
 xrtop vdd tdeg vss sky130_fd_pr__res_high_po_1p41 l=159.7
 
-* DAC source and cascode bias, 2.5 uA each
+* DAC source bias, 2.5 uA
 xnd1a dac_bias nb nd1_s vss sky130_fd_pr__nfet_01v8 w=8 l=20 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ NMOS unit, two in series
 xnd1b nd1_s nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=20 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xpd1_0 dac_bias dac_bias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=16 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 16 DAC units, 0.156 uA each
@@ -125,9 +125,29 @@ xpd1_12 dac_bias dac_bias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=16 nf=1 ad=0.58 
 xpd1_13 dac_bias dac_bias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=16 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpd1_14 dac_bias dac_bias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=16 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpd1_15 dac_bias dac_bias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=16 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnd2a dac_cas nb nd2_s vss sky130_fd_pr__nfet_01v8 w=8 l=20 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xnd2b nd2_s nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=20 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xpd2 dac_cas dac_cas vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ sets cascode headroom
+
+* cascode bias from a replica of the unit and its cascode
+* The replica units run in triode and the cascode copy, a diode at 12 times a unit's current, drops
+* more than the DAC's cascodes do. The DAC units then keep about 0.3 V across them, and the cascodes
+* take the rest down to the outputs. dac_cas falls to 0.23 V at ss_hot_reslow, so the sink is a
+* low-density copy of the CMFB tail bias, not a stacked nb mirror.
+xpr_0 dac_rep dac_bias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=16 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 15 DAC units, in triode at 0.8 of their current
+xpr_1 dac_rep dac_bias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=16 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpr_2 dac_rep dac_bias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=16 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpr_3 dac_rep dac_bias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=16 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpr_4 dac_rep dac_bias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=16 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpr_5 dac_rep dac_bias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=16 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpr_6 dac_rep dac_bias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=16 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpr_7 dac_rep dac_bias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=16 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpr_8 dac_rep dac_bias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=16 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpr_9 dac_rep dac_bias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=16 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpr_10 dac_rep dac_bias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=16 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpr_11 dac_rep dac_bias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=16 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpr_12 dac_rep dac_bias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=16 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpr_13 dac_rep dac_bias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=16 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpr_14 dac_rep dac_bias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=16 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpcr dac_cas dac_cas dac_rep vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ unit cascode copy, body on vdd as in the DAC
+xnd2 dac_cas cmfb_bias vss vss sky130_fd_pr__nfet_01v8 w=24 l=8 nf=6 ad=6.96 as=6.96 pd=51.48 ps=51.48  $ 1.9 uA, 3/4 of xnc
 
 * CMFB tail bias
 xnc cmfb_bias cmfb_bias vss vss sky130_fd_pr__nfet_01v8 w=32 l=8 nf=8 ad=9.28 as=9.28 pd=68.64 ps=68.64  $ 2.5 uA, wide for a low vdsat in every copy

@@ -757,3 +757,15 @@ value in the run. Both plots now read the records by their column names and refu
 missing, garbled or empty, each records plot names the commit that `make records` ran at, and a
 row with no value is listed as such. Run: `make datasheet RUN=.../build/signoff/baysonde` on the
 clean-clone CI run of 93e6263.
+
+### MSB cascodes in triode
+At ss_cold and code 32 the bit-5 steering switch (1/0.5 um) carried the bit's whole 4.0 uA and
+needed 1.327 V of Vsg, which lifted uc5 to 1.33 V. Every bit-5 cascode was left with 46 mV of Vds
+against 110 mV of Vdsat, and the dac_cas sink (xnd2a, xnd2b) sat in triode because the diode xpd2
+wanted 1.53 V of Vsg. A probe deck on the schematic at the null of codes 0, 31, 32 and 63 showed
+it. Each unit now has its own pair of unit switches (0.42/0.25 um), so every bit drops the same 82 mV
+at ss_cold and 9 to 24 mV at the other corners. dac_cas comes from a replica of the unit and its
+cascode (15 units in triode under a cascode copy at 12 times a unit's current) into a low-density
+sink copied from cmfb_bias. With the probe on the schematic the least cascode margin is 169 mV
+(ss_hot_reslow), the least unit margin 123 mV (ss_cold) and the sink keeps at least 129 mV. The
+core's layout still has the old switches, so these figures are from the schematic only.
