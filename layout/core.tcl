@@ -22,7 +22,8 @@ set gates {5 {db5 d5} 4 {db4 d4} 3 {db3 d3} 2 {db2 d2} 1 {db1 d1} 0 {db0 d0} h {
 
 set unit [dict merge $pfet {w 2 l 16 nf 1 topc 1 botc 0}]
 set cascode [dict merge $pfet {w 1 l 2 nf 1 topc 0 botc 1}]
-set switch [dict merge $pfet {w 1 l 0.5 nf 1 topc 1 botc 0}]
+set switch_up [dict merge $pfet {w 0.42 l 0.25 nf 1 topc 1 botc 0}]
+set switch_down [dict merge $pfet {w 0.42 l 0.25 nf 1 topc 0 botc 1}]
 
 # Offsets from a cell's corner follow the generated devices. Unit: source stripe at 0.325,
 # drain at 16.615, gate contact from 1.025 to 1.255 over the row line yo. Cascode: source at
@@ -39,11 +40,15 @@ set dac_left [expr {$dx - 7.0}]
 set bias_x [expr {$dx - 5.0}]
 set cas_x [expr {$dx - 3.0}]
 set bit_x [expr {$row_end + 2.0}]
-set switch_x [expr {$bit_x + 10.3}]
-set outp_x [expr {$switch_x + 1.5}]
-set outn_x [expr {$switch_x + 2.8}]
-set pin_x [expr {$switch_x + 5.5}]
-set dac_right [expr {$switch_x + 7.0}]
+set switch_pitch 1.3
+set switch_columns 8
+set collectors {d5 db5 d4 db4}
+set outp_x [expr {$bit_x + 8.4}]
+set array_x [expr {$outp_x + 1.3}]
+set outn_x [expr {$array_x + $switch_columns * $switch_pitch + 0.2}]
+set collector_x [expr {$outn_x + 1.6}]
+set pin_x [expr {$collector_x + 0.9 * [llength $collectors] + 1.0}]
+set dac_right [expr {$pin_x + 1.5}]
 set dac_bottom [expr {$dy - 4.5}]
 set dac_top [expr {$dy + ($dac_rows - 1) * $dac_row_pitch + 2.5}]
 
@@ -128,40 +133,91 @@ rect m3 $cas_x $bias_bottom [expr {$cas_x + 1.0}] $bias_top
 label_at dac_bias m3 [expr {$bias_x + 0.5}] [expr {($bias_bottom + $bias_top) / 2}]
 label_at dac_cas m3 [expr {$cas_x + 0.5}] [expr {($bias_bottom + $bias_top) / 2}]
 
-# Steering switches, two a bit from the top down. The upper one steers to outp (the
-# half-step unit's dumps to vss), the lower one to outn.
-set switch_top [expr {$dy + 4 * $dac_row_pitch + 1.0}]
+# Steering switches, one pair for each unit, in blocks of up to eight pairs. A block's lower
+# row steers to outn (the half-step unit's dumps to vss) and its upper row to outp (the
+# half-step unit's to outn). Both rows share the source line between them.
+set groups [list {h dh vss dhb outn 1}]
+foreach bit {0 1 2 3 4 5} {
+    for {set left [expr {1 << $bit}]} {$left > 0} {incr left -$switch_columns} {
+        lappend groups [list $bit d$bit outn db$bit outp [expr {min($left, $switch_columns)}]]
+    }
+}
+
+set switch_bottom [expr {$dy - 2.0}]
+set block_pitch 3.4
+set labelled {}
 set index 0
-foreach bit $bits {
+foreach group $groups {
+    lassign $group bit lower_gate lower_drain upper_gate upper_drain count
+    set yb [expr {$switch_bottom + $index * $block_pitch}]
     set line [expr {$bit_x + 1.2 * [lsearch $bits $bit]}]
-    foreach side {0 1} gate [dict get $gates $bit] {
-        set yo [expr {$switch_top - 6.5 * $index - 3.0 * $side}]
-        device sky130_fd_pr__pfet_01v8 $switch switch_${bit}_$side [expr {$switch_x - 0.72}] [expr {$yo - 0.99}]
+    set last [expr {$array_x + ($count - 1) * $switch_pitch}]
 
-        # source from the bit line
-        rect m1 $line [expr {$yo - 0.55}] [expr {$switch_x - 0.28}] [expr {$yo - 0.15}]
-        rect via1 [expr {$line + 0.1}] [expr {$yo - 0.55}] [expr {$line + 0.5}] [expr {$yo - 0.15}]
-        lappend bit_span($bit) [expr {$yo - 0.55}] [expr {$yo - 0.15}]
+    for {set column 0} {$column < $count} {incr column} {
+        set x [expr {$array_x + $column * $switch_pitch}]
+        device sky130_fd_pr__pfet_01v8 $switch_down switch_${index}_${column}_0 $x $yb
+        device sky130_fd_pr__pfet_01v8 $switch_up switch_${index}_${column}_1 $x [expr {$yb + 1.25}]
 
-        # gate out to its pin
-        rect m1 [expr {$switch_x - 0.23}] [expr {$yo + 0.525}] $pin_x [expr {$yo + 0.755}]
-        label_at $gate m1 [expr {$pin_x - 0.5}] [expr {$yo + 0.64}]
+        # sources joined across the source line
+        rect m1 [expr {$x + 0.21}] [expr {$yb + 0.5}] [expr {$x + 0.44}] [expr {$yb + 1.98}]
 
-        # drain
-        if {$bit eq "h" && $side == 0} {
-            rect m1 [expr {$switch_x + 0.28}] [expr {$yo - 0.55}] [expr {$switch_x + 4.7}] [expr {$yo - 0.15}]
-            rect via1 [expr {$switch_x + 4.3}] [expr {$yo - 0.55}] [expr {$switch_x + 4.7}] [expr {$yo - 0.15}]
-            rect m2 [expr {$switch_x + 4.3}] [expr {$yo - 0.55}] [expr {$dac_right + 3.2}] [expr {$yo - 0.15}]
-            rect via1 [expr {$dac_right + 2.8}] [expr {$yo - 0.55}] [expr {$dac_right + 3.2}] [expr {$yo - 0.15}]
-        } else {
-            set net [expr {$side ? "outn" : "outp"}]
-            set x [set ${net}_x]
-            rect m1 [expr {$switch_x + 0.28}] [expr {$yo - 0.55}] [expr {$x + 0.6}] [expr {$yo - 0.15}]
-            rect via1 [expr {$x + 0.1}] [expr {$yo - 0.55}] [expr {$x + 0.5}] [expr {$yo - 0.15}]
-            lappend out_span($net) [expr {$yo - 0.85}] [expr {$yo + 0.15}]
+        # drains to the drain lines over the gate lines
+        rect via1 [expr {$x + 0.705}] [expr {$yb + 0.51}] [expr {$x + 1.025}] [expr {$yb + 0.91}]
+        rect m2 [expr {$x + 0.705}] [expr {$yb + 0.03}] [expr {$x + 1.025}] [expr {$yb + 0.91}]
+        rect via1 [expr {$x + 0.705}] [expr {$yb + 1.57}] [expr {$x + 1.025}] [expr {$yb + 1.97}]
+        rect m2 [expr {$x + 0.705}] [expr {$yb + 1.57}] [expr {$x + 1.025}] [expr {$yb + 2.45}]
+    }
+
+    # source line from the bit line
+    rect m1 $line [expr {$yb + 1.1}] [expr {$last + 0.44}] [expr {$yb + 1.38}]
+    rect via1 [expr {$line + 0.1}] [expr {$yb + 1.04}] [expr {$line + 0.5}] [expr {$yb + 1.44}]
+    lappend bit_span($bit) [expr {$yb + 1.04}] [expr {$yb + 1.44}]
+
+    # drain lines: outp to the left, outn to the right, vss down to the substrate ring
+    foreach y1 [list [expr {$yb + 0.03}] [expr {$yb + 2.15}]] net [list $lower_drain $upper_drain] {
+        set y2 [expr {$y1 + 0.3}]
+        switch $net {
+            outp {
+                rect m2 $outp_x $y1 [expr {$last + 1.025}] $y2
+                lappend out_span(outp) $y1 $y2
+            }
+            outn {
+                rect m2 [expr {$array_x + 0.705}] $y1 [expr {$outn_x + 0.6}] $y2
+                lappend out_span(outn) $y1 $y2
+            }
+            vss {
+                set substrate [expr {$dac_bottom - 3.0}]
+                rect m2 [expr {$array_x + 0.705}] [expr {$substrate - 0.2}] [expr {$array_x + 1.025}] $y2
+                rect via1 [expr {$array_x + 0.705}] [expr {$substrate - 0.2}] [expr {$array_x + 1.025}] [expr {$substrate + 0.2}]
+            }
         }
     }
+
+    # gate lines out to the pins, joined by a collector where a bit has several blocks
+    foreach y1 [list [expr {$yb + 0.065}] [expr {$yb + 2.185}]] gate [list $lower_gate $upper_gate] {
+        set y2 [expr {$y1 + 0.23}]
+        rect m1 [expr {$array_x + 0.45}] $y1 $pin_x $y2
+        set position [lsearch $collectors $gate]
+        if {$position >= 0} {
+            set x [expr {$collector_x + 0.9 * $position}]
+            rect via1 $x [expr {$y1 - 0.045}] [expr {$x + 0.4}] [expr {$y2 + 0.045}]
+            lappend collected($gate) [expr {$y1 - 0.045}] [expr {$y2 + 0.045}]
+        }
+        if {[lsearch $labelled $gate] < 0} {
+            label_at $gate m1 [expr {$pin_x - 0.5}] [expr {$y1 + 0.115}]
+            lappend labelled $gate
+        }
+    }
+
+    # well taps above the block
+    tap_line n [expr {$array_x - 0.3}] [expr {$yb + 2.8}] $dac_right [expr {$yb + 2.97}] 0
     incr index
+}
+
+foreach gate $collectors {
+    set x [expr {$collector_x + 0.9 * [lsearch $collectors $gate]}]
+    lassign [span $collected($gate)] y1 y2
+    rect m2 $x $y1 [expr {$x + 0.4}] $y2
 }
 
 # bit lines
@@ -182,7 +238,7 @@ label_at vdd m2 [expr {$dac_left + 1.0}] [expr {$dy - 2.6}]
 # Left ends: outp, outn, cm_sense, cm_sense. Right ends: rlp, rln, rln, rlp.
 set resistor [dict merge [sky130::sky130_fd_pr__res_high_po_1p41_defaults] {l 206.4 guard 0}]
 set rx [expr {$dac_right + 9.0}]
-set stack_top [expr {$switch_top - 2.0}]
+set stack_top [expr {$dy + 4 * $dac_row_pitch - 1.0}]
 for {set position 0} {$position < 6} {incr position} {
     set y [expr {$stack_top - 2.4 * $position}]
     device sky130_fd_pr__res_high_po_1p41 $resistor bridge_$position $rx $y
