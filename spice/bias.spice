@@ -140,8 +140,8 @@ xpd1_15 dac_bias dac_bias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=16 nf=1 ad=0.58 
 * cascode bias from a replica of the unit and its cascode
 * The replica units run in triode and the cascode copy, a diode at 12 times a unit's current, drops
 * more than the DAC's cascodes do. The DAC units then keep about 0.3 V across them, and the cascodes
-* take the rest down to the outputs. dac_cas falls to 0.23 V at ss_hot_reslow, so the sink is a
-* low-density copy of the CMFB tail bias, not a stacked nb mirror.
+* take the rest down to the outputs. dac_cas falls to 0.23 V at ss_hot_reslow, so the sink is one
+* low-density NMOS, not a stacked nb mirror.
 xpr_0 dac_rep dac_bias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=16 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 15 DAC units, in triode at 0.8 of their current
 xpr_1 dac_rep dac_bias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=16 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpr_2 dac_rep dac_bias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=16 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -158,7 +158,16 @@ xpr_12 dac_rep dac_bias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=16 nf=1 ad=0.58 as
 xpr_13 dac_rep dac_bias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=16 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpr_14 dac_rep dac_bias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=16 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpcr dac_cas dac_cas dac_rep vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ unit cascode copy, body on vdd as in the DAC
-xnd2 dac_cas cmfb_bias vss vss sky130_fd_pr__nfet_01v8 w=24 l=8 nf=6 ad=6.96 as=6.96 pd=51.48 ps=51.48  $ 1.9 uA, 3/4 of xnc
+xnd2 dac_cas dac_sink vss vss sky130_fd_pr__nfet_01v8 w=24 l=8 nf=6 ad=6.96 as=6.96 pd=51.48 ps=51.48  $ 1.9 uA, 12 units, 0.8 of the replica's 15
+
+* sink reference from four DAC units
+* The sink is mirrored from copies of the unit, so its ratio to the replica is set by the DAC's own
+* devices and dac_cas does not move with the CMFB's bias current.
+xps_0 dac_sink dac_bias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=16 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ DAC unit
+xps_1 dac_sink dac_bias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=16 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xps_2 dac_sink dac_bias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=16 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xps_3 dac_sink dac_bias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=16 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnds dac_sink dac_sink vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16  $ 1/3 of xnd2, 4 um fingers as in xnd2
 
 * CMFB tail bias
 xnc cmfb_bias cmfb_bias vss vss sky130_fd_pr__nfet_01v8 w=32 l=8 nf=8 ad=9.28 as=9.28 pd=68.64 ps=68.64  $ 2.5 uA, wide for a low vdsat in every copy
