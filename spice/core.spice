@@ -35,11 +35,11 @@ xrln2 rln cm_sense vss sky130_fd_pr__res_high_po_1p41 l=206.4
 * DAC of 0.156 uA unit sources, each with its own cascode and its own pair of unit switches;
 * code up pushes outp up
 * Every unit has the same size, so the bits keep their binary weights in every corner. Each
-* switch carries one unit current, so every bit's switches drop the same tens of mV.
+* switch carries one unit current, so every bit's switches drop the same voltage.
 * bit 0, 1 unit
 xpu0_0 us0_0 dac_bias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=16 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ unit source, 32 um2 for matching
 xpc0_0 uc0 dac_cas us0_0 vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ unit cascode
-xpwp0_0 outp db0 uc0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ unit switch, 82 mV at ss_cold, l=0.25 to keep the off leak low
+xpwp0_0 outp db0 uc0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ unit switch in weak inversion, 0.15 V across it at ss_cold with the outputs at vocm
 xpwn0_0 outn d0 uc0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * bit 1, 2 units
 xpu1_0 us1_0 dac_bias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=16 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -2,8 +2,9 @@
 
 .subckt dac_drive vdd vss code0 code1 code2 code3 code4 code5 hold d0 d1 d2 d3 d4 d5 db0 db1 db2 db3 db4 db5 dh dhb
 
-* Each output drives about 50 fF of switch gates within 2.2 ns. The pfets use l=0.25 because
-* minimum-length pfet_01v8 leaks about 30 nA each at ff_hot.
+* d5 and db5 drive 32 switch gates and their lines, about 55 fF, and settle within 4 ns at ss_cold.
+* The pfets use l=0.25 because an off minimum-length pfet_01v8 with the whole supply across it
+* leaks about 30 nA at ff_hot.
 
 * bit 0
 xdb0p db0 code0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
