@@ -336,6 +336,161 @@ pseudo, startup, supply, trim over its 20 samples, trim_skew and whole) and met 
 the layout of d273d49, before the degeneration stubs moved below row 0. The other corners were not
 run on it.
 
+## DAC switches and cascode bias
+
+Each DAC unit has its own cascode and its own pair of steering switches (0.42/0.25 um), so bit k
+has 2^k pairs in parallel and every switch carries one unit current. The switches sit in weak
+inversion with their gates at vss, and the switches of every bit drop the same voltage. dac_cas
+comes from a replica in bias: 15 unit copies in triode under one cascode copy connected as a
+diode, into a sink of 12 units' current. The DAC units then keep about 0.3 V across them, and the
+cascodes take what is left down to the outputs.
+
+### Drawn switches
+
+layout/core.tcl draws the switches as an array to the right of the bit lines, in eleven blocks of
+up to eight pairs: the half-step unit at the bottom, then bits 0 to 3, two blocks of bit 4 and four
+of bit 5. A block's lower row steers to outn (gate d0 to d5) and its upper row to outp (gate db0 to
+db5). Both rows share one source line in m1, fed from the bit's line. In the half-step block the
+lower row (dh) dumps into the substrate ring and the upper row (dhb) steers to outn. Each drain
+goes up on via1 to an m2 drain line that lies over its row's gate line. The outp lines run left to
+an m2 vertical between the bit lines and the array, the outn lines run right to the outn vertical,
+and the gate lines run right to their labels. The four lines of d5 and of db5 and the two of d4
+and of db4 are joined by an m2 collector each. An n-tap line in li above every block reaches the
+n-well's ring, so that no switch sits far from a tap.
+
+The units, cascodes, bit tracks and the pair did not move. The array widens the DAC's n-well by
+10.7 um, and the load bridge, which is placed from the well's right edge, sits 10.7 um further
+right, drawn as before. Magic merges each row's parallel switches into one device (M = 2^k a side),
+and layout/merged_netlist.py keeps them as mult and m, as it does for the pair's fingers.
+
+`signoff run signoff/core.toml` ends in SIGNOFF PASS: no DRC error in KLayout or Magic, 282
+devices and 26 ports matched, 34366 fF of wiring capacitance, and the layout fault
+(tests/faults/pair_drain_shift.patch, regenerated at its new line) caught by LVS. It took 1 min
+54 s, with the run held to three cores. The core is 245,251 um². Each output carries 36 to 37 fF
+of wiring in the merged extraction, and d5 and db5 about 18 fF each. The bandwidth row, on the
+extracted core with the other blocks as schematics:
+
+| corner | f3db_khz |
+|---|---|
+| tt | 162.67 |
+| ss_cold | 149.50 |
+| ss_hot | 136.77 |
+| ff_hot | 181.29 |
+| ss_hot_reslow | 182.71 |
+
+### Switch size
+
+The sizes were checked on the kit's models with a small deck (not kept): one switch with its gate
+at 0 V and its drain held, the unit current forced into its source, ss at -20 C and 1.7 V. The
+unit current at ss_cold is 0.125 uA (a bit-0 unit of the extracted core, in the drive run below).
+
+| W/L (um) | drain 0.968 V, 0.125 uA | drain 0.968 V, 0.15 uA | drain 0.899 V, 0.125 uA |
+|---|---|---|---|
+| 0.42/0.25 | 81.6 mV | 89.3 mV | 146.0 mV |
+| 0.5/0.25 | 103.1 mV | 111.1 mV | 168.9 mV |
+| 1/0.25 | 64.8 mV | 71.6 mV | 127.9 mV |
+| 0.42/0.15 | 26.6 mV | 30.8 mV | 64.1 mV |
+
+The 0.5 um switch drops the most, since the kit's bins give the 0.42 um device the lower
+threshold. At 0.25 um, the 0.42 um switch has 0.42 of the gate charge of the 1 um one for 17 mV
+more drop. The switch works in weak inversion with its gate at vss, so its source sits near 1.05 V
+(its Vsg at one unit current) whatever the output does, and the drop grows as the outputs come
+down. With vocm at 0.53 of the supply (0.899 V at ss_cold) it is 146 mV in the deck and 151 mV in
+the circuit (the bit-0 switch of the extracted core at code 32, drive run below).
+
+Leakage does not set the length. An off switch at ff, 85 C and 1.9 V, with its gate at 1.9 V, its
+source at 1.02 V and its drain at 1.0 V, passes 1.2 pA at 0.42/0.15 um and the same at 0.42/0.25
+um (3.3 and 6.0 pA with the drain at 0 V). The 30 nA that minimum-length pfets leak at ff_hot
+belongs to an off device with the whole supply across it: 32 nA for the drivers' 0.84/0.15 um with
+gate and source at 1.9 V and the drain at 0 V, against 5.8 pA at 0.84/0.25 um. That is the
+drive inverters' case, and the reason for their l=0.25. An off steering switch only has the
+difference between its bit line and the other output across it. A minimum-length steering switch
+would drop about a third of the voltage. We keep 0.42/0.25 as drawn and checked, since the
+cascodes keep at least 221 mV of margin with it at every corner (table below).
+
+### dac_cas and its sink
+
+The replica's sink xnd2 (24/8 um, six fingers) is mirrored from xnds (8/8 um, two fingers), which
+four copies of the DAC unit on dac_bias feed. So the sink asks for 12 units' current against the
+replica's 15 at every corner, and the ratio is set by the DAC's own devices. Both NMOS run at the
+density of the CMFB tail devices (4 um fingers), so the sink keeps its Vdsat of 63 to 104 mV and
+works with dac_cas as low as 0.23 V. A stacked nb mirror would need about 0.4 V. The sink used to
+be a 3/4 copy of xnc on cmfb_bias, which tied dac_cas to the CMFB's bias current. With 25% more
+current there, the sink would have asked for more than the replica units can give, fallen into
+triode and pulled dac_cas under the window where both margins reach 50 mV. The branch costs four
+units (0.62 uA at tt), and cmfb_bias loses the sink's 192 um² of gate.
+
+### Margins and the drive
+
+dac_margin finds the DAC's devices in the core's netlist by their connections. In the merged
+extraction it finds 64 units and 64 cascodes, by bit 1, 2, 4, 8, 16, 32 and the half-step unit, as
+in the schematic. It nulls the outputs at codes 0, 31, 32 and 63 and reads Vds less Vdsat of each.
+The figures below are on the extracted core with the other blocks as schematics (the fold from its
+schematic, from a copy of signoff/baysonde.toml without the fold's layout key), from `signoff sim
+CONFIG dac_margin --corner C`. Every bit's cascodes read the same margin within 0.03 mV, because the
+outputs are nulled and every switch carries one unit.
+
+| corner | cascode_margin_mv | unit_margin_mv | half-step cascode (mV) |
+|---|---|---|---|
+| tt | 370.48 | 147.53 | 425.94 |
+| ss_cold | 293.69 | 125.44 | 318.35 |
+| ss_hot | 289.68 | 163.68 | 367.59 |
+| ff_hot | 362.41 | 172.04 | 543.34 |
+| ff_hot, 1.7 V | 263.78 | 166.99 | 373.88 |
+| ss_hot_reslow | 221.78 | 179.58 | 290.74 |
+
+The rows dac_cascode_margin (every corner) and dac_cascode_margin_fast_hot_low_supply (ff_hot at
+1.7 V) hold the cascode figure to at least 50 mV. A run takes 42 s of CPU at tt and about 60 s at
+ss_cold, so the six runs in CI add about 5 CPU-minutes.
+
+d5 and db5 now drive 32 switch gates and 18 fF of line each. A transient at ss_cold on the
+extracted core (scratch deck from the dac bench's run folder, code5 and code0 stepped with 5 ns
+edges, hold low) gives these delays from the code's edge:
+
+| output | delay to 50% | 10 to 90% | within 1% of the rail |
+|---|---|---|---|
+| d5 falling | 2.83 ns | 0.57 ns | 3.4 ns |
+| db5 rising | 2.20 ns | 1.66 ns | 3.8 ns |
+| d5 rising | 2.25 ns | 1.05 ns | 3.5 ns |
+| db5 falling | not measured | 1.10 ns | 2.2 ns |
+| d0 rising | 0.75 ns | 0.21 ns | not measured |
+
+Both lines reach the rails (d5 at 4 uV, db5 at 1.7 V), and the latch decides 10 us after the code
+changes, so the inverters keep their sizes.
+
+### Other figures with the new core
+
+Extracted core, fold and the other blocks from their schematics, `signoff sim CONFIG BENCH --corner
+C` with the copy of signoff/baysonde.toml above.
+
+| bench | corner | figure | value |
+|---|---|---|---|
+| dac | tt | span_up_mv, span_down_mv | 8.462 |
+| dac | ss_cold | span_up_mv, span_down_mv | 7.205 |
+| dac | ss_hot | span_up_mv, span_down_mv | 9.750 |
+| dac | ff_hot | span_up_mv, span_down_mv | 9.986 |
+| dac | ff_hot, 1.7 V | span_up_mv, span_down_mv | 10.026 |
+| dac | ss_hot_reslow | span_up_mv, span_down_mv | 9.972 |
+| noise | ss_hot | en_1k_nv at codes 0, 31, 63 | 9.149, 8.837, 9.149 |
+| ac | ss_hot | gain_db, f3db_khz | 39.756, 136.76 |
+| supply | tt | idd_ua | 339.7 |
+| whole | ss_cold, 1 us ramp | vod_drift_steps, out_cm_first_mv, cal_clocks | 0.00057, 1.83, 9 |
+| whole | ss_cold, 1000 us ramp | vod_drift_steps, out_cm_first_mv, cal_clocks | 0.00040, 1.83, 9 |
+| whole | tt, 1 us ramp | vod_drift_steps, out_cm_first_mv, cal_clocks | 0.00033, 1.74, 9 |
+| whole | tt, 1000 us ramp | vod_drift_steps, out_cm_first_mv, cal_clocks | 0.00026, 1.74, 9 |
+| trim, 20 samples | ss_hot | residual_mv, worst (sample 17) | 0.167 |
+| startup | ss_cold, 1 us and 1000 us ramps | settle_us | 9.37, 0 |
+| startup | ff_hot, 1 us and 1000 us ramps | settle_us | 4.48, 0 |
+| cmfb | ss_cold | pm_deg | 61.83 |
+| cmfb | ff_hot, and at 1.7 V | pm_deg | 71.59, 71.05 |
+| model | tt | gain_error_db | 0.022 |
+| thd | ss_hot_reslow | transistor_thd_db, thd_agreement_db | -71.98, 0.34 |
+
+The dac bench at tt stayed on the right operating point in this run. Startup, cmfb, model and thd
+ran because the sink's new branch hangs on dac_bias and cmfb_bias lost a gate. Whole reached code 32 at both
+corners with gain 40.24 dB (ss_cold) and 40.20 dB (tt), and trim reached codes 30 to 33 over the
+samples.
+
 ## Design failures met on the way
 
 ### Pseudo-resistor below the gmin floor
@@ -1001,8 +1156,25 @@ needed 1.327 V of Vsg, which lifted uc5 to 1.33 V. Every bit-5 cascode was left 
 against 110 mV of Vdsat, and the dac_cas sink (xnd2a, xnd2b) sat in triode because the diode xpd2
 wanted 1.53 V of Vsg. A probe deck on the schematic at the null of codes 0, 31, 32 and 63 showed
 it. Each unit now has its own pair of unit switches (0.42/0.25 um), so every bit drops the same 82 mV
-at ss_cold and 9 to 24 mV at the other corners. dac_cas comes from a replica of the unit and its
+at ss_cold and 9 to 24 mV at the other corners, with vocm at 0.57 of the supply. dac_cas comes from a replica of the unit and its
 cascode (15 units in triode under a cascode copy at 12 times a unit's current) into a low-density
 sink copied from cmfb_bias. With the probe on the schematic the least cascode margin is 169 mV
-(ss_hot_reslow), the least unit margin 123 mV (ss_cold) and the sink keeps at least 129 mV. The
-core's layout still has the old switches, so these figures are from the schematic only.
+(ss_hot_reslow), the least unit margin 123 mV (ss_cold) and the sink keeps at least 129 mV. These
+figures are from the schematic, before the layout had the unit switches and before the sink moved
+off cmfb_bias (see DAC switches and cascode bias).
+
+### Switch vias short of their enclosure
+The first drawing of the switch array put 0.3 um squares of via1 on the drains and 0.3 um tall
+vias on the gate collectors. `signoff run signoff/core.toml --only drc,lvs` passed LVS and failed
+DRC: 128 of KLayout's m2.5 (m2 enclosure of via1 on two adjacent edges, 0.085 um), 512 of Magic's
+met2.5 and 1024 of its via.5a. A 0.3 um via leaves 0.075 um beside its 0.15 um cut. The drain vias
+are now 0.32 by 0.4 um and the collector vias 0.4 by 0.32 um, and both decks find nothing.
+
+### Margin bench slow under signoff's settings
+The margin bench at tt took 143 s of CPU a run in `signoff sim`, and 12 s when its deck was run by
+hand. signoff's start-up file sets ngbehavior=hsa, and with it most points of the four DC sweeps
+fell back to gmin stepping (141 notes in the log against 28). The sweeps now take 4 mV steps
+instead of 1 mV: 42 s at tt with the start-up file, and the same margins to 0.01 mV. The interpolated
+null leaves under 0.3 mV of vod, against the bench's 5 mV check. Runs: ngspice on copies of the run
+folder's deck with SPICE_USERINIT_DIR on signoff's start-up file, at both steps.
+
