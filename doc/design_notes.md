@@ -365,8 +365,8 @@ and layout/merged_netlist.py keeps them as mult and m, as it does for the pair's
 
 `signoff run signoff/core.toml` ends in SIGNOFF PASS: no DRC error in KLayout or Magic, 282
 devices and 26 ports matched, 34366 fF of wiring capacitance, and the layout fault
-(tests/faults/pair_drain_shift.patch, regenerated at its new line) caught by LVS. It took 1 min
-54 s, with the run held to three cores. The core is 245,251 um². Each output carries 36 to 37 fF
+(tests/faults/pair_drain_shift.patch, regenerated at its new line) caught by LVS. Two runs took
+1 min 54 s and 2 min 3 s, each held to three cores. The core is 245,251 um². Each output carries 36 to 37 fF
 of wiring in the merged extraction, and d5 and db5 about 18 fF each. The bandwidth row, on the
 extracted core with the other blocks as schematics:
 
