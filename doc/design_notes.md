@@ -366,9 +366,9 @@ and layout/merged_netlist.py keeps them as mult and m, as it does for the pair's
 `signoff run signoff/core.toml` ends in SIGNOFF PASS: no DRC error in KLayout or Magic, 282
 devices and 26 ports matched, 34366 fF of wiring capacitance, and the layout fault
 (tests/faults/pair_drain_shift.patch, regenerated at its new line) caught by LVS. Two runs took
-1 min 54 s and 2 min 3 s, each held to three cores. The core is 245,251 um². Each output carries 36 to 37 fF
-of wiring in the merged extraction, and d5 and db5 about 18 fF each. The bandwidth row, on the
-extracted core with the other blocks as schematics:
+1 min 54 s and 2 min 3 s, each held to three cores. The core is 245,251 um². Each output carries
+36 to 37 fF of wiring in the merged extraction, and d5 and db5 about 18 fF each. The bandwidth
+row, on the extracted core with the other blocks as schematics:
 
 | corner | f3db_khz |
 |---|---|
@@ -391,8 +391,8 @@ unit current at ss_cold is 0.125 uA (a bit-0 unit of the extracted core, in the 
 | 1/0.25 | 64.8 mV | 71.6 mV | 127.9 mV |
 | 0.42/0.15 | 26.6 mV | 30.8 mV | 64.1 mV |
 
-The 0.5 um switch drops the most, since the kit's bins give the 0.42 um device the lower
-threshold. At 0.25 um, the 0.42 um switch has 0.42 of the gate charge of the 1 um one for 17 mV
+The 0.5 um switch drops the most, since the kit's bins give it a threshold of 1.084 V against
+1.048 V for the 0.42 um device (same deck, 0.125 uA). At 0.25 um, the 0.42 um switch has 0.42 of the gate charge of the 1 um one for 17 mV
 more drop. The switch works in weak inversion with its gate at vss, so its source sits near 1.05 V
 (its Vsg at one unit current) whatever the output does, and the drop grows as the outputs come
 down. With vocm at 0.53 of the supply (0.899 V at ss_cold) it is 146 mV in the deck and 151 mV in
@@ -413,8 +413,17 @@ cascodes keep at least 221 mV of margin with it at every corner (table below).
 The replica's sink xnd2 (24/8 um, six fingers) is mirrored from xnds (8/8 um, two fingers), which
 four copies of the DAC unit on dac_bias feed. So the sink asks for 12 units' current against the
 replica's 15 at every corner, and the ratio is set by the DAC's own devices. Both NMOS run at the
-density of the CMFB tail devices (4 um fingers), so the sink keeps its Vdsat of 63 to 104 mV and
-works with dac_cas as low as 0.23 V. A stacked nb mirror would need about 0.4 V. The sink used to
+density of the CMFB tail devices (4 um fingers), so the sink keeps a low Vdsat. A stacked nb mirror
+would need about 0.4 V. At the null of code 0 (a copy of the margin bench's deck with the sink
+echoed, extracted core, other blocks as schematics) it reads:
+
+| corner | dac_cas | sink Vds less Vdsat | sink current |
+|---|---|---|---|
+| ss_cold | 0.270 V | 207 mV | 1.49 uA |
+| ss_hot_reslow | 0.237 V | 133 mV | 2.42 uA |
+| ff_hot, 1.7 V | 0.289 V | 186 mV | 2.38 uA |
+
+The sink used to
 be a 3/4 copy of xnc on cmfb_bias, which tied dac_cas to the CMFB's bias current. With 25% more
 current there, the sink would have asked for more than the replica units can give, fallen into
 triode and pulled dac_cas under the window where both margins reach 50 mV. The branch costs four
