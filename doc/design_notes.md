@@ -469,8 +469,8 @@ changes, so the inverters keep their sizes.
 
 ### Other figures with the new core
 
-Extracted core, fold and the other blocks from their schematics, `signoff sim CONFIG BENCH --corner
-C` with the copy of signoff/baysonde.toml above.
+The core extracted, the fold and the other blocks from their schematics, `signoff sim CONFIG BENCH
+--corner C` with the copy of signoff/baysonde.toml above.
 
 | bench | corner | figure | value |
 |---|---|---|---|
@@ -496,8 +496,8 @@ C` with the copy of signoff/baysonde.toml above.
 | thd | ss_hot_reslow | transistor_thd_db, thd_agreement_db | -71.98, 0.34 |
 
 The dac bench at tt stayed on the right operating point in this run. Startup, cmfb, model and thd
-ran because the sink's new branch hangs on dac_bias and cmfb_bias lost a gate. Whole reached code 32 at both
-corners with gain 40.24 dB (ss_cold) and 40.20 dB (tt), and trim reached codes 30 to 33 over the
+ran because the sink's new branch hangs on dac_bias and cmfb_bias lost a gate. Whole reached code
+32 at both corners with gain 40.24 dB (ss_cold) and 40.20 dB (tt), and trim reached codes 30 to 33 over the
 samples.
 
 ## Design failures met on the way
