@@ -7,16 +7,18 @@ load fold
 source [file join [file dirname [info script]] draw.tcl]
 
 # sizes, as in spice/fold.spice
-set size(tail) {w 640 l 8 nf 16}
-set size(cascode) {w 1000 l 10 nf 20}
-set size(top) {w 360 l 20 nf 18}
+set size(tail) {w 784 l 8 nf 98}
+set size(cascode) {w 1000 l 10 nf 40}
+set size(top) {w 360 l 10 nf 18}
 set size(cmfb) {w 16 l 4 nf 1}
 set size(switch) {w 16 l 0.15 nf 1}
 set length(fold) 90.7
 set length(degeneration) 15.2
 set length(cmfb) 197.6
 set length(search) 206.4
-set fold_units 5
+set fold_units 10
+set tail_rows 4
+set tail_unit 7
 
 # generated cells from their lower left corner: first stripe, bottom of the diffusion, gate
 # contact metal, and the width beside the fingers
@@ -454,29 +456,55 @@ ring p 0 $base $block_right $block_top
 widen $block_right
 
 # ---------------------------------------------------------------- tail
-# The two halves side by side in one row, between dummies.
+# Both halves, 196 fingers of 8 um, in four rows of seven-finger units between dummies, so that
+# the rows are as wide as the cascode rows. The gate lines join on an m3 jog at the left and the
+# tail tracks on one at the right.
 set base [expr {$block_top + 2.0}]
 lassign [fingers tail] width count
+set units [expr {2 * $count / $tail_unit / $tail_rows}]
+if {$units * $tail_unit * $tail_rows != 2 * $count} { error "tail: $tail_rows rows of $tail_unit-finger units do not hold [expr {2 * $count}] fingers" }
 set tail_x 5.5
-set tail_y [expr {$base + 3.0 + 3.0 - [bottom_tap pfet]}]
-set tail [mos_row pfet $width [dict get $size(tail) l] $count {a a} {a {vdd tail}} $tail_x $tail_y]
+set row_y [expr {$base + 3.0 + 3.0 - [bottom_tap pfet]}]
+set tail_rows_drawn {}
+for {set row 0} {$row < $tail_rows} {incr row} {
+    set result [mos_row pfet $width [dict get $size(tail) l] $tail_unit [lrepeat $units a] {a {vdd tail}} $tail_x $row_y]
+    lappend tail_rows_drawn $result
+    set row_y [expr {[dict get $result top_tap] - [bottom_tap pfet]}]
+}
+set first [lindex $tail_rows_drawn 0]
+set last [lindex $tail_rows_drawn end]
 set well_left [expr {$tail_x - 2.5}]
-set well_right [expr {[dict get $tail right] + 2.5}]
-ring n $well_left [dict get $tail bottom_tap] $well_right [dict get $tail top_tap]
-rect nwell [expr {$well_left - 0.4}] [expr {[dict get $tail bottom_tap] - 0.4}] \
-    [expr {$well_right + 0.4}] [expr {[dict get $tail top_tap] + 0.4}]
-label_at tail_bias m2 [expr {$gate_x + 0.5}] [expr {[tcl::mathop::+ {*}[dict get $tail gate]] / 2}]
-set track [dict get $tail tracks vdd]
-to_bus vdd [dict get $tail right] {*}$track
-flat_via $well_right [expr {[tcl::mathop::+ {*}$track] / 2}]
+set well_right [expr {[dict get $first right] + 2.5}]
+set well_bottom [dict get $first bottom_tap]
+set well_top [dict get $last top_tap]
+ring n $well_left $well_bottom $well_right $well_top
+foreach result [lrange $tail_rows_drawn 0 end-1] {
+    taps n $well_left $well_right [dict get $result top_tap]
+}
+rect nwell [expr {$well_left - 0.4}] [expr {$well_bottom - 0.4}] [expr {$well_right + 0.4}] [expr {$well_top + 0.4}]
+
+set gates {}
+set tails {}
+foreach result $tail_rows_drawn {
+    lappend gates [dict get $result gate]
+    set track [dict get $result tracks vdd]
+    to_bus vdd [dict get $result right] {*}$track
+    flat_via $well_right [expr {[tcl::mathop::+ {*}$track] / 2}]
+    lappend tails [dict get $result tracks tail]
+}
+jog tail_bias $gate_x $gates
+label_at tail_bias m3 [expr {$gate_x + 0.5}] [expr {[lindex [dict get $first gate] 1] + 2.0}]
 
 set block_right [expr {$well_right + 3.0}]
-set block_top [expr {[dict get $tail top_tap] + 3.0}]
-set track [dict get $tail tracks tail]
-rect m2 [dict get $tail right] [lindex $track 0] [expr {$block_right + 1.5}] [lindex $track 1]
-label_at tail m2 [expr {$block_right + 1.0}] [expr {[tcl::mathop::+ {*}$track] / 2}]
+set block_top [expr {$well_top + 3.0}]
+set x_tail [expr {$block_right + 0.5}]
+foreach track $tails {
+    rect m2 [dict get $first right] [lindex $track 0] [expr {$x_tail + 1.0}] [lindex $track 1]
+}
+jog tail $x_tail $tails
+label_at tail m3 [expr {$x_tail + 0.5}] [expr {([lindex $tails 0 1] + [lindex $tails 1 0]) / 2}]
 ring p 0 $base $block_right $block_top
-widen $block_right
+widen [expr {$x_tail + 1.0}]
 
 # ---------------------------------------------------------------- substrate strap and bus
 rect m1 -0.165 0 0.165 $block_top

@@ -22,7 +22,14 @@ xms3 pb st vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 
 * tail and replica bias, 5 uA
 xnta tail_raw nb nt_s vss sky130_fd_pr__nfet_01v8 w=16 l=20 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ 5 uA, two in series
 xntb nt_s nb vss vss sky130_fd_pr__nfet_01v8 w=16 l=20 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xpt tail_raw tail_raw vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=8 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ 1/32 of the tail, long for low 1/f
+* The tail diode is five 8 um fingers, as the tail is drawn, so that 196 fingers against 5 give
+* 39.2 exactly. A 40 um finger carries about 6% less per um than an 8 um one at the same gate
+* voltage, so every copy from tail_raw and tail_bias keeps fingers near 8 um as well.
+xpt_0 tail_raw tail_raw vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 1/39.2 of the tail, long for low 1/f
+xpt_1 tail_raw tail_raw vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpt_2 tail_raw tail_raw vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpt_3 tail_raw tail_raw vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpt_4 tail_raw tail_raw vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * tail bias filter, bypassed while hold is high
 * Bias noise turns differential when the trim unbalances the pair. The tail gates, about
@@ -32,48 +39,48 @@ xpft2 ftm ftm tail_bias tail_raw sky130_fd_pr__pfet_01v8 w=2.5 l=1 nf=1 ad=0.72 
 xnft tail_bias dh tail_raw tail_raw sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ start-up charge path, isolated p-well in deep n-well on tail_raw
 
 * cascode replica, 1/20 of a fold side
-xpr1 cas_bias tail_bias vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=8 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ Ic/20
-xpr2 fold_rep tail_bias vdd vdd sky130_fd_pr__pfet_01v8 w=39.2 l=8 nf=1 ad=11.37 as=11.37 pd=78.98 ps=78.98  $ I1/20, follows the tail ratio
-xnr cas_bias cas_bias fold_rep vss sky130_fd_pr__nfet_01v8 w=50 l=10 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58  $ 1/20 of a cascode
+xpr1 cas_bias tail_bias vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=8 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16  $ Ic/20
+xpr2 fold_rep tail_bias vdd vdd sky130_fd_pr__pfet_01v8 w=39.2 l=8 nf=5 ad=11.37 as=11.37 pd=81.3 ps=81.3  $ I1/20, follows the tail ratio
+xnr cas_bias cas_bias fold_rep vss sky130_fd_pr__nfet_01v8 w=50 l=10 nf=2 ad=14.5 as=14.5 pd=101.16 ps=101.16  $ 1/20 of a cascode, 25 um fingers as drawn
 xrr0 fold_rep rr1 vss sky130_fd_pr__res_high_po_1p41 l=90.7  $ 2 in series, 20 x R_F
 xrr1 rr1 vss vss sky130_fd_pr__res_high_po_1p41 l=90.7
 
 * fast cascode replica while hold is high, ten copies of the replica on 2 x R_F
-* Each copy is its own nf=1 instance, because the multi-finger models shift the ratio by 0.1% at
-* ss and 85 C, which is 0.5 mV on cas_bias. The sources hang on tail_raw, ahead of the tail
+* Each copy is its own instance with the fingers of xpr1, xpr2 or xnr, because a change of finger
+* count shifts the ratio by 0.1% at ss and 85 C, which is 0.5 mV on cas_bias. The sources hang on tail_raw, ahead of the tail
 * filter, so the channel charge they give back at shut-down never reaches tail_bias.
 * The switch opens on dhb before the footer cuts the branch on dh. cas_fast rises once the footer
 * is off, and by then it is isolated.
-xpf1_0 cas_fast tail_raw vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=8 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ copy of xpr1
-xpf1_1 cas_fast tail_raw vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=8 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xpf1_2 cas_fast tail_raw vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=8 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xpf1_3 cas_fast tail_raw vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=8 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xpf1_4 cas_fast tail_raw vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=8 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xpf1_5 cas_fast tail_raw vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=8 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xpf1_6 cas_fast tail_raw vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=8 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xpf1_7 cas_fast tail_raw vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=8 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xpf1_8 cas_fast tail_raw vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=8 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xpf1_9 cas_fast tail_raw vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=8 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xpf2_0 fold_fast tail_raw vdd vdd sky130_fd_pr__pfet_01v8 w=39.2 l=8 nf=1 ad=11.37 as=11.37 pd=78.98 ps=78.98  $ copy of xpr2
-xpf2_1 fold_fast tail_raw vdd vdd sky130_fd_pr__pfet_01v8 w=39.2 l=8 nf=1 ad=11.37 as=11.37 pd=78.98 ps=78.98
-xpf2_2 fold_fast tail_raw vdd vdd sky130_fd_pr__pfet_01v8 w=39.2 l=8 nf=1 ad=11.37 as=11.37 pd=78.98 ps=78.98
-xpf2_3 fold_fast tail_raw vdd vdd sky130_fd_pr__pfet_01v8 w=39.2 l=8 nf=1 ad=11.37 as=11.37 pd=78.98 ps=78.98
-xpf2_4 fold_fast tail_raw vdd vdd sky130_fd_pr__pfet_01v8 w=39.2 l=8 nf=1 ad=11.37 as=11.37 pd=78.98 ps=78.98
-xpf2_5 fold_fast tail_raw vdd vdd sky130_fd_pr__pfet_01v8 w=39.2 l=8 nf=1 ad=11.37 as=11.37 pd=78.98 ps=78.98
-xpf2_6 fold_fast tail_raw vdd vdd sky130_fd_pr__pfet_01v8 w=39.2 l=8 nf=1 ad=11.37 as=11.37 pd=78.98 ps=78.98
-xpf2_7 fold_fast tail_raw vdd vdd sky130_fd_pr__pfet_01v8 w=39.2 l=8 nf=1 ad=11.37 as=11.37 pd=78.98 ps=78.98
-xpf2_8 fold_fast tail_raw vdd vdd sky130_fd_pr__pfet_01v8 w=39.2 l=8 nf=1 ad=11.37 as=11.37 pd=78.98 ps=78.98
-xpf2_9 fold_fast tail_raw vdd vdd sky130_fd_pr__pfet_01v8 w=39.2 l=8 nf=1 ad=11.37 as=11.37 pd=78.98 ps=78.98
-xnf_0 cas_fast cas_fast fold_fast vss sky130_fd_pr__nfet_01v8 w=50 l=10 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58  $ copy of xnr
-xnf_1 cas_fast cas_fast fold_fast vss sky130_fd_pr__nfet_01v8 w=50 l=10 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xnf_2 cas_fast cas_fast fold_fast vss sky130_fd_pr__nfet_01v8 w=50 l=10 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xnf_3 cas_fast cas_fast fold_fast vss sky130_fd_pr__nfet_01v8 w=50 l=10 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xnf_4 cas_fast cas_fast fold_fast vss sky130_fd_pr__nfet_01v8 w=50 l=10 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xnf_5 cas_fast cas_fast fold_fast vss sky130_fd_pr__nfet_01v8 w=50 l=10 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xnf_6 cas_fast cas_fast fold_fast vss sky130_fd_pr__nfet_01v8 w=50 l=10 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xnf_7 cas_fast cas_fast fold_fast vss sky130_fd_pr__nfet_01v8 w=50 l=10 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xnf_8 cas_fast cas_fast fold_fast vss sky130_fd_pr__nfet_01v8 w=50 l=10 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xnf_9 cas_fast cas_fast fold_fast vss sky130_fd_pr__nfet_01v8 w=50 l=10 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xpf1_0 cas_fast tail_raw vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=8 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16  $ copy of xpr1
+xpf1_1 cas_fast tail_raw vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=8 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
+xpf1_2 cas_fast tail_raw vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=8 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
+xpf1_3 cas_fast tail_raw vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=8 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
+xpf1_4 cas_fast tail_raw vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=8 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
+xpf1_5 cas_fast tail_raw vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=8 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
+xpf1_6 cas_fast tail_raw vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=8 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
+xpf1_7 cas_fast tail_raw vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=8 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
+xpf1_8 cas_fast tail_raw vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=8 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
+xpf1_9 cas_fast tail_raw vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=8 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
+xpf2_0 fold_fast tail_raw vdd vdd sky130_fd_pr__pfet_01v8 w=39.2 l=8 nf=5 ad=11.37 as=11.37 pd=81.3 ps=81.3  $ copy of xpr2
+xpf2_1 fold_fast tail_raw vdd vdd sky130_fd_pr__pfet_01v8 w=39.2 l=8 nf=5 ad=11.37 as=11.37 pd=81.3 ps=81.3
+xpf2_2 fold_fast tail_raw vdd vdd sky130_fd_pr__pfet_01v8 w=39.2 l=8 nf=5 ad=11.37 as=11.37 pd=81.3 ps=81.3
+xpf2_3 fold_fast tail_raw vdd vdd sky130_fd_pr__pfet_01v8 w=39.2 l=8 nf=5 ad=11.37 as=11.37 pd=81.3 ps=81.3
+xpf2_4 fold_fast tail_raw vdd vdd sky130_fd_pr__pfet_01v8 w=39.2 l=8 nf=5 ad=11.37 as=11.37 pd=81.3 ps=81.3
+xpf2_5 fold_fast tail_raw vdd vdd sky130_fd_pr__pfet_01v8 w=39.2 l=8 nf=5 ad=11.37 as=11.37 pd=81.3 ps=81.3
+xpf2_6 fold_fast tail_raw vdd vdd sky130_fd_pr__pfet_01v8 w=39.2 l=8 nf=5 ad=11.37 as=11.37 pd=81.3 ps=81.3
+xpf2_7 fold_fast tail_raw vdd vdd sky130_fd_pr__pfet_01v8 w=39.2 l=8 nf=5 ad=11.37 as=11.37 pd=81.3 ps=81.3
+xpf2_8 fold_fast tail_raw vdd vdd sky130_fd_pr__pfet_01v8 w=39.2 l=8 nf=5 ad=11.37 as=11.37 pd=81.3 ps=81.3
+xpf2_9 fold_fast tail_raw vdd vdd sky130_fd_pr__pfet_01v8 w=39.2 l=8 nf=5 ad=11.37 as=11.37 pd=81.3 ps=81.3
+xnf_0 cas_fast cas_fast fold_fast vss sky130_fd_pr__nfet_01v8 w=50 l=10 nf=2 ad=14.5 as=14.5 pd=101.16 ps=101.16  $ copy of xnr
+xnf_1 cas_fast cas_fast fold_fast vss sky130_fd_pr__nfet_01v8 w=50 l=10 nf=2 ad=14.5 as=14.5 pd=101.16 ps=101.16
+xnf_2 cas_fast cas_fast fold_fast vss sky130_fd_pr__nfet_01v8 w=50 l=10 nf=2 ad=14.5 as=14.5 pd=101.16 ps=101.16
+xnf_3 cas_fast cas_fast fold_fast vss sky130_fd_pr__nfet_01v8 w=50 l=10 nf=2 ad=14.5 as=14.5 pd=101.16 ps=101.16
+xnf_4 cas_fast cas_fast fold_fast vss sky130_fd_pr__nfet_01v8 w=50 l=10 nf=2 ad=14.5 as=14.5 pd=101.16 ps=101.16
+xnf_5 cas_fast cas_fast fold_fast vss sky130_fd_pr__nfet_01v8 w=50 l=10 nf=2 ad=14.5 as=14.5 pd=101.16 ps=101.16
+xnf_6 cas_fast cas_fast fold_fast vss sky130_fd_pr__nfet_01v8 w=50 l=10 nf=2 ad=14.5 as=14.5 pd=101.16 ps=101.16
+xnf_7 cas_fast cas_fast fold_fast vss sky130_fd_pr__nfet_01v8 w=50 l=10 nf=2 ad=14.5 as=14.5 pd=101.16 ps=101.16
+xnf_8 cas_fast cas_fast fold_fast vss sky130_fd_pr__nfet_01v8 w=50 l=10 nf=2 ad=14.5 as=14.5 pd=101.16 ps=101.16
+xnf_9 cas_fast cas_fast fold_fast vss sky130_fd_pr__nfet_01v8 w=50 l=10 nf=2 ad=14.5 as=14.5 pd=101.16 ps=101.16
 xrf0 fold_fast rf_mid vss sky130_fd_pr__res_high_po_1p41 l=90.7  $ 2 x 10 units, 2 x R_F
 xrf1 fold_fast rf_mid vss sky130_fd_pr__res_high_po_1p41 l=90.7
 xrf2 fold_fast rf_mid vss sky130_fd_pr__res_high_po_1p41 l=90.7
@@ -111,7 +118,7 @@ xnsc cas_bias dh cas_fast vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4 ad=11.6 as
 
 * top source bias, 1/10 of the fixed part with 10 times its degeneration
 * It follows the tail diode, as the cascode replica does, so the fixed part tracks the cascode current.
-xptc ntd tail_raw vdd vdd sky130_fd_pr__pfet_01v8 w=27.3 l=8 nf=1 ad=7.92 as=7.92 pd=55.18 ps=55.18  $ 3.4 uA, leaves the CMFB part about 4 uA
+xptc ntd tail_raw vdd vdd sky130_fd_pr__pfet_01v8 w=27.8 l=8 nf=3 ad=8.06 as=8.06 pd=57.34 ps=57.34  $ 3.4 uA, leaves the CMFB part about 4 uA
 xntd ntd ntd vss vss sky130_fd_pr__nfet_01v8 w=32 l=8 nf=8 ad=9.28 as=9.28 pd=68.64 ps=68.64  $ low density, low vdsat
 xntop top_bias ntd vss vss sky130_fd_pr__nfet_01v8 w=32 l=8 nf=8 ad=9.28 as=9.28 pd=68.64 ps=68.64  $ top_bias sits near 0.25 V at ss, -20 C, 1.7 V
 xptop top_bias top_bias tdeg vdd sky130_fd_pr__pfet_01v8 w=36 l=10 nf=2 ad=10.44 as=10.44 pd=73.16 ps=73.16

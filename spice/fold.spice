@@ -1,8 +1,8 @@
 * Tail source, resistive fold, NMOS cascodes, PMOS top sources and the search load
 .subckt fold vdd vss tail foldp foldn outp outn tail_bias cas_bias top_bias cmfb_ctrl dhb cm_sense
 
-xptaila tail tail_bias vdd vdd sky130_fd_pr__pfet_01v8 w=784 l=8 nf=16 ad=227.36 as=227.36 pd=1577.28 ps=1577.28  $ 196 uA, 39.2 x bias, two halves; the extra gm1 makes up alpha
-xptailb tail tail_bias vdd vdd sky130_fd_pr__pfet_01v8 w=784 l=8 nf=16 ad=227.36 as=227.36 pd=1577.28 ps=1577.28
+xptaila tail tail_bias vdd vdd sky130_fd_pr__pfet_01v8 w=784 l=8 nf=98 ad=227.36 as=227.36 pd=1624.84 ps=1624.84  $ 196 uA, 39.2 x bias in its 8 um fingers, two halves; the extra gm1 makes up alpha
+xptailb tail tail_bias vdd vdd sky130_fd_pr__pfet_01v8 w=784 l=8 nf=98 ad=227.36 as=227.36 pd=1624.84 ps=1624.84
 
 * folding resistors, 10 units in parallel, about 2.1 kOhm
 xrfp0 foldp vss vss sky130_fd_pr__res_high_po_1p41 l=90.7  $ no 1/f noise; fold node near 0.33 V hot, so the cascode keeps 0.4 V at the low output
@@ -27,8 +27,8 @@ xrfn8 foldn vss vss sky130_fd_pr__res_high_po_1p41 l=90.7
 xrfn9 foldn vss vss sky130_fd_pr__res_high_po_1p41 l=90.7
 
 * cascodes, 40 uA, weak inversion
-xncp outp cas_bias foldp vss sky130_fd_pr__nfet_01v8 w=1000 l=10 nf=20 ad=290 as=290 pd=2011.6 ps=2011.6  $ 20 x replica, low 1/f
-xncn outn cas_bias foldn vss sky130_fd_pr__nfet_01v8 w=1000 l=10 nf=20 ad=290 as=290 pd=2011.6 ps=2011.6
+xncp outp cas_bias foldp vss sky130_fd_pr__nfet_01v8 w=1000 l=10 nf=40 ad=290 as=290 pd=2023.2 ps=2023.2  $ 20 x replica in its 25 um fingers, low 1/f
+xncn outn cas_bias foldn vss sky130_fd_pr__nfet_01v8 w=1000 l=10 nf=40 ad=290 as=290 pd=2023.2 ps=2023.2
 
 * top sources: fixed part and CMFB part
 * The fixed part carries all but about 4 uA of the top current, so the CMFB part stays small and quiet.
