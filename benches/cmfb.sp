@@ -1,7 +1,7 @@
 * Baysonde cmfb: CMFB loop gain by a Tian probe in cmfb_ctrl, with no load and with 10 pF a side
 .include ../build/cmfb/baysonde_cut.spice
 .include code.inc
-vhold hold 0 0
+.include hold.inc
 
 vdd vdd 0 {vdd}
 xdut vdd 0 inp inn outp outn latch_clk cmp hold code0 code1 code2 code3 code4 code5 drive ctrl baysonde_cut
@@ -19,6 +19,19 @@ iprobe 0 ctrl dc 0 ac 0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+* first operating point with hold high, then hold low
+op
+let settle_tail = v(xdut.xbias.tail_raw)
+let settle_dac_bias = v(xdut.dac_bias)
+let settle_dac_cas = v(xdut.dac_cas)
+let settle_vicm = v(xdut.vicm)
+alterparam settle_tail = $&settle_tail
+alterparam settle_dac_bias = $&settle_dac_bias
+alterparam settle_dac_cas = $&settle_dac_cas
+alterparam settle_vicm = $&settle_vicm
+alterparam hold_level = 0
+reset
+
 op
 
 * 10 pF a side

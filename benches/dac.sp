@@ -2,7 +2,7 @@
 .include ../spice/baysonde.spice
 .include dut.inc
 .include code.inc
-vhold hold 0 0
+.include hold.inc
 
 * The gates are driven from the chip's own vicm, through the sensor's loss resistance.
 vdiff diff 0 0
@@ -18,6 +18,18 @@ rgaten gaten inn 3k
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+* first operating point with hold high, then hold low
+op
+let settle_tail = v(xdut.xbias.tail_raw)
+let settle_dac_bias = v(xdut.dac_bias)
+let settle_dac_cas = v(xdut.dac_cas)
+let settle_vicm = v(xdut.vicm)
+alterparam settle_tail = $&settle_tail
+alterparam settle_dac_bias = $&settle_dac_bias
+alterparam settle_dac_cas = $&settle_dac_cas
+alterparam settle_vicm = $&settle_vicm
+alterparam hold_level = 0
+reset
 
 * code 0
 alter vsel5 dc=0

@@ -25,7 +25,7 @@ DAC stack margins
 {parent}
 .include {benches}/dut.inc
 .include {benches}/code.inc
-vhold hold 0 0
+.include {benches}/hold.inc
 
 * gates from the chip's own vicm, as in the dac bench
 vdiff diff 0 0
@@ -37,6 +37,18 @@ rgaten gaten inn 3k
 
 .control
 set num_threads=1
+* first operating point with hold high, then hold low
+op
+let settle_tail = v(xdut.xbias.tail_raw)
+let settle_dac_bias = v(xdut.dac_bias)
+let settle_dac_cas = v(xdut.dac_cas)
+let settle_vicm = v(xdut.vicm)
+alterparam settle_tail = $&settle_tail
+alterparam settle_dac_bias = $&settle_dac_bias
+alterparam settle_dac_cas = $&settle_dac_cas
+alterparam settle_vicm = $&settle_vicm
+alterparam hold_level = 0
+reset
 {codes}
 .endc
 .end

@@ -58,7 +58,24 @@ xdut vdd 0 inp inn outp outn latch_clk cmp hold code0 code1 code2 code3 code4 co
 cloadp outp 0 10p
 cloadn outn 0 10p
 .include "{root}/benches/code.inc"
-vhold hold 0 0
+.include "{root}/benches/hold.inc"
+"""
+
+# The first operating point is taken with hold high, and hold.inc's nodesets then get its values,
+# so that no later point can settle on a floating bias line (design notes, "False operating point
+# with hold low").
+SETTLE = """\
+op
+let settle_tail = v(xdut.xbias.tail_raw)
+let settle_dac_bias = v(xdut.dac_bias)
+let settle_dac_cas = v(xdut.dac_cas)
+let settle_vicm = v(xdut.vicm)
+alterparam settle_tail = $&settle_tail
+alterparam settle_dac_bias = $&settle_dac_bias
+alterparam settle_dac_cas = $&settle_dac_cas
+alterparam settle_vicm = $&settle_vicm
+alterparam hold_level = 0
+reset
 """
 
 # One operating point serves every small-signal run. A 1 F capacitor shorts the outputs for the
@@ -79,7 +96,7 @@ iinject outp outn dc 0 ac 0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-
+""" + SETTLE + """
 * gate sweep at code 32, outputs free, the pair's currents from the sources in the fold nodes
 save xdut.foldp xdut.foldn v.xdut.vpairp#branch v.xdut.vpairn#branch
 dc vid {gate_sweep}
@@ -168,7 +185,7 @@ vsensen sensen outn 0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-op
+""" + SETTLE + """op
 let centerp = v(outp)
 let centern = v(outn)
 alter vcenterp dc = centerp

@@ -3,7 +3,7 @@
 .include dut.inc
 
 .include code.inc
-vhold hold 0 0
+.include hold.inc
 
 * The loss resistor is noiseless, so its own 7 nV/rtHz stays out of the figure.
 vsig sense inn dc 0 ac 1
@@ -27,6 +27,18 @@ rgaten gaten inn 1e9 noisy=0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+* first operating point with hold high, then hold low
+op
+let settle_tail = v(xdut.xbias.tail_raw)
+let settle_dac_bias = v(xdut.dac_bias)
+let settle_dac_cas = v(xdut.dac_cas)
+let settle_vicm = v(xdut.vicm)
+alterparam settle_tail = $&settle_tail
+alterparam settle_dac_bias = $&settle_dac_bias
+alterparam settle_dac_cas = $&settle_dac_cas
+alterparam settle_vicm = $&settle_vicm
+alterparam hold_level = 0
+reset
 
 * code 0
 alter vsel5 dc=0

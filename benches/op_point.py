@@ -52,13 +52,25 @@ def deck(corner):
 .param vdd=1.8
 .include {ROOT}/benches/dut.inc
 .include {ROOT}/benches/code.inc
-vhold hold 0 0
+.include {ROOT}/benches/hold.inc
 vsig sense inn dc 0 ac 1
 rloss sense sloss 3k noisy=0
 csensor sloss inp 1n
 .options sparse
 .control
 set num_threads=1
+* first operating point with hold high, then hold low
+op
+let settle_tail = v(xdut.xbias.tail_raw)
+let settle_dac_bias = v(xdut.dac_bias)
+let settle_dac_cas = v(xdut.dac_cas)
+let settle_vicm = v(xdut.vicm)
+alterparam settle_tail = $&settle_tail
+alterparam settle_dac_bias = $&settle_dac_bias
+alterparam settle_dac_cas = $&settle_dac_cas
+alterparam settle_vicm = $&settle_vicm
+alterparam hold_level = 0
+reset
 op
 {shows}
 print i(vdd) v(xdut.tail) v(xdut.foldp) v(outp) v(outn) v(xdut.vicm) v(xdut.cm_sense) v(xdut.cmfb_ctrl)

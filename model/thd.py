@@ -7,7 +7,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
-from model import (OUTPUT_PEAK, STAGE, THD_HARMONICS, THD_PERIODS, TONE_HZ, BenchError, SearchError,  # noqa: E402
+from model import (OUTPUT_PEAK, SETTLE, STAGE, THD_HARMONICS, THD_PERIODS, TONE_HZ, BenchError, SearchError,  # noqa: E402
                    block_parameters, check_model, harmonic_db, model_gain, model_thd, ngspice, parent_cell,
                    signoff_run)
 
@@ -18,22 +18,21 @@ TONE_TOLERANCE = 0.02
 
 # The ac bench's set-up: the tone's amplitude at the sensor comes from an ac point at 1 kHz in the
 # same session, then one period settles before the periods that are analysed. The gates hang on
-# the pseudo-resistors alone, and at tt the operating point failed from scratch (gates near 0.22 V,
-# cas_bias near vss), so the gates get a nodeset at vicm from the block decks.
+# the pseudo-resistors alone, and they get their nodesets at vicm from the first operating point
+# with hold high, as every deck of the model bench does.
 DECK = """\
 Baysonde THD on the transistors
 {stage}
 vsig sense inn dc 0 ac 1 sin(0 1m {frequency})
 rloss sense sloss 3k
 csensor sloss inp 1n
-.nodeset v(inp)={vicm} v(inn)={vicm}
 .options reltol=1e-5
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-ac lin 1 {frequency} {frequency}
+""" + SETTLE + """ac lin 1 {frequency} {frequency}
 let ratio = mag((v(outp)-v(outn))/(v(sense)-v(inn)))
 let amplitude = {peak}/ratio
 echo tone_amplitude $&amplitude
@@ -47,10 +46,10 @@ wrdata thd.dat vod
 """
 
 
-def transistor_thd(folder, header, netlist, vicm):
+def transistor_thd(folder, header, netlist):
     period = 1 / TONE_HZ
     stage = STAGE.format(header=header, netlist=netlist, parent=parent_cell(), root=ROOT)
-    ngspice(folder, "thd", DECK.format(stage=stage, frequency=TONE_HZ, peak=OUTPUT_PEAK, vicm=f"{vicm:.6f}",
+    ngspice(folder, "thd", DECK.format(stage=stage, frequency=TONE_HZ, peak=OUTPUT_PEAK,
                                        step=f"{period / 500:g}", stop=f"{(THD_PERIODS + 1) * period:g}"))
     table = read_table(folder / "thd.dat")
     amplitudes = harmonics(table["time"], table["vod"], TONE_HZ, period, THD_PERIODS, THD_HARMONICS)
@@ -71,7 +70,7 @@ def main():
     try:
         check_model()
         parameters, _, vicm, _ = block_parameters(folder, header, netlist, supply, temperature)
-        thd, amplitudes = transistor_thd(folder, header, netlist, vicm)
+        thd, amplitudes = transistor_thd(folder, header, netlist)
         gain = model_gain(folder, parameters, supply, temperature, vicm)
         model_amplitudes = model_thd(folder, parameters, supply, temperature, vicm, gain)
         check_tone(model_amplitudes[0], "the model's")
