@@ -49,7 +49,7 @@ estimated wire loads between blocks.
 |---|---|---|
 | vdd, vss | supply | 1.7 to 1.9 V |
 | inp, inn | input | sensor across the gates, biased at vicm (0.44 V at tt) |
-| outp, outn | output | differential output, common mode at 0.57 vdd, 10 pF load each |
+| outp, outn | output | differential output, common mode at 0.53 vdd, 10 pF load each |
 | latch_clk | input | latch clock from trim_fsm: precharge while low, decide on the rising edge |
 | cmp | output | latch decision |
 | hold | input | high from reset until the trim is done |
@@ -119,13 +119,18 @@ OpenROAD flow on trim_fsm.
 | cmfb_phase_margin_fast_hot_low_supply | at least 55 deg | 78.46 | ff_hot vdd=1.7 | 78.46 to 78.46 | extracted core |
 <!-- end of results table -->
 
-The stretch noise goal of 8 nV/rtHz is missed at ss_hot (8.18). Four attempts are recorded in
-doc/design_notes.md (Stretch noise at ss_hot). Two of them met it and neither was kept: one made the
-dac bench lose its DC operating point at tt, and the other raised the transistors' THD at ss_hot
-from -59.3 to -50.2 dB. The table's thd row predates the model's output conductance. With it, the
-thd bench (`signoff sim signoff/baysonde.toml thd --corner CORNER`, core and fold extracted) reads
--70.1 dB on the transistors at tt, -59.4 dB at ss_hot and -55.6 dB at ss_hot_reslow, and the model
-lies within 0.5 dB of them at every corner (doc/design_notes.md, Output conductance). The model's records
+The table predates the output stage that was rescaled for linearity (ten folding units a side, a
+196 uA tail, fixed top parts of 360/10 and vocm at 0.53 of the supply; doc/design_notes.md, Output
+stage rescaled for linearity). On that stage, with the fold extracted and the other blocks from
+their schematics (the core's layout does not have the DAC's unit switches yet), the thd bench
+(`signoff sim CONFIG thd --corner CORNER` on a copy of signoff/baysonde.toml without the core's
+layout key) reads -81.7 dB on the transistors at tt and -73.0 dB at ss_hot_reslow, the worst
+corner, and the model lies within 2.9 dB of them at every corner. The row thd_transistors now holds
+the transistors to -60 dB. The input noise at ss_hot is 9.13 nV/rtHz, so the stretch noise goal of
+8 nV/rtHz is missed by more than the 8.18 of the earlier stage. Four attempts at that goal are
+recorded in doc/design_notes.md (Stretch noise at ss_hot). Two of them met it on the earlier stage
+and neither was kept: one made the dac bench lose its DC operating point at tt, and the other
+raised the transistors' THD at ss_hot from -59.3 to -50.2 dB. The model's records
 at tt (`make records` at 700b105, build/model/): DAC step 281.5 uV at the input, DNL 0.004 and INL
 0.023 steps; input noise 4.84 nV/rtHz white with its 1/f corner at 618 Hz at the gates, 6.89
 nV/rtHz at 1 kHz at the sensor. In the CI run the logic bench ran 148 searches of trim_fsm (RTL in

@@ -3,37 +3,42 @@
 ## Operating point
 
 These figures are simulated on the schematic at tt with the DAC at its reset code 32, by
-`make oppoint` (benches/op_point.py), which writes the full table to doc/op_point.md. They
-replace the plan's estimates.
+`make oppoint` (benches/op_point.py) at 944995c, which writes the full table to doc/op_point.md.
+The plan's estimates were made for the first output stage, with a tail of 160 uA and five folding
+units a side.
 
 | quantity | simulated | plan |
 |---|---|---|
-| pair side current | 81 uA (11 units of 7.4 uA) | 80 uA |
-| pair gm/Id | 17.4 /V | about 17 /V |
-| pair side gm | 1.41 mS | |
-| cascode current, gm/Id | 43.7 uA, 20.8 /V | 40 uA |
-| alpha, cascode share of the signal current | 0.794 (ac bench, 0.780 to 0.800 over corners and crossings) | about 0.83 |
-| fixed top source, CMFB part | 34.6 uA and 4.1 uA a side | |
-| gate capacitance, each gate | 228 pF | |
-| sensor-to-gate division, 1 nF / (1 nF + Cgg/2) | 0.898 | 0.83 to 0.91 |
-| supply current | 300.0 uA (supply bench, transient) | 287 uA |
-| output common mode against vocm | -0.7 mV (ac bench) | |
+| pair side current | 99.3 uA (11 units of 9.0 uA) | 80 uA |
+| pair gm/Id | 17.3 /V | about 17 /V |
+| pair side gm | 1.72 mS | |
+| cascode current, gm/Id | 43.7 uA, 20.6 /V | 40 uA |
+| alpha, cascode share of the signal current | 0.699 (model bench, fold extracted; 0.683 to 0.702 over the five corners) | about 0.83 |
+| fixed top source, CMFB part | 34.8 uA and 3.9 uA a side | |
+| gate capacitance, each gate | 234 pF | |
+| sensor-to-gate division, 1 nF / (1 nF + Cgg/2) | 0.895 | 0.83 to 0.91 |
+| supply current | 336.5 uA (operating point) | 287 uA |
+| output common mode against vocm | -1.28 mV (ac bench, fold extracted) | |
 
-At code 32 the input noise is 6.98 nV/rtHz at 1 kHz. Its output noise power divides as follows
-(from .noise, the same run, before the CMFB repair under "Output common mode under mismatch").
+Alpha is lower than the plan's because the folding resistance was halved for linearity. The
+tail rose to 196 uA so that alpha times gm1, and with it the gain, stayed where it was.
+
+At code 32 the input noise is 7.61 nV/rtHz at 1 kHz. Its output noise power divides as follows
+(from .noise, the same run).
 
 | block | share |
 |---|---|
-| pair | 58.2% |
-| cascodes | 12.4% |
-| top sources, fixed | 10.4% |
-| folding resistors | 10.1% |
-| DAC and its filter | 4.6% |
-| top sources, CMFB part | 3.6% |
-| load bridge | 0.7% |
+| pair | 44.2% |
+| cascodes | 27.1% |
+| folding resistors | 11.5% |
+| top sources, fixed | 10.9% |
+| DAC and its filter | 3.5% |
+| top sources, CMFB part | 2.3% |
+| load bridge | 0.5% |
 
-The pair is in weak inversion as planned and now makes most of the noise. Before the top sources
-were reworked (next section) they made 35.5% of it, the CMFB part alone 19.1%.
+The pair is in weak inversion as planned and still makes the largest share. The cascodes' share
+rose from 12.4% with the first output stage, because half the folding resistance degenerates
+their noise half as much.
 
 ## Top sources and CMFB loop
 
@@ -41,70 +46,73 @@ Each output is fed by a fixed top source and a small CMFB part. The cascodes tak
 cas_bias sets, so the top sources must deliver that current less the DAC's share, and the CMFB
 loop only trims what the fixed part gets wrong. The loop has a proportional path for speed and an
 integral path that settles exactly where the CMFB pair is balanced, so the output common mode sits
-within about a millivolt of vocm at every corner and crossing.
+within about two millivolts of vocm at every corner.
+
+The currents below are from an operating point of the parent at tt with hold low (schematic,
+scratch deck at 944995c). The cascodes carry 43.7 uA a side there.
 
 | device | size | current at tt | why |
 |---|---|---|---|
-| fixed part xptp, xptn | 360/20 with 3.64 kOhm (xrtp, xrtn) | 34.6 uA | vdsat near 0.22 V, degeneration lowers its 1/f noise |
-| top_bias diode xptop | 36/20 with 36.4 kOhm | 3.4 uA | 1/10 of the fixed part with 10 times its resistor |
-| top_bias sink xntd, xntop | 32/8 in 4 um fingers, fed by xptc (27.3/8) from tail_raw | 3.4 uA | low vdsat, and the same reference as the cascode replica |
-| CMFB part xpcp, xpcn | 16/4 with 45 kOhm | 4.1 uA | small, so little noise and little capacitance on cmfb_ctrl |
-| CMFB diode xpctrl | 16/4 with 45 kOhm | 4.1 uA | copy of the CMFB part |
+| fixed part xptp, xptn | 360/10 in 20 um fingers, with 3.64 kOhm (xrtp, xrtn) | 34.8 uA | Vdsat near 0.16 V, so its gds stays flat at the high output; degeneration lowers its 1/f noise |
+| top_bias diode xptop | 36/10 with 36.4 kOhm | 3.4 uA | 1/10 of the fixed part with 10 times its resistor |
+| top_bias sink xntd, xntop | 32/8 in 4 um fingers, fed by xptc (27.8/8 in three fingers) from tail_raw | 3.4 uA | low vdsat, and the same reference as the cascode replica |
+| CMFB part xpcp, xpcn | 16/4 with 45 kOhm | 3.9 uA | small, so little noise and little capacitance on cmfb_ctrl |
+| CMFB diode xpctrl | 16/4 with 45 kOhm | 3.9 uA | copy of the CMFB part |
 | CMFB pair xnsense, xnref | 8/1, split tails of 2.5 uA, 18 kOhm between the sources | 2.5 uA | weak inversion, and the degeneration carries no DC |
 | pair loads xpls, xplr | 16/4 in 1 um fingers | 2.5 uA | long, so that the integrator's copies match them |
 | proportional path xpfast, xnfd, xnfast | half the reference side (8/4), folded by an NMOS mirror | 1.3 uA | a sink into the diode, so cmfb_ctrl never runs to vdd |
-| integral path xpintr, xpints, xnid, xnim, xnint | 1/16 copies of both sides (1/4), 8/8 NMOS mirror, 10 pF, 16/8 with 15 kOhm | 2.7 uA in xnint | balances the pair exactly |
+| integral path xpintr, xpints, xnid, xnim, xnint | 1/16 copies of both sides (1/4), 8/8 NMOS mirror, 10 pF, 16/8 with 15 kOhm | 2.6 uA in xnint | balances the pair exactly |
 | clamps xpclamp, xnclamp | PMOS 1/2 with its well on vint, NMOS 0.42/16 from vocm | none | anti-windup |
 
-vocm is 0.57 of the supply (0.969 V at 1.7 V). Hot, the fold nodes sit at 0.58 V, and a search
-that swings each output 0.2 V below vocm would put the cascodes in triode with vocm at half the
-supply. With each output held 0.2 V from vocm by a 4 mV DC input at 1.7 V (operating points of the
-parent from a scratch deck, not kept), every cascode and fixed part keeps at least 94 mV above its vdsat at ss_hot_reslow,
-ff_hot at 1.7 V, sf and fs hot with typical and low resistors, and ss_cold. The StrongARM latch
-then sees a common mode of 0.97 to 1.08 V.
+vocm is 0.53 of the supply (0.901 V at 1.7 V). With ten folding units a side the fold nodes sit
+near 0.33 V hot, so the cascodes keep about 0.44 V of Vds at the low end of a 0.5 Vpp output, and
+the top parts and the DAC stack keep their flat region at the high end. Over that swing a scratch
+DC sweep of the circuit at c9647a8 (core extracted, not kept) gave at least 0.346 V of cascode
+margin over Vdsat (ss_hot_reslow) and 0.336 V of top-part margin (ff_hot at 1.7 V). During the
+search each output moves about 0.2 V, which leaves the cascode about 0.37 V and the top part about
+0.46 V at ss_hot by hand. The StrongARM latch sees a common mode of 0.90 V at 1.7 V.
 
 The fixed part tracks the cascode current within a few percent over the corners, and it is set
 about 4 uA short of the top current. The proportional path alone sinks about 1.3 uA from the CMFB
-diode at balance, and the integrator can only add to that, so the CMFB part must stay well above
-1.3 uA for the integrator to keep control. It carries 3.1 to 4.2 uA at the five corners and 3.3
-to 5.3 uA at the four crossings rerun below, so the integrator carries at least 1.8 uA. Mismatch
-moves the need by 0.5 uA rms, and over 20 samples the CMFB part never fell below 2.87 uA.
+diode at balance (0.9 uA at ss_cold), and the integrator can only add to that, so the CMFB part must stay well above
+that for the integrator to keep control. It carries 3.81 to 3.91 uA a side at tt, ss_cold, ff_hot
+and ss_hot_reslow (the operating points above at each corner). It must not carry much more
+either, because at ss_cold a larger CMFB part pulls cmfb_ctrl low and pushes the integrator's
+output device into triode, which costs phase margin ("CMFB phase margin at ss_cold").
 
 The common-mode offset under mismatch comes from the integrator's copies against the pair's
 loads. Every 1 uA of imbalance between the sides moves the output common mode by about 24 mV,
 because the degenerated pair is slow to correct it. The loads and copies are therefore 4 um long,
 which gives 16 times the area of the first 1/1 copies at the same 1/16 ratio, and the NMOS mirror
-is 8/8. The offset is now 3.8 mV rms, down from 9.5 mV. The loop
-gain is about 1800 at 100 Hz. The integral path dominates up to some tens of kilohertz, where the
-phase dips to about -137 degrees with the loop gain still above 10, and the proportional path
-then carries the crossover: 0.25 to 0.7 MHz with no load and 63 to 89 kHz with 10 pF (cmfb bench
-at tt, ss_cold and ss_hot_reslow).
+is 8/8. The loop gain is 800 to 1830 at 100 Hz over the five corners. The integral path dominates
+up to some kilohertz, and the phase dips to -136 to -139 degrees at 13 to 16 kHz with the loop gain
+still above 10. The proportional path then carries the crossover: 100 to 178 kHz with no load and
+63 to 89 kHz with 10 pF (the cmfb runs of the table below).
 
 With cm_sense forced 100 mV either side of vocm, every device of the CMFB pair, its tails and its
-loads keeps at least 141 mV above its vdsat at ss_cold, ss_hot_reslow and ff_hot (operating
-points of the parent from a scratch deck).
+loads kept at least 141 mV above its vdsat at ss_cold, ss_hot_reslow and ff_hot (operating points
+of the parent from a scratch deck, on the circuit before the rescaled output stage; not rerun).
 
 The cmfb bench still cuts cmfb_ctrl. Both paths sum into the CMFB diode inside the cmfb cell, on
 the drive side of the cut, so the probe sees the whole loop.
 
-Figures from the schematic, single benches, `signoff sim signoff/baysonde.toml BENCH --corner
-tt,ss_cold,ss_hot,ff_hot,ss_hot_reslow -j 2` (ac and cmfb also at 1.7 V for ff_hot), and
-`signoff sim crossings/crossings.toml ac cmfb --corner ... -j 2` for the 17 crossings:
+Figures with the fold extracted and every other block schematic, single benches,
+`signoff sim build/g1/baysonde.toml BENCH --corner tt,ss_cold,ss_hot,ff_hot,ss_hot_reslow -j 3`
+(ac and cmfb also at 1.7 V):
 
-| figure | five corners | ff_hot at 1.7 V | crossings |
-|---|---|---|---|
-| gain_db | 39.68 to 40.16 | 39.64 | 39.66 to 40.07 |
-| out_cm_error_mv | 1.36 to 1.72 | 1.71 | 1.08 to 3.74 (fs_hot_lv) |
-| f3db_khz | 132.5 to 177.0 | 174.6 | 149.7 to 194.1 |
-| pm_deg, lower of no load and 10 pF | 69.6 (ss_cold) to 82.1 | 78.6 | 63.6 (fs_cold_reslow_lv) to 82.3 |
-| en_1k_nv, worst code | 7.07 (tt), 8.18 (ss_hot) | | |
+| figure | five corners | ff_hot at 1.7 V |
+|---|---|---|
+| gain_db | 39.702 (ss_hot_reslow) to 40.224 (ss_cold) | 39.645 |
+| out_cm_error_mv | 1.252 to 1.726 | 1.288 |
+| f3db_khz | 135.84 (ss_hot) to 181.13 | 179.64 |
+| pm_deg, lower of no load and 10 pF | 69.49 (ss_cold, 10 pF) to 77.82 | 76.79 |
+| en_1k_nv, worst code | 7.476 (ss_cold) to 9.130 (ss_hot) | |
 
-The crossings column holds only sf_hot_lv, fs_hot_lv, sf_cold_reslow_lv and fs_cold_reslow_lv,
-which were rerun after the CMFB repair. The other 13 crossings were last run before it. The noise
-was run at tt and ss_hot alone.
+The crossings (crossings/crossings.toml) were not rerun on this circuit. Their last figures, in
+doc/crossings.md, are from the circuit before the rescaled output stage.
 
-Under mismatch the ac bench reads as follows over 20 samples (`signoff sim
-signoff/baysonde.toml ac --corner CORNER --samples 20 -j 1`):
+The mismatch figures below are from the circuit before the rescaled output stage and were not
+rerun on this one (`signoff sim signoff/baysonde.toml ac --corner CORNER --samples 20 -j 1`):
 
 | corner | out_cm_shift_mv | rms | cmfb_part_ua |
 |---|---|---|---|
@@ -279,6 +287,32 @@ ss_hot as well, as the circuit does. The CPU time is the user time of the whole 
 command under `/usr/bin/time`.
 
 
+## Transistor THD
+
+The row thd_transistors holds the transistors to -60 dB at every corner. The thd bench (model/thd.py)
+drives the stage through the ac bench's sensor with a 1 kHz tone that gives 0.5 Vpp differential
+output at code 32. The figures below are from the fold extracted and every other block schematic:
+the five corners from `signoff sim build/g1/baysonde.toml thd --corner tt,ss_cold,ss_hot,ff_hot,ss_hot_reslow -j 3`,
+and the two crossings from a scratch configuration with sf and fs at 1.7 V, 85 C and low resistors
+(`signoff sim build/g1/thd_cross.toml thd --corner sf_hot_reslow_lv` and `fs_hot_reslow_lv`).
+
+| corner | transistors, THD (dB) | HD2 (dB) | HD3 (dB) | model, THD (dB) | difference (dB) |
+|---|---|---|---|---|---|
+| tt | -81.7 | -93.2 | -82.0 | -79.9 | 1.75 |
+| ss_cold | -82.2 | -95.5 | -82.5 | -79.3 | 2.92 |
+| ss_hot | -74.8 | -84.6 | -75.3 | -74.4 | 0.44 |
+| ff_hot | -80.1 | -90.3 | -80.6 | -79.1 | 1.04 |
+| ss_hot_reslow | -73.0 | -82.5 | -73.5 | -72.7 | 0.28 |
+| sf, 1.7 V, 85 C, low resistors | -72.9 | -82.3 | -73.4 | -72.6 | 0.30 |
+| fs, 1.7 V, 85 C, low resistors | -73.5 | -83.0 | -74.0 | -73.2 | 0.31 |
+
+HD3 sets the THD everywhere, and HD2 sits 9 to 13 dB below it. With the core's old switches
+(extracted core, before the DAC's unit switches) the rescaled stage read HD2 of -71.3 dB at
+ss_hot_reslow, so the unit switches account for most of that change, though no run isolates
+them. The model's agreement is poorest where the THD is lowest: 2.92 dB at ss_cold, within the
+row thd_model_agreement of 3 dB by 0.08 dB. Its cause was not traced. doc/thd.md is still the
+record of `make thd` at ca1cb0a, on the first output stage.
+
 ## Drawn fold
 
 The fold is drawn by layout/fold.tcl from the kit's generators, with the drawing procedures it
@@ -290,51 +324,53 @@ the script.
 
 | devices | as drawn |
 |---|---|
-| tail, xptaila and xptailb | one row, the two halves of 32 fingers of 20 um side by side, a dummy finger at each end |
-| folding units | one standing row, A B A B (foldp, foldn), a dummy unit at each end |
+| tail, xptaila and xptailb | four rows of seven units of seven 8 um fingers (196 in all), a dummy finger at each row end, tap lines between the rows |
+| folding units | one standing row of ten a side, A B A B (foldp, foldn), a dummy unit at each end |
 | cascodes, xncp and xncn | units of four 25 um fingers, ten a row, A B A B over B A B A, a dummy finger at each row end |
 | fixed top sources, xptp and xptn | units of two 20 um fingers, nine a row, A B A B over B A B A, a dummy finger at each row end |
 | degeneration, xrtp and xrtn | standing beside the top-source rows between two dummy units, their vdd ends between the rows |
 | CMFB parts, xpcp and xpcn | one finger each between dummy fingers, above their two resistors, which lie between dummy units |
 | search load | its four units flat between two dummy units, xpsw above them in its own n-well, whose ring is cm_sense |
 
-The schematic's tail and cascode fingers (40 and 50 um) are split in two, so that the tap lines
-above and below each row keep every part of the diffusion within the 15 um of LU.3. Both widths
-sit in the kit's widest width bin (7 to 100 um), and LVS compares the merged widths, as for the
-core's pair. The units of each matched pair are separate cells. No two of their stripes share a net, so a
-dummy finger between two units would be a device, for example between foldp and foldn.
+The schematic states the fingers as they are drawn. The tail is 2 x 784/8 in 98 fingers of 8 um
+a half, and the tail diode xpt in bias is five 8 um fingers, so the ratio is 39.2 with equal
+fingers. Wider fingers are not possible at that ratio, because 39.2 x 5 is the least whole number
+of fingers and the tail's 1568 um then gives 8 um. The cascodes are 1000/10 in 40 fingers of 25 um,
+which keeps every part of their diffusion within the 15 um of LU.3 from the tap lines above and
+below each row, and the cascode replica xnr and its fast copies are 50/10 in two 25 um fingers.
+Every width sits in the kit's widest width bin (7 to 100 um), and LVS compares the merged widths,
+as for the core's pair. The units of each matched pair are separate cells. No two of their stripes
+share a net, so a dummy finger between two units would be a device, for example between foldp and
+foldn.
 
-`signoff run signoff/fold.toml` ends in SIGNOFF PASS in 27 s: no DRC error in KLayout or Magic,
-27 devices and 13 ports matched, and the merged extraction (layout/extract.tcl with CELL=fold)
-holds 38 devices, nine of them merged from fingers and eight dummy resistors, with 7521 fF of
-wiring capacitance. Each output carries about 620 fF of it. The layout is 577 by 278 um. The
-bandwidth row reads 127.9 to 171.5 kHz over the five corners, with the core from its schematic.
+At the same gate voltage an 8 um finger carries about 6% more current per um than a 40 um one
+(5.0% at ss, 85 C, 6.1% at tt and 6.5% at ff, 85 C, from a scratch deck on single devices). The
+copies of the tail diode therefore moved to fingers near 8 um as well, so that they keep their
+ratios to it: the cascode replica's PMOS (16/8 in two fingers, 39.2/8 in five), their fast copies,
+and the top_bias source xptc (27.8/8 in three fingers). The first try without xptc lost the output
+common mode at ss_cold (next section and "Top-source bias after the tail diode was split").
 
-Figures with the core extracted, from signoff/baysonde.toml with the fold extracted and from a copy
-of it without the fold's layout key (fold schematic):
+`signoff run signoff/fold.toml` ends in SIGNOFF PASS in 24 s: no DRC error in KLayout or Magic,
+37 devices and 13 ports matched, and the extraction holds 7630 fF of wiring capacitance. Each output
+carries about 580 fF of it, cas_bias 1.0 pF and tail_bias 1.2 pF. The layout is 527.6 by 299.8 um.
+The bandwidth row reads 135.8 kHz (ss_hot) to 181.1 kHz (ss_hot_reslow) over the five corners,
+with the core from its schematic.
+
+The core's layout still has the DAC's old switches, so every figure of the fold's sizes below comes
+from build/g1/baysonde.toml, a scratch copy of signoff/baysonde.toml without the core's layout key
+(fold extracted, core and the other blocks schematic), unless it says otherwise. The figures of
+the schematic fold are from `signoff sim signoff/baysonde.toml BENCH --corner C --schematic`.
 
 | figure | bench, corner | fold schematic | fold extracted |
 |---|---|---|---|
-| gain_db | ac, tt | 40.123 | 40.218 |
-| f3db_khz | ac, tt | 158.37 | 152.30 |
-| gain_db | ac, ss_hot | 39.711 | 39.781 |
-| f3db_khz | ac, ss_hot | 131.52 | 127.08 |
-| en_1k_nv, worst code | noise, ss_hot | 8.182 | 8.129 |
-| tail_ua | model, tt | 162.16 | 164.48 |
-| node_capacitance_pf | model, tt | 1.425 | 1.877 |
-| gain_error_db | model, tt | 0.051 | 0.048 |
+| gain_db | ac, tt | 40.176 | 40.176 |
+| f3db_khz | ac, tt | 166.02 | 160.28 |
+| tail_ua | model, tt | 198.58 | 198.58 |
+| node_capacitance_pf | model, tt | 1.233 | 1.636 |
+| gain_error_db | model, tt | 0.022 | 0.022 |
 
-Runs: `signoff sim CONFIG ac --corner tt`, `... ac --corner ss_hot`, `... noise --corner ss_hot`
-and `... model --corner tt`. The output nodes gain about 0.45 pF, which costs 3 to 4% of
-bandwidth. The tail carries 1.4% more, because its 20 um fingers mirror the single 40 um finger of
-xpt in bias, and narrower fingers carry a little more current at the same gate voltage. That lifts
-the gain by 0.07 to 0.1 dB and lowers the noise by 0.6%. When the bias is drawn, xpt and the
-cascode replica xnr (one 50 um finger against the cascodes' 25 um) will have to be split the same
-way for LU.3, and the ratios then return to their schematic values; their schematics should change
-with them. Every other bench of signoff/baysonde.toml ran at tt with the fold extracted (cmfb, dac,
-pseudo, startup, supply, trim over its 20 samples, trim_skew and whole) and met its rows there, on
-the layout of d273d49, before the degeneration stubs moved below row 0. The other corners were not
-run on it.
+The output nodes gain about 0.4 pF, which costs 3.5% of bandwidth at tt. With equal fingers the
+extracted tail carries the schematic's current to five digits.
 
 ## Design failures met on the way
 
@@ -994,6 +1030,8 @@ The thd bench at tt on the merged extraction stops with "timestep too small": th
 of its ac run lands on the same false state (gain 3e-8, tone amplitude 7.9e6 V). Today's circuit
 does the same in that deck. THD at tt is therefore taken from model/records.toml as committed,
 which simulates signoff's own extraction of the core, and from the schematic.
+That false state is explained, and the benches now avoid it, under "False operating point with
+hold low".
 
 ### MSB cascodes in triode
 At ss_cold and code 32 the bit-5 steering switch (1/0.5 um) carried the bit's whole 4.0 uA and
@@ -1006,3 +1044,85 @@ cascode (15 units in triode under a cascode copy at 12 times a unit's current) i
 sink copied from cmfb_bias. With the probe on the schematic the least cascode margin is 169 mV
 (ss_hot_reslow), the least unit margin 123 mV (ss_cold) and the sink keeps at least 129 mV. The
 core's layout still has the old switches, so these figures are from the schematic only.
+
+### Top-source bias after the tail diode was split
+With the tail diode xpt in five 8 um fingers and xptc still one 27.3 um finger, the fixed top parts
+fell 5.7% against the cascodes (25.13 uA against 26.66 uA at ss_cold), and the CMFB parts could
+not make it up. At ss_cold cmfb_ctrl sat at 73 mV and the outputs at 0.71 V against vocm at 0.90 V
+(an operating point of the parent on the schematic with hold low, scratch deck). xptc is now
+27.8/8 in three fingers, so its fingers are near xpt's, and the fixed part carries 26.72 uA there.
+The CMFB part then carries 3.81 to 3.91 uA a side at tt, ss_cold, ff_hot and ss_hot_reslow, against
+4.66 to 5.20 uA on the circuit before the split, because the cascode replica's 16 um PMOS no longer
+carries 2.4% more than its share. The same deck gives the tail 198.6 uA at tt against 198.0 uA.
+
+### False operating point with hold low
+The dac and thd decks and the model bench's output sweep could settle on a state with tail_bias
+low. We caught it in the sweep of the output conductance at tt (`signoff sim
+signoff/baysonde.toml model --corner tt --schematic`, on the circuit of c778cc3): one point of the
+sweep failed Newton, gmin stepping and source stepping, ngspice fell back to its transient
+operating point, and from there every point of the sweep sat in the state below. The beta
+multiplier was at its design point throughout (nb 0.861 V, st 5 mV), so the start-up had nothing
+to act on.
+
+| node | design state | false state |
+|---|---|---|
+| tail_raw | 0.590 V | 0.590 V |
+| tail_bias | 0.590 V | 0.361 V |
+| ftm, between the pseudo-resistor halves | 0.590 V | 0.247 V |
+| cas_bias | 0.935 V | 1.793 V |
+| fold_rep | 0.307 V | 1.091 V |
+| foldp, foldn | 0.304 V | 1.04 to 1.09 V |
+| outp, outn | 0.96, 0.95 V | 1.56, 1.55 V |
+
+The state is not a DC solution of the circuit. While hold is low, tail_bias reaches tail_raw only
+through the pseudo-resistor (xpft1, xpft2) and the open switch xnft, whose junctions and wells sit
+on tail_raw. In the false state ftm lies below both of its neighbours, so both halves of the
+pseudo-resistor drive current into it (xpft1 52 fA) and no device takes current out. That
+residual is far under ngspice's current tolerance, and 60 pF of tail gates behind a pseudo-resistor
+of some 20 TOhm (a gate's own at tt, pseudo bench) would need tens of minutes to move, so neither the transient fallback nor the later points of the
+sweep can tell that the node is wrong. It is a solver artefact, and the circuit needs no change.
+Three things show it. An operating point with hold low, started from a nodeset on the false state
+(tail_bias, ftm, cas_bias, fold_rep, the fold nodes and the tail), lands on the design current at
+every corner: a tail of 198.6, 154.8, 188.3, 250.3 and 254.5 uA at tt, ss_cold, ss_hot, ff_hot and
+ss_hot_reslow, with tail_bias within 0.4 uV of tail_raw (scratch deck on the schematic,
+build/j1/nodeset_false.py, not kept). Three zero-volt probes in the pseudo-resistor's branches
+change nothing in the circuit, yet with them the same sweep converges at every point and never
+leaves the design state. And the earlier cases all sit on nodes that hang on pseudo-resistors:
+the gates in the thd deck ("THD bench's operating point at tt") and the DAC filter lines ("DAC
+filter nodes floating in DC").
+
+Every DC bench now takes its first operating point with hold high, where the switches tie every
+such node to its driven side, and hands the values over as nodesets before hold goes low
+(benches/hold.inc, and the same lines in the control section of ac, noise, dac, cmfb, dac_margin,
+op_point, model and thd): tail_bias and ftm at tail_raw, the DAC filter lines and their midpoints
+at dac_bias and dac_cas, and the gates and their pseudo-resistor midpoints at vicm. The transient
+benches (startup, supply, trim, whole) already ramp the supply with hold high. With the hand-over
+the model bench converges at tt, the dac bench's sweeps need no source stepping at any corner, and
+the dac, thd and model benches converge at all five corners (table in "Top sources and CMFB loop").
+
+### CMFB phase margin at ss_cold
+The CMFB phase margin with 10 pF at ss_cold fell from 69.6 to 61.9 degrees with the rescaled output
+stage. The cause is the operating point of the two sinks on cmfb_ctrl, not the loop's poles. At
+ss_cold the CMFB parts need a large Vsg behind their 45 kOhm, and the rescaled stage left them
+4.65 uA a side to carry, so cmfb_ctrl sat at 0.122 V.
+That left the integrator's output device xnint, which carries the CMFB diode's current less the
+proportional path's 0.9 uA, 58 mV of Vds against its 124 mV Vdsat. In triode its gds (44 uS)
+exceeded its gm (38 uS) and shunted the CMFB diode, so the loop gain at 100 Hz fell from about 1900
+to 410. The crossover with 10 pF then fell from 79 kHz to 32 kHz, into the phase dip at 14 to 16
+kHz where the integral path hands over to the proportional one, and the phase there was -119
+degrees instead of -111. The table comes from `signoff sim CONFIG cmfb --corner ss_cold` on
+scratch copies of the schematics (every block schematic) and from operating points of the parent
+in a scratch deck.
+
+| circuit at ss_cold | CMFB part | cmfb_ctrl | xnint Vds, Vdsat | loop gain at 100 Hz | crossover, 10 pF | pm_10pf_deg |
+|---|---|---|---|---|---|---|
+| c778cc3 (rescaled stage, tail diode one 40 um finger) | 4.65 uA | 0.122 V | 58, 124 mV | 413 | 31.6 kHz | 61.9 |
+| this circuit (8 um fingers, xptc 27.8/8) | 3.80 uA | 0.192 V | 143, 94 mV | 1933 | 79.4 kHz | 69.5 |
+| this circuit with xptc 27.0/8 | 4.50 uA | 0.133 V | 72, 113 mV | 709 | 39.8 kHz | 63.3 |
+
+The last row moves only the CMFB part's current, and the margin follows it. So the margin depends
+on how much current the CMFB part carries at ss_cold, and the fixed part's bias (xptc) sets that.
+The fixed part now leaves the CMFB part about 3.8 uA, and mismatch moves that by about 0.5 uA rms
+("Output common mode under mismatch"). A sample 1.4 sigma high would sit near the third row, still
+8 degrees above the row's 55. The cmfb bench runs without mismatch, so no row covers that case.
+

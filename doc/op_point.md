@@ -3,40 +3,40 @@
 
 | device | Id (uA) | gm (uS) | gm/Id (1/V) | Vgs (V) | Vds (V) |
 |---|---|---|---|---|---|
-| pair unit (one of 11 a side) | 7.37 | 127.9 | 17.4 | 0.995 | 0.906 |
-| tail half | 81.07 | 838.4 | 10.3 | 1.209 | 0.366 |
-| cascode | 43.75 | 911.0 | 20.8 | 0.676 | 0.504 |
-| top source, fixed | 36.07 | 280.8 | 7.8 | 1.317 | 0.631 |
-| top source, CMFB part | 2.59 | 31.7 | 12.2 | 1.181 | 0.688 |
+| pair unit (one of 11 a side) | 9.03 | 156.0 | 17.3 | 1.006 | 1.143 |
+| tail half | 99.29 | 1027.0 | 10.3 | 1.204 | 0.355 |
+| cascode | 43.73 | 901.9 | 20.6 | 0.630 | 0.657 |
+| top source, fixed | 34.80 | 368.0 | 10.6 | 1.235 | 0.709 |
+| top source, CMFB part | 3.86 | 41.4 | 10.7 | 1.239 | 0.663 |
 | beta multiplier mb1 | 2.59 | 45.0 | 17.3 | 0.996 | 0.996 |
 
 | quantity | value |
 |---|---|
-| supply current | 312.9 uA (operating point) |
-| pair side: current, gm | 81.1 uA, 1.41 mS |
-| gate capacitance, each gate (Cgg) | 228 pF |
-| capacitive division alpha = Cs / (Cs + Cgg/2) | 0.898 |
-| v(xdut.tail) | 1.434 V |
-| v(xdut.foldp) | 0.528 V |
-| v(outp) | 1.032 V |
-| v(outn) | 1.018 V |
+| supply current | 336.5 uA (operating point) |
+| pair side: current, gm | 99.3 uA, 1.72 mS |
+| gate capacitance, each gate (Cgg) | 234 pF |
+| capacitive division alpha = Cs / (Cs + Cgg/2) | 0.895 |
+| v(xdut.tail) | 1.445 V |
+| v(xdut.foldp) | 0.303 V |
+| v(outp) | 0.960 V |
+| v(outn) | 0.946 V |
 | v(xdut.vicm) | 0.440 V |
-| v(xdut.cm_sense) | 1.025 V |
-| v(xdut.cmfb_ctrl) | 0.540 V |
+| v(xdut.cm_sense) | 0.953 V |
+| v(xdut.cmfb_ctrl) | 0.384 V |
 
-Noise at 1 kHz, from .noise: 6.98 nV/rtHz at the sensor, 635 nV/rtHz at the output; the shares below sum to 635.
+Noise at 1 kHz, from .noise: 7.61 nV/rtHz at the sensor, 695 nV/rtHz at the output; the shares below sum to 695.
 
 | block | share of output noise power |
 |---|---|
-| pair | 58.2% |
-| cascodes | 12.4% |
-| top sources, fixed | 10.4% |
-| folding resistors | 10.1% |
-| DAC and its filter | 4.6% |
-| top sources, CMFB part | 3.6% |
-| load bridge | 0.7% |
-| CMFB amplifier | 0.0% |
+| pair | 44.2% |
+| cascodes | 27.1% |
+| folding resistors | 11.5% |
+| top sources, fixed | 10.9% |
+| DAC and its filter | 3.5% |
+| top sources, CMFB part | 2.3% |
+| load bridge | 0.5% |
 | bias | 0.0% |
 | tail source | 0.0% |
+| CMFB amplifier | 0.0% |
 | other | 0.0% |
 | gate bias | 0.0% |
