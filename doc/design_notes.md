@@ -344,11 +344,11 @@ share a net, so a dummy finger between two units would be a device, for example 
 foldn.
 
 At the same gate voltage an 8 um finger carries about 6% more current per um than a 40 um one
-(5.0% at ss, 85 C, 6.1% at tt and 6.5% at ff, 85 C, from a scratch deck on single devices). The
-copies of the tail diode therefore moved to fingers near 8 um as well, so that they keep their
+(5.0% at ss, 85 C, 6.2% at tt and 6.5% at ff, 85 C, from a scratch deck on 40/8 devices of one
+and five fingers). The copies of the tail diode therefore moved to fingers near 8 um as well, so that they keep their
 ratios to it: the cascode replica's PMOS (16/8 in two fingers, 39.2/8 in five), their fast copies,
 and the top_bias source xptc (27.8/8 in three fingers). The first try without xptc lost the output
-common mode at ss_cold (next section and "Top-source bias after the tail diode was split").
+common mode at ss_cold ("Top-source bias after the tail diode was split").
 
 `signoff run signoff/fold.toml` ends in SIGNOFF PASS in 24 s: no DRC error in KLayout or Magic,
 37 devices and 13 ports matched, and the extraction holds 7630 fF of wiring capacitance. Each output
@@ -371,6 +371,37 @@ the schematic fold are from `signoff sim signoff/baysonde.toml BENCH --corner C 
 
 The output nodes gain about 0.4 pF, which costs 3.5% of bandwidth at tt. With equal fingers the
 extracted tail carries the schematic's current to five digits.
+
+Every bench of signoff/baysonde.toml that the rescaled stage touches ran with the fold extracted
+and the core schematic (build/g1/baysonde.toml, one bench at a time, `signoff sim build/g1/baysonde.toml
+BENCH --corner C`), and met its rows:
+
+| bench | figure | corners | value, worst first | row |
+|---|---|---|---|---|
+| ac | gain_db | five | 39.702 (ss_hot_reslow) to 40.224 | 39 to 41 |
+| ac | gain_db | ff_hot at 1.7 V | 39.645 | 39 to 41 |
+| ac | f3db_khz | five | 135.84 (ss_hot) to 181.13 | at least 80 |
+| ac | out_cm_error_mv | five | 1.726 (ss_hot) to 1.252 | at most 50 |
+| noise | en_1k_nv | five | 9.130 (ss_hot) to 7.476 | at most 12 (stretch 8, missed) |
+| cmfb | pm_deg | five | 69.49 (ss_cold) to 77.82 | at least 55 |
+| cmfb | pm_deg | ff_hot at 1.7 V | 76.79 | at least 55 |
+| dac | span_up_mv, span_down_mv | five | 7.221 (ss_cold) to 10.026 | at least 6 |
+| model | gain_error_db | five | 0.0216 (tt) to 0.0154 | at most 0.5 |
+| model | thd_db (model) | five | -72.73 (ss_hot_reslow) to -79.93 | at most -60 (stretch) |
+| thd | transistor_thd_db | five | -73.01 (ss_hot_reslow) to -82.25 | at most -60 |
+| thd | thd_agreement_db | five | 2.915 (ss_cold) to 0.279 | at most 3 |
+| pseudo | r_gohm | five | 14.737 (ss_hot_reslow) to 499.88 | at least 1 |
+| startup | settle_us | five, 1 and 1000 us ramps | 9.388 (ss_cold, 1 us) to 0 | at most 20 |
+| supply | idd_ua | tt | 336.62 | at most 360 |
+| whole | cal_clocks, gain_db | ss_cold, ss_hot_reslow, both ramps | 9 clocks; 39.702 to 40.226 dB | at most 10; 39 to 41 |
+| whole | out_cm_first_mv | same | 1.617 (ss_hot_reslow) to 1.398 | at most 50 |
+| whole | vod_drift_steps | same | 0.00127 (ss_cold, 1 us) to 0.00008 | at most 0.02 |
+| whole | step_out_mv | same | 12.656 (ss_cold) to 16.167 | at least 10 |
+| trim | residual_mv, 20 samples | ss_hot | 0.136 (sample 1) to 0.020 | at most 0.4 |
+| whole | cal_clocks, gain_db, out_cm_first_mv | ff_hot at 1.7 V, both ramps | 9 clocks; 39.646 dB; 1.261 mV | as above |
+| latch | offset_mv, 20 samples | tt, ss_cold | 3.195 (ss_cold, sample 8) to 0.227 | at most 5 |
+| trim_skew | residual_mv | tt, skew -8, -5, 5, 8 %, both ramps | 0.094 (skew -8) to 0.034 | at most 0.4 |
+
 
 ## Design failures met on the way
 
@@ -1125,4 +1156,14 @@ on how much current the CMFB part carries at ss_cold, and the fixed part's bias 
 The fixed part now leaves the CMFB part about 3.8 uA, and mismatch moves that by about 0.5 uA rms
 ("Output common mode under mismatch"). A sample 1.4 sigma high would sit near the third row, still
 8 degrees above the row's 55. The cmfb bench runs without mismatch, so no row covers that case.
+
+### Skew of the trim_skew bench halved
+The trim_skew bench lowers one fold side's resistance by a plain resistor sized from R_F at tt,
+and that figure (4234 Ohm) was still the one of five folding units a side. With ten units the
+skew came out at about half its name: 8% moved the search only 13 codes from 32 at tt and 5% only
+8 codes, so the row residual_offset_skew met its 0.4 mV without meeting the offsets of about 3 and
+7 mV that it is written for. The bench now takes R_F as 2117 Ohm, the tt value of one unit at
+0.3 V (21.17 kOhm, model bench's resistor deck) over ten. The search then ends at codes 58, 48, 15
+and 5 for skews of -8, -5, 5 and 8%, and the residual is 0.034 to 0.094 mV (`signoff sim
+build/g1/baysonde.toml trim_skew --corner tt`).
 
