@@ -10,11 +10,11 @@ source [file join [file dirname [info script]] draw.tcl]
 set size(tail) {w 784 l 8 nf 98}
 set size(cascode) {w 1000 l 10 nf 40}
 set size(top) {w 360 l 10 nf 18}
-set size(cmfb) {w 16 l 4 nf 1}
+set size(cmfb) {w 32 l 4 nf 2}
 set size(switch) {w 16 l 0.15 nf 1}
 set length(fold) 90.7
 set length(degeneration) 15.2
-set length(cmfb) 197.6
+set length(cmfb) 98.3
 set length(search) 206.4
 set fold_units 10
 set tail_rows 4
@@ -240,7 +240,7 @@ widen $block_right
 set strap_label $block_top
 
 # ---------------------------------------------------------------- CMFB parts
-# The pair (xpcp, xpcn) between dummies, above its two flat resistors, which lie between
+# The pair (xpcp, xpcn), A B B A between dummies, above its two flat resistors, which lie between
 # dummies with their vdd ends to the right.
 set base [expr {$block_top + 2.0}]
 set cmfb_end [expr {$rx + $length(cmfb) + 2 * $head}]
@@ -257,7 +257,9 @@ to_bus vdd [expr {$cmfb_end - 1.4}] [expr {$middle(2) - 0.4}] [expr {$middle(2) 
 set pair_x [expr {$rx + 3.0}]
 set pair_y [expr {$stack_top + 3.0 - [bottom_tap pfet]}]
 lassign [fingers cmfb] width count
-set pair [mos_row pfet $width [dict get $size(cmfb) l] $count {a b} {a {cdp outp} b {cdn outn}} $pair_x $pair_y]
+set order {}
+for {set i 0} {$i < $count} {incr i} { lappend order {*}[expr {$i % 2 ? {b a} : {a b}}] }
+set pair [mos_row pfet $width [dict get $size(cmfb) l] 1 $order {a {cdp outp} b {cdn outn}} $pair_x $pair_y]
 set pair_left [expr {$pair_x - 2.5}]
 set pair_right [expr {[dict get $pair right] + 2.5}]
 ring n $pair_left [dict get $pair bottom_tap] $pair_right [dict get $pair top_tap]

@@ -17,8 +17,8 @@ xplr dr dr vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=16 ad=4.64 as=4.64 pd=41.
 xpfast nfd dr vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 nf=8 ad=2.32 as=2.32 pd=20.64 ps=20.64  $ half the reference side
 xnfd nfd nfd vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xnfast cmfb_ctrl nfd vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpctrl cmfb_ctrl cmfb_ctrl cds vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ same as the CMFB parts
-xrctrl vdd cds vss sky130_fd_pr__res_high_po_1p41 l=197.6
+xpctrl cmfb_ctrl cmfb_ctrl cds vdd sky130_fd_pr__pfet_01v8 w=32 l=4 nf=2 ad=9.28 as=9.28 pd=65.16 ps=65.16  $ same as the CMFB parts
+xrctrl vdd cds vss sky130_fd_pr__res_high_po_1p41 l=98.3
 
 * integral path
 * The integrator settles only where the two sides of the pair carry equal currents, so the output

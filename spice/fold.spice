@@ -34,14 +34,17 @@ xncn outn cas_bias foldn vss sky130_fd_pr__nfet_01v8 w=1000 l=10 nf=40 ad=290 as
 * The fixed part carries all but about 4 uA of the top current, so the CMFB part stays small and quiet.
 * The proportional path alone sinks about 1.3 uA from the CMFB diode, and the CMFB part needs
 * enough above that for the integrator to absorb the fixed part's mismatch (0.5 uA rms).
+* At ss_cold the CMFB part needs a large Vsg, so it is wide and lightly degenerated. That keeps
+* cmfb_ctrl high enough for the integrator's sink to stay in saturation, and leaves the loop room
+* for a few uA more on one side.
 xptp outp top_bias ftp vdd sky130_fd_pr__pfet_01v8 w=360 l=10 nf=18 ad=104.4 as=104.4 pd=730.44 ps=730.44  $ 34.6 uA, vdsat near 0.16 V so its gds stays flat at the high output
 xrtp vdd ftp vss sky130_fd_pr__res_high_po_1p41 l=15.2  $ 0.13 V of degeneration against the 1/f noise
 xptn outn top_bias ftn vdd sky130_fd_pr__pfet_01v8 w=360 l=10 nf=18 ad=104.4 as=104.4 pd=730.44 ps=730.44
 xrtn vdd ftn vss sky130_fd_pr__res_high_po_1p41 l=15.2
-xpcp outp cmfb_ctrl cdp vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ copy of the CMFB diode, about 4 uA
-xrcp vdd cdp vss sky130_fd_pr__res_high_po_1p41 l=197.6  $ 45 kOhm against the 1/f noise, 0.18 V at 4 uA
-xpcn outn cmfb_ctrl cdn vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xrcn vdd cdn vss sky130_fd_pr__res_high_po_1p41 l=197.6
+xpcp outp cmfb_ctrl cdp vdd sky130_fd_pr__pfet_01v8 w=32 l=4 nf=2 ad=9.28 as=9.28 pd=65.16 ps=65.16  $ copy of the CMFB diode, about 4 uA
+xrcp vdd cdp vss sky130_fd_pr__res_high_po_1p41 l=98.3  $ 22.5 kOhm against the 1/f noise, 0.09 V at 4 uA
+xpcn outn cmfb_ctrl cdn vdd sky130_fd_pr__pfet_01v8 w=32 l=4 nf=2 ad=9.28 as=9.28 pd=65.16 ps=65.16
+xrcn vdd cdn vss sky130_fd_pr__res_high_po_1p41 l=98.3
 
 * search load, closed while hold is high
 * Four load units across the outputs halve the differential load during the search, so a 16-step move
