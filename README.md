@@ -124,10 +124,12 @@ The table predates the output stage that was rescaled for linearity (ten folding
 stage rescaled for linearity). On that stage, with the fold extracted and the other blocks from
 their schematics (the core's layout does not have the DAC's unit switches yet), the thd bench
 (`signoff sim CONFIG thd --corner CORNER` on a copy of signoff/baysonde.toml without the core's
-layout key) reads -81.7 dB on the transistors at tt and -73.0 dB at ss_hot_reslow, the worst
-corner, and the model lies within 2.9 dB of them at every corner. The row thd_transistors now holds
-the transistors to -60 dB. The input noise at ss_hot is 9.13 nV/rtHz, so the stretch noise goal of
-8 nV/rtHz is missed by more than the 8.18 of the earlier stage. Four attempts at that goal are
+layout key) reads -82.0 dB on the transistors at tt and -73.2 dB at ss_hot_reslow, the worst
+corner. The row thd_transistors now holds the transistors to -60 dB. The model lies within 1.9 dB
+of them at every corner but ss_cold, where it overstates HD3 and misses the row
+thd_model_agreement by 0.16 dB (doc/design_notes.md, Transistor THD). The input noise at ss_hot is
+9.17 nV/rtHz, so the stretch noise goal of 8 nV/rtHz is missed by more than the 8.18 of the
+earlier stage. Four attempts at that goal are
 recorded in doc/design_notes.md (Stretch noise at ss_hot). Two of them met it on the earlier stage
 and neither was kept: one made the dac bench lose its DC operating point at tt, and the other
 raised the transistors' THD at ss_hot from -59.3 to -50.2 dB. The model's records

@@ -3,7 +3,7 @@
 ## Operating point
 
 These figures are simulated on the schematic at tt with the DAC at its reset code 32, by
-`make oppoint` (benches/op_point.py) at 944995c, which writes the full table to doc/op_point.md.
+`make oppoint` (benches/op_point.py) at 78289b7, which writes the full table to doc/op_point.md.
 The plan's estimates were made for the first output stage, with a tail of 160 uA and five folding
 units a side.
 
@@ -18,22 +18,22 @@ units a side.
 | gate capacitance, each gate | 234 pF | |
 | sensor-to-gate division, 1 nF / (1 nF + Cgg/2) | 0.895 | 0.83 to 0.91 |
 | supply current | 336.5 uA (operating point) | 287 uA |
-| output common mode against vocm | -1.28 mV (ac bench, fold extracted) | |
+| output common mode against vocm | -1.26 mV (ac bench, fold extracted) | |
 
 Alpha is lower than the plan's because the folding resistance was halved for linearity. The
 tail rose to 196 uA so that alpha times gm1, and with it the gain, stayed where it was.
 
-At code 32 the input noise is 7.61 nV/rtHz at 1 kHz. Its output noise power divides as follows
+At code 32 the input noise is 7.65 nV/rtHz at 1 kHz. Its output noise power divides as follows
 (from .noise, the same run).
 
 | block | share |
 |---|---|
-| pair | 44.2% |
-| cascodes | 27.1% |
-| folding resistors | 11.5% |
-| top sources, fixed | 10.9% |
+| pair | 43.8% |
+| cascodes | 26.8% |
+| folding resistors | 11.4% |
+| top sources, fixed | 10.8% |
 | DAC and its filter | 3.5% |
-| top sources, CMFB part | 2.3% |
+| top sources, CMFB part | 3.3% |
 | load bridge | 0.5% |
 
 The pair is in weak inversion as planned and still makes the largest share. The cascodes' share
@@ -49,15 +49,15 @@ integral path that settles exactly where the CMFB pair is balanced, so the outpu
 within about two millivolts of vocm at every corner.
 
 The currents below are from an operating point of the parent at tt with hold low (schematic,
-scratch deck at 944995c). The cascodes carry 43.7 uA a side there.
+scratch deck at 78289b7). The cascodes carry 43.7 uA a side there.
 
 | device | size | current at tt | why |
 |---|---|---|---|
 | fixed part xptp, xptn | 360/10 in 20 um fingers, with 3.64 kOhm (xrtp, xrtn) | 34.8 uA | Vdsat near 0.16 V, so its gds stays flat at the high output; degeneration lowers its 1/f noise |
 | top_bias diode xptop | 36/10 with 36.4 kOhm | 3.4 uA | 1/10 of the fixed part with 10 times its resistor |
 | top_bias sink xntd, xntop | 32/8 in 4 um fingers, fed by xptc (27.8/8 in three fingers) from tail_raw | 3.4 uA | low vdsat, and the same reference as the cascode replica |
-| CMFB part xpcp, xpcn | 16/4 with 45 kOhm | 3.9 uA | small, so little noise and little capacitance on cmfb_ctrl |
-| CMFB diode xpctrl | 16/4 with 45 kOhm | 3.9 uA | copy of the CMFB part |
+| CMFB part xpcp, xpcn | 32/4 in two fingers, with 22.5 kOhm | 3.9 uA | small, so little noise and little capacitance on cmfb_ctrl, but wide and lightly degenerated, so that cmfb_ctrl stays well above vss at ss_cold |
+| CMFB diode xpctrl | 32/4 in two fingers, with 22.5 kOhm | 3.9 uA | copy of the CMFB part |
 | CMFB pair xnsense, xnref | 8/1, split tails of 2.5 uA, 18 kOhm between the sources | 2.5 uA | weak inversion, and the degeneration carries no DC |
 | pair loads xpls, xplr | 16/4 in 1 um fingers | 2.5 uA | long, so that the integrator's copies match them |
 | proportional path xpfast, xnfd, xnfast | half the reference side (8/4), folded by an NMOS mirror | 1.3 uA | a sink into the diode, so cmfb_ctrl never runs to vdd |
@@ -72,21 +72,23 @@ margin over Vdsat (ss_hot_reslow) and 0.336 V of top-part margin (ff_hot at 1.7 
 search each output moves about 0.2 V, which leaves the cascode about 0.37 V and the top part about
 0.46 V at ss_hot by hand. The StrongARM latch sees a common mode of 0.90 V at 1.7 V.
 
-The fixed part tracks the cascode current within a few percent over the corners, and it is set
-about 4 uA short of the top current. The proportional path alone sinks about 1.3 uA from the CMFB
-diode at balance (0.9 uA at ss_cold), and the integrator can only add to that, so the CMFB part must stay well above
-that for the integrator to keep control. It carries 3.81 to 3.91 uA a side at tt, ss_cold, ff_hot
-and ss_hot_reslow (the operating points above at each corner). It must not carry much more
-either, because at ss_cold a larger CMFB part pulls cmfb_ctrl low and pushes the integrator's
-output device into triode, which costs phase margin ("CMFB phase margin at ss_cold").
+The fixed part tracks the cascode current within a few percent over the corners, and it is set about
+4 uA short of the top current. The proportional path alone sinks about 1.3 uA from the CMFB diode at
+balance (0.9 uA at ss_cold), and the integrator can only add to that, so the CMFB part must stay
+well above that for the integrator to keep control. It carries 2.96 uA a side at ss_hot and 3.80 to
+3.93 uA at the other four corners, and xnint carries 1.75 to 2.85 uA (the operating points above
+at each corner). cmfb_ctrl sits at 0.36 V at ss_cold and 0.55 to 0.76 V elsewhere. It must not
+fall much lower, because the integrator's output device then leaves saturation, which costs phase
+margin ("CMFB phase margin at ss_cold"), and the loop then has no room left for a side that needs
+more current ("Output common mode lost at ss_cold under a fold skew").
 
 The common-mode offset under mismatch comes from the integrator's copies against the pair's
 loads. Every 1 uA of imbalance between the sides moves the output common mode by about 24 mV,
 because the degenerated pair is slow to correct it. The loads and copies are therefore 4 um long,
 which gives 16 times the area of the first 1/1 copies at the same 1/16 ratio, and the NMOS mirror
-is 8/8. The loop gain is 800 to 1830 at 100 Hz over the five corners. The integral path dominates
+is 8/8. The loop gain is 815 to 2124 at 100 Hz over the five corners. The integral path dominates
 up to some kilohertz, and the phase dips to -136 to -139 degrees at 13 to 16 kHz with the loop gain
-still above 10. The proportional path then carries the crossover: 100 to 178 kHz with no load and
+still above 10. The proportional path then carries the crossover: 112 to 200 kHz with no load and
 63 to 89 kHz with 10 pF (the cmfb runs of the table below).
 
 With cm_sense forced 100 mV either side of vocm, every device of the CMFB pair, its tails and its
@@ -102,11 +104,11 @@ Figures with the fold extracted and every other block schematic, single benches,
 
 | figure | five corners | ff_hot at 1.7 V |
 |---|---|---|
-| gain_db | 39.702 (ss_hot_reslow) to 40.224 (ss_cold) | 39.645 |
-| out_cm_error_mv | 1.252 to 1.726 | 1.288 |
-| f3db_khz | 135.84 (ss_hot) to 181.13 | 179.64 |
-| pm_deg, lower of no load and 10 pF | 69.49 (ss_cold, 10 pF) to 77.82 | 76.79 |
-| en_1k_nv, worst code | 7.476 (ss_cold) to 9.130 (ss_hot) | |
+| gain_db | 39.701 (ss_hot_reslow) to 40.223 (ss_cold) | 39.644 |
+| out_cm_error_mv | 1.224 to 1.693 | 1.261 |
+| f3db_khz | 135.71 (ss_hot) to 180.94 | 179.47 |
+| pm_deg, lower of no load and 10 pF | 72.64 (ss_cold, 10 pF) to 78.39 | 77.20 |
+| en_1k_nv, worst code | 7.520 (ss_cold) to 9.170 (ss_hot) | |
 
 The crossings (crossings/crossings.toml) were not rerun on this circuit. Their last figures, in
 doc/crossings.md, are from the circuit before the rescaled output stage.
@@ -289,29 +291,38 @@ command under `/usr/bin/time`.
 
 ## Transistor THD
 
-The row thd_transistors holds the transistors to -60 dB at every corner. The thd bench (model/thd.py)
-drives the stage through the ac bench's sensor with a 1 kHz tone that gives 0.5 Vpp differential
-output at code 32. The figures below are from the fold extracted and every other block schematic:
-the five corners from `signoff sim build/g1/baysonde.toml thd --corner tt,ss_cold,ss_hot,ff_hot,ss_hot_reslow -j 3`,
-and the two crossings from a scratch configuration with sf and fs at 1.7 V, 85 C and low resistors
-(`signoff sim build/g1/thd_cross.toml thd --corner sf_hot_reslow_lv` and `fs_hot_reslow_lv`).
+The row thd_transistors holds the transistors to -60 dB at every corner. The thd bench
+(model/thd.py) drives the stage through the ac bench's sensor with a 1 kHz tone that gives 0.5 Vpp
+differential output at code 32. The figures below are from the fold extracted and every other block
+schematic: the five corners from `signoff sim build/g1/baysonde.toml thd --corner
+tt,ss_cold,ss_hot,ff_hot,ss_hot_reslow -j 3`, and the two crossings from a scratch configuration
+with sf and fs at 1.7 V, 85 C and low resistors (`signoff sim build/g1/thd_cross.toml thd --corner
+sf_hot_reslow_lv` and `fs_hot_reslow_lv`).
 
 | corner | transistors, THD (dB) | HD2 (dB) | HD3 (dB) | model, THD (dB) | difference (dB) |
 |---|---|---|---|---|---|
-| tt | -81.7 | -93.2 | -82.0 | -79.9 | 1.75 |
-| ss_cold | -82.2 | -95.5 | -82.5 | -79.3 | 2.92 |
-| ss_hot | -74.8 | -84.6 | -75.3 | -74.4 | 0.44 |
-| ff_hot | -80.1 | -90.3 | -80.6 | -79.1 | 1.04 |
-| ss_hot_reslow | -73.0 | -82.5 | -73.5 | -72.7 | 0.28 |
-| sf, 1.7 V, 85 C, low resistors | -72.9 | -82.3 | -73.4 | -72.6 | 0.30 |
-| fs, 1.7 V, 85 C, low resistors | -73.5 | -83.0 | -74.0 | -73.2 | 0.31 |
+| tt | -82.0 | -93.7 | -82.3 | -80.1 | 1.90 |
+| ss_cold | -83.0 | -96.4 | -83.2 | -79.8 | 3.16 |
+| ss_hot | -75.0 | -84.8 | -75.5 | -74.6 | 0.46 |
+| ff_hot | -80.3 | -90.5 | -80.7 | -79.2 | 1.05 |
+| ss_hot_reslow | -73.2 | -82.7 | -73.8 | -72.9 | 0.31 |
+| sf, 1.7 V, 85 C, low resistors | -73.2 | -82.7 | -73.8 | -72.9 | 0.33 |
+| fs, 1.7 V, 85 C, low resistors | -73.6 | -83.2 | -74.1 | -73.3 | 0.32 |
 
 HD3 sets the THD everywhere, and HD2 sits 9 to 13 dB below it. With the core's old switches
 (extracted core, before the DAC's unit switches) the rescaled stage read HD2 of -71.3 dB at
 ss_hot_reslow, so the unit switches account for most of that change, though no run isolates
-them. The model's agreement is poorest where the THD is lowest: 2.92 dB at ss_cold, within the
-row thd_model_agreement of 3 dB by 0.08 dB. Its cause was not traced. doc/thd.md is still the
-record of `make thd` at ca1cb0a, on the first output stage.
+them.
+
+The model misses the project's row thd_model_agreement at ss_cold: 3.16 dB against 3 dB. The
+model overstates HD3 there (-79.9 dB against -83.2 dB), and it did so before every change of this
+section too. The same bench with every block schematic (scratch configurations, `signoff sim
+CONFIG thd --corner ss_cold`) reads 2.53 dB with the CMFB parts of 16/4 and 45 kOhm, 2.62 dB with
+16/4 and 22.5 kOhm and 2.71 dB with today's 32/4 and 22.5 kOhm, and the fold's extraction adds
+about 0.4 dB to each (2.92 dB with the old CMFB parts). The transistors' THD at ss_cold improved
+with each step (-82.0, -82.3 and -82.6 dB on the schematic) while the model's moved less. The
+cause of the model's excess HD3 at the cold corner was not traced, and the row stays unmet.
+doc/thd.md is still the record of `make thd` at ca1cb0a, on the first output stage.
 
 ## Drawn fold
 
@@ -329,7 +340,7 @@ the script.
 | cascodes, xncp and xncn | units of four 25 um fingers, ten a row, A B A B over B A B A, a dummy finger at each row end |
 | fixed top sources, xptp and xptn | units of two 20 um fingers, nine a row, A B A B over B A B A, a dummy finger at each row end |
 | degeneration, xrtp and xrtn | standing beside the top-source rows between two dummy units, their vdd ends between the rows |
-| CMFB parts, xpcp and xpcn | one finger each between dummy fingers, above their two resistors, which lie between dummy units |
+| CMFB parts, xpcp and xpcn | two 16 um fingers each, A B B A between dummy fingers, above their two resistors, which lie between dummy units |
 | search load | its four units flat between two dummy units, xpsw above them in its own n-well, whose ring is cm_sense |
 
 The schematic states the fingers as they are drawn. The tail is 2 x 784/8 in 98 fingers of 8 um
@@ -343,18 +354,18 @@ as for the core's pair. The units of each matched pair are separate cells. No tw
 share a net, so a dummy finger between two units would be a device, for example between foldp and
 foldn.
 
-At the same gate voltage an 8 um finger carries about 6% more current per um than a 40 um one
-(5.0% at ss, 85 C, 6.2% at tt and 6.5% at ff, 85 C, from a scratch deck on 40/8 devices of one
-and five fingers). The copies of the tail diode therefore moved to fingers near 8 um as well, so that they keep their
-ratios to it: the cascode replica's PMOS (16/8 in two fingers, 39.2/8 in five), their fast copies,
-and the top_bias source xptc (27.8/8 in three fingers). The first try without xptc lost the output
-common mode at ss_cold ("Top-source bias after the tail diode was split").
+At the same gate voltage an 8 um finger carries about 6% more current per um than a 40 um one (5.0%
+at ss, 85 C, 6.2% at tt and 6.5% at ff, 85 C, from a scratch deck on 40/8 devices of one and five
+fingers). The copies of the tail diode therefore moved to fingers near 8 um as well, so that they
+keep their ratios to it: the cascode replica's PMOS (16/8 in two fingers, 39.2/8 in five), their
+fast copies, and the top_bias source xptc (27.8/8 in three fingers). The first try without xptc lost
+the output common mode at ss_cold ("Top-source bias after the tail diode was split").
 
-`signoff run signoff/fold.toml` ends in SIGNOFF PASS in 24 s: no DRC error in KLayout or Magic,
-37 devices and 13 ports matched, and the extraction holds 7630 fF of wiring capacitance. Each output
-carries about 580 fF of it, cas_bias 1.0 pF and tail_bias 1.2 pF. The layout is 527.6 by 299.8 um.
-The bandwidth row reads 135.8 kHz (ss_hot) to 181.1 kHz (ss_hot_reslow) over the five corners,
-with the core from its schematic.
+`signoff run signoff/fold.toml -j 3` ends in SIGNOFF PASS in 29 s: no DRC error in KLayout or
+Magic, 37 devices and 13 ports matched, and the extraction holds 7685 fF of wiring capacitance.
+Each output carries about 580 fF of it, cas_bias 1.0 pF and tail_bias 1.2 pF. The layout is 527.6
+by 299.8 um. The bandwidth row reads 135.7 kHz (ss_hot) to 180.9 kHz (ss_hot_reslow) over the
+five corners, with the core from its schematic.
 
 The core's layout still has the DAC's old switches, so every figure of the fold's sizes below comes
 from build/g1/baysonde.toml, a scratch copy of signoff/baysonde.toml without the core's layout key
@@ -363,45 +374,45 @@ the schematic fold are from `signoff sim signoff/baysonde.toml BENCH --corner C 
 
 | figure | bench, corner | fold schematic | fold extracted |
 |---|---|---|---|
-| gain_db | ac, tt | 40.176 | 40.176 |
-| f3db_khz | ac, tt | 166.02 | 160.28 |
+| gain_db | ac, tt | 40.174 | 40.174 |
+| f3db_khz | ac, tt | 165.93 | 160.12 |
 | tail_ua | model, tt | 198.58 | 198.58 |
-| node_capacitance_pf | model, tt | 1.233 | 1.636 |
+| node_capacitance_pf | model, tt | 1.241 | 1.649 |
 | gain_error_db | model, tt | 0.022 | 0.022 |
 
 The output nodes gain about 0.4 pF, which costs 3.5% of bandwidth at tt. With equal fingers the
 extracted tail carries the schematic's current to five digits.
 
 Every bench of signoff/baysonde.toml that the rescaled stage touches ran with the fold extracted
-and the core schematic (build/g1/baysonde.toml, one bench at a time, `signoff sim build/g1/baysonde.toml
-BENCH --corner C`), and met its rows:
+and the core schematic, one bench at a time (`signoff sim build/g1/baysonde.toml BENCH --corner
+C`), and met its rows:
 
 | bench | figure | corners | value, worst first | row |
 |---|---|---|---|---|
-| ac | gain_db | five | 39.702 (ss_hot_reslow) to 40.224 | 39 to 41 |
-| ac | gain_db | ff_hot at 1.7 V | 39.645 | 39 to 41 |
-| ac | f3db_khz | five | 135.84 (ss_hot) to 181.13 | at least 80 |
-| ac | out_cm_error_mv | five | 1.726 (ss_hot) to 1.252 | at most 50 |
-| noise | en_1k_nv | five | 9.130 (ss_hot) to 7.476 | at most 12 (stretch 8, missed) |
-| cmfb | pm_deg | five | 69.49 (ss_cold) to 77.82 | at least 55 |
-| cmfb | pm_deg | ff_hot at 1.7 V | 76.79 | at least 55 |
+| ac | gain_db | five | 39.701 (ss_hot_reslow) to 40.223 | 39 to 41 |
+| ac | gain_db | ff_hot at 1.7 V | 39.644 | 39 to 41 |
+| ac | f3db_khz | five | 135.71 (ss_hot) to 180.94 | at least 80 |
+| ac | out_cm_error_mv | five | 1.693 (ss_hot) to 1.224 | at most 50 |
+| noise | en_1k_nv | five | 9.170 (ss_hot) to 7.520 | at most 12 (stretch 8, missed) |
+| cmfb | pm_deg | five | 72.64 (ss_cold) to 78.39 | at least 55 |
+| cmfb | pm_deg | ff_hot at 1.7 V | 77.20 | at least 55 |
 | dac | span_up_mv, span_down_mv | five | 7.221 (ss_cold) to 10.026 | at least 6 |
-| model | gain_error_db | five | 0.0216 (tt) to 0.0154 | at most 0.5 |
-| model | thd_db (model) | five | -72.73 (ss_hot_reslow) to -79.93 | at most -60 (stretch) |
-| thd | transistor_thd_db | five | -73.01 (ss_hot_reslow) to -82.25 | at most -60 |
-| thd | thd_agreement_db | five | 2.915 (ss_cold) to 0.279 | at most 3 |
-| pseudo | r_gohm | five | 14.737 (ss_hot_reslow) to 499.88 | at least 1 |
-| startup | settle_us | five, 1 and 1000 us ramps | 9.388 (ss_cold, 1 us) to 0 | at most 20 |
+| model | gain_error_db | five | 0.0229 (ss_cold) to 0.0154 | at most 0.5 |
+| model | thd_db (model) | five | -72.93 (ss_hot_reslow) to -80.13 | at most -60 (stretch) |
+| thd | transistor_thd_db | five | -73.24 (ss_hot_reslow) to -82.96 | at most -60 |
+| thd | thd_agreement_db | five | 3.162 (ss_cold, missed) to 0.309 | at most 3 |
+| pseudo | r_gohm | five | 14.737 (ss_hot_reslow) to 499.94 | at least 1 |
+| startup | settle_us | five, 1 and 1000 us ramps | 9.385 (ss_cold, 1 us) to 0 | at most 20 |
 | supply | idd_ua | tt | 336.62 | at most 360 |
-| whole | cal_clocks, gain_db | ss_cold, ss_hot_reslow, both ramps | 9 clocks; 39.702 to 40.226 dB | at most 10; 39 to 41 |
-| whole | out_cm_first_mv | same | 1.617 (ss_hot_reslow) to 1.398 | at most 50 |
-| whole | vod_drift_steps | same | 0.00127 (ss_cold, 1 us) to 0.00008 | at most 0.02 |
-| whole | step_out_mv | same | 12.656 (ss_cold) to 16.167 | at least 10 |
-| trim | residual_mv, 20 samples | ss_hot | 0.136 (sample 1) to 0.020 | at most 0.4 |
-| whole | cal_clocks, gain_db, out_cm_first_mv | ff_hot at 1.7 V, both ramps | 9 clocks; 39.646 dB; 1.261 mV | as above |
+| whole | cal_clocks, gain_db | ss_cold, ss_hot_reslow, both ramps | 9 clocks; 39.701 to 40.225 dB | at most 10; 39 to 41 |
+| whole | out_cm_first_mv | same | 1.586 (ss_hot_reslow) to 1.374 | at most 50 |
+| whole | vod_drift_steps | same | 0.00117 (ss_cold, 1 us) to 0.00006 | at most 0.02 |
+| whole | step_out_mv | same | 12.654 (ss_cold) to 16.166 | at least 10 |
+| whole | cal_clocks, gain_db, out_cm_first_mv | ff_hot at 1.7 V, both ramps | 9 clocks; 39.645 dB; 1.234 mV | as above |
+| trim | residual_mv, 20 samples | ss_hot | 0.176 (sample 5) to 0.0001 | at most 0.4 |
 | latch | offset_mv, 20 samples | tt, ss_cold | 3.195 (ss_cold, sample 8) to 0.227 | at most 5 |
-| trim_skew | residual_mv | tt, skew -8, -5, 5, 8 %, both ramps | 0.094 (skew -8) to 0.034 | at most 0.4 |
-
+| trim_skew | residual_mv | five, skew -8, -5, 5, 8 %, both ramps | 0.172 (ss_hot_reslow, skew 8) to 0.029 | at most 0.4 |
+| trim | residual_mv, 20 samples | ss_cold | 0.122 (sample 5) to 0.010 | at most 0.4 |
 
 ## Design failures met on the way
 
@@ -1152,10 +1163,13 @@ in a scratch deck.
 | this circuit with xptc 27.0/8 | 4.50 uA | 0.133 V | 72, 113 mV | 709 | 39.8 kHz | 63.3 |
 
 The last row moves only the CMFB part's current, and the margin follows it. So the margin depends
-on how much current the CMFB part carries at ss_cold, and the fixed part's bias (xptc) sets that.
-The fixed part now leaves the CMFB part about 3.8 uA, and mismatch moves that by about 0.5 uA rms
-("Output common mode under mismatch"). A sample 1.4 sigma high would sit near the third row, still
-8 degrees above the row's 55. The cmfb bench runs without mismatch, so no row covers that case.
+on where cmfb_ctrl sits at ss_cold, which the CMFB part's current and its Vsg set. The CMFB parts
+and their diode were then made wider and less degenerated for another reason ("Output common
+mode lost at ss_cold under a fold skew"). With 32/4 and 22.5 kOhm, cmfb_ctrl sits at 0.362 V at
+ss_cold, xnint keeps 314 mV of Vds against its 92 mV Vdsat, and the margin with 10 pF reads
+72.64 degrees (cmfb bench, fold extracted). The cmfb bench runs without mismatch, which moves the
+CMFB part's current by about 0.5 uA rms, but at 0.36 V a sample would need several uA more before
+xnint left saturation.
 
 ### Skew of the trim_skew bench halved
 The trim_skew bench lowers one fold side's resistance by a plain resistor sized from R_F at tt,
@@ -1165,5 +1179,38 @@ skew came out at about half its name: 8% moved the search only 13 codes from 32 
 7 mV that it is written for. The bench now takes R_F as 2117 Ohm, the tt value of one unit at
 0.3 V (21.17 kOhm, model bench's resistor deck) over ten. The search then ends at codes 58, 48, 15
 and 5 for skews of -8, -5, 5 and 8%, and the residual is 0.034 to 0.094 mV (`signoff sim
-build/g1/baysonde.toml trim_skew --corner tt`).
+build/g1/baysonde.toml trim_skew --corner tt`, with the CMFB parts of that time).
+
+### Output common mode lost at ss_cold under a fold skew
+With the skew of the trim_skew bench corrected, the search at ss_cold with skew -5% ended at code
+48 with 0.414 mV left, against the row residual_offset_skew of 0.4 mV (`signoff sim
+build/g1/baysonde.toml trim_skew --corner ss_cold,ss_hot,ff_hot,ss_hot_reslow -j 3`). A copy of
+that run with the latch's clock and output saved showed the latch deciding high with -0.62 mV and
+then with -15.6 mV on its inputs, while the output common mode sat at 0.37 V against vocm at
+0.90 V. So the latch, whose NMOS inputs were nearly off, was not at fault: the CMFB had lost the
+outputs. A 5% lower folding resistance on one side lets that side's cascode take a few uA more,
+and the CMFB part must supply it. At ss_cold its 16/4 device with 45 kOhm needed so much Vsg that
+cmfb_ctrl already sat at 0.20 V without skew, and with the skew it fell to 73 mV and the loop ran
+out of range. Operating points with hold high at code 32 (schematic, scratch deck) put the limit
+between 3% skew (output common mode 0.892 V, cmfb_ctrl 91 mV) and 4% (0.689 V). This is the same
+low cmfb_ctrl that costs phase margin ("CMFB phase margin at ss_cold").
+
+The CMFB parts and their diode are now 32/4 (two 16 um fingers, drawn A B B A) with 22.5 kOhm.
+The mirror between the diode and the parts keeps its ratio, so the loop gain does not move to first
+order, and the parts' noise current stays about as degenerated, because gm rises as the resistor
+falls. The same scratch deck at ss_cold then gives:
+
+| CMFB part and diode | cmfb_ctrl, no skew | skew -5%: output common mode, cmfb_ctrl | skew -8% |
+|---|---|---|---|
+| 16/4 with 45 kOhm | 0.200 V | 0.509 V, 73 mV | lost |
+| 16/4 with 22.5 kOhm | 0.316 V | 0.899 V, 0.201 V | 0.860 V, 0.133 V |
+| 32/4 with 45 kOhm | 0.251 V | 0.777 V, 87 mV | 0.511 V, 85 mV |
+| 32/4 with 22.5 kOhm | 0.367 V | 0.899 V, 0.262 V | 0.897 V, 0.198 V |
+
+With the new parts the trim_skew bench meets its row at every corner: at ss_cold the search ends
+at codes 61, 50, 13 and 2 for skews of -8, -5, 5 and 8%, with at most 0.134 mV left, and the worst
+residual over the five corners is 0.172 mV (ss_hot_reslow, skew 8%) (`signoff sim
+build/g1/baysonde.toml trim_skew --corner tt,ss_cold,ss_hot,ff_hot,ss_hot_reslow -j 3`). The
+CMFB part's share of the output noise rose from 2.3% to 3.3% at tt (`make oppoint`), and the
+input noise at ss_hot from 9.13 to 9.17 nV/rtHz.
 

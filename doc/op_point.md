@@ -7,7 +7,7 @@
 | tail half | 99.29 | 1027.0 | 10.3 | 1.204 | 0.355 |
 | cascode | 43.73 | 901.9 | 20.6 | 0.630 | 0.657 |
 | top source, fixed | 34.80 | 368.0 | 10.6 | 1.235 | 0.709 |
-| top source, CMFB part | 3.86 | 41.4 | 10.7 | 1.239 | 0.663 |
+| top source, CMFB part | 3.86 | 51.5 | 13.3 | 1.160 | 0.752 |
 | beta multiplier mb1 | 2.59 | 45.0 | 17.3 | 0.996 | 0.996 |
 
 | quantity | value |
@@ -22,18 +22,18 @@
 | v(outn) | 0.946 V |
 | v(xdut.vicm) | 0.440 V |
 | v(xdut.cm_sense) | 0.953 V |
-| v(xdut.cmfb_ctrl) | 0.384 V |
+| v(xdut.cmfb_ctrl) | 0.551 V |
 
-Noise at 1 kHz, from .noise: 7.61 nV/rtHz at the sensor, 695 nV/rtHz at the output; the shares below sum to 695.
+Noise at 1 kHz, from .noise: 7.65 nV/rtHz at the sensor, 698 nV/rtHz at the output; the shares below sum to 698.
 
 | block | share of output noise power |
 |---|---|
-| pair | 44.2% |
-| cascodes | 27.1% |
-| folding resistors | 11.5% |
-| top sources, fixed | 10.9% |
+| pair | 43.8% |
+| cascodes | 26.8% |
+| folding resistors | 11.4% |
+| top sources, fixed | 10.8% |
 | DAC and its filter | 3.5% |
-| top sources, CMFB part | 2.3% |
+| top sources, CMFB part | 3.3% |
 | load bridge | 0.5% |
 | bias | 0.0% |
 | tail source | 0.0% |
