@@ -1140,7 +1140,7 @@ op_point, model and thd): tail_bias and ftm at tail_raw, the DAC filter lines an
 at dac_bias and dac_cas, and the gates and their pseudo-resistor midpoints at vicm. The transient
 benches (startup, supply, trim, whole) already ramp the supply with hold high. With the hand-over
 the model bench converges at tt, the dac bench's sweeps need no source stepping at any corner, and
-the dac, thd and model benches converge at all five corners (table in "Top sources and CMFB loop").
+the dac, thd and model benches converge at all five corners (table in "Drawn fold").
 
 ### CMFB phase margin at ss_cold
 The CMFB phase margin with 10 pF at ss_cold fell from 69.6 to 61.9 degrees with the rescaled output
