@@ -414,6 +414,12 @@ C`), and met its rows:
 | trim_skew | residual_mv | five, skew -8, -5, 5, 8 %, both ramps | 0.172 (ss_hot_reslow, skew 8) to 0.029 | at most 0.4 |
 | trim | residual_mv, 20 samples | ss_cold | 0.122 (sample 5) to 0.010 | at most 0.4 |
 
+Not run on this circuit: the crossings, the ac bench under mismatch, the latch at ss_hot, ff_hot
+and ss_hot_reslow, the whole bench at tt, ss_hot and ff_hot at 1.9 V, trim over 20 samples at tt,
+ff_hot and ss_hot_reslow, logic and flow (the logic bench's model parameters are still those of
+9623816, on the first output stage), `make thd` and `make records`. The dac_margin bench ran at
+ss_cold alone (cascode margin 295 mV, unit margin 124 mV).
+
 ## Design failures met on the way
 
 ### Pseudo-resistor below the gmin floor
