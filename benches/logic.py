@@ -22,13 +22,13 @@ GATE_BIAS = 0.44
 PERIOD = 20e-6
 CLOCK_LIMIT = 10
 
-# The model's parameters at tt as the model bench printed them from the block decks, core extracted
-# (signoff sim signoff/baysonde.toml model --corner tt, commit 9623816). Its offset is left out:
-# each deck sets its own. vocm's share comes from the divider in spice/bias.spice, as there.
+# The model's parameters at tt as the model bench printed them from the block decks, core and fold
+# extracted (signoff sim signoff/baysonde.toml model --corner tt, commit fd02648). Its offset is left
+# out: each deck sets its own. vocm's share comes from the divider in spice/bias.spice, as there.
 PARAMETERS = {
-    "tail_current": 162.16e-6, "slope_factor": 2.2483, "alpha": 0.8222, "load_unit": 47.813e3,
-    "output_resistance": 1.0972e6, "node_capacitance": 1.4249e-12, "gate_capacitance": 236.47e-12,
-    "vocm_share": divider_share((ROOT / "spice" / "bias.spice").read_text()), "dac_unit": 161.04e-9,
+    "tail_current": 198.59e-6, "slope_factor": 2.2503, "alpha": 0.69918, "load_unit": 47.813e3,
+    "output_resistance": 0.79194e6, "node_capacitance": 1.8847e-12, "gate_capacitance": 242.28e-12,
+    "vocm_share": divider_share((ROOT / "spice" / "bias.spice").read_text()), "dac_unit": 160.68e-9,
 }
 
 def input_step(parameters, temperature=TEMPERATURE):
