@@ -341,3 +341,139 @@ changed part of the plan and worked the cases by hand.
        ss_hot_reslow, with 20 mismatch samples. We did not check whether the kit's mismatch
        model varies junction leakage, so a leakage difference is covered only as far as it does.
      - residual_offset (modelled leakage only)
+
+Review of the built brief, and of the plan for linearity, DAC headroom and the drawn blocks
+------------------------------------------------------------------------------------------
+
+Once every binding row was met with the core drawn, the netlists, operating points and transistor
+distortion were read again (G1 to G4), and the plan for the repairs and the drawn leaves was read
+against the specification (H1 to H4). The concrete changes for G1 and G2 were then studied, and a
+reviewer who had only the specification and the changed parts of the plan worked them at the ends
+of the range before they were built (J1 to J3). The CMFB parts were resized while the changes were
+built, and that change got the same review (K rows). Figures without a run named here are from
+the runs named in doc/design_notes.md.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 22 10 22 20
+
+   * - #
+     - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - G1
+     - The signed THD figure came from the model, whose only nonlinearity was the pair's tanh, and
+       was about 30 dB better than the circuit.
+     - Transistor THD at 1 kHz and 0.5 Vpp (core extracted): -59.3 dB at ss_hot and -55.5 dB at
+       ss_hot_reslow, against -85.8 to -90.3 dB from the model. The cascodes' and the fixed top
+       sources' conductance rose at the swing's ends.
+     - serious
+     - The output stage was rescaled: ten folding units a side (fold nodes near 0.33 V hot), tail
+       196 uA to recover alpha through the tail ratio, fixed top parts 360/10, vocm at 0.53 of the
+       supply. The model carries each output's conductance as its own quadratic in the output
+       voltage, fitted at each corner.
+     - rows thd_transistors (at most -60 dB) and thd_model_agreement (3 dB) at every corner; sf and
+       fs at 1.7 V, 85 C, low resistors in doc/design_notes.md (Transistor THD)
+   * - G2
+     - The MSB units were not cascoded.
+     - ss_cold, code 32: the 1/0.5 um bit-5 switch needed 1.327 V of Vsg, leaving every bit-5
+       cascode 46 mV of Vds against 110 mV of Vdsat. The dac_cas sink sat in triode.
+     - moderate
+     - Every unit has its own pair of 0.42/0.25 um switches, drawn in the core. dac_cas comes from
+       15 unit copies in triode under a diode-connected cascode copy, into a sink mirrored from
+       four unit copies. The replica leaves out the switch: the cascode gate sits 1.1 to 1.2 V below
+       any node of a replica that ends on the output common mode, so it could set dac_cas only
+       through an amplifier, and the switch end of the stack keeps at least 170 mV to spare.
+     - rows dac_cascode_margin (at least 50 mV, every corner) and its ff_hot 1.7 V twin
+   * - G3
+     - pseudo_resistance was read as the pseudo-resistor's own value.
+     - 499.88 to 500.11 GOhm at every cold corner (1/(2 pS) of two junctions' gmin) and 14.7 GOhm
+       at every hot corner (junction leakage).
+     - moderate
+     - The figure is named the gate node's resistance. The pseudo bench also prints r_pseudo_gohm,
+       a copy of the pseudo-resistor alone with gmin at 1e-15 S, read from its admittance.
+     - ``pseudo`` r_gohm (row pseudo_resistance) and r_pseudo_gohm
+   * - G4
+     - The THD records drew the core from another extraction than the sign-off.
+     - model/records.toml used signoff's own extraction of the core.
+     - minor
+     - The transistor THD is a bench of signoff/baysonde.toml, on the same merged extractions.
+       model/records.toml names them too.
+     - ``thd`` in signoff/baysonde.toml
+   * - H1
+     - Rows first named for four leaves could not see their layout.
+     - Calibration is always nine clocks by the FSM's count. Noise moves by about 6e-5 for the
+       extra capacitance. The gain is a ratio of currents and resistors.
+     - serious
+     - Each drawn leaf is held by a row that sees it. The fold has its bandwidth.
+     - signoff/fold.toml (bandwidth); the other leaves are on signoff/pending until drawn
+   * - H2
+     - One conductance function on both outputs makes no even harmonics.
+     - At ss_hot such a model would read -60.5 dB (HD3 alone) while the transistors read -59.3 dB
+       with HD2 at -65.5 dB.
+     - moderate
+     - Each output's conductance is fitted separately, at code 32, with the DAC stack included.
+       The thd bench prints HD2 and HD3 for model and transistors.
+     - ``thd`` HD2 and HD3 figures, row thd_model_agreement
+   * - H3
+     - Headroom taken for linearity costs gain and noise.
+     - ff_hot at 1.7 V had alpha 0.814 and 39.64 dB. A fold node 0.1 V lower gives about 39.3 dB.
+     - moderate
+     - Alpha fell to about 0.70 and the tail ratio went from 32 to 39.2, so the gain at ff_hot
+       1.7 V reads 39.64 dB and at ss_hot_reslow 39.70 dB. Noise at ss_hot rose from 8.18 to 9.17
+       nV/rtHz, and the stretch noise goal moved further away.
+     - rows gain_fast_hot_low_supply, gain and noise; noise_stretch on signoff/pending
+   * - H4
+     - Leaf configurations had no place in CI's time.
+     - Seven leaves with the first rows (20 latch samples, whole for dac_drive) would add about 69
+       CPU-minutes.
+     - moderate
+     - Short rows for each leaf. The fold's configuration takes about 30 s.
+     - CI time in the README
+   * - J1
+     - The dac and thd decks and the model bench's output sweep could settle on a state with
+       tail_bias low and the outputs near the supply.
+     - At vocm 0.51 of the supply the dac bench at tt read span_down 4.74 mV against the 6 mV row.
+     - serious
+     - The state is no solution of the circuit: a node between pseudo-resistor halves was left
+       with 52 fA of residual, under ngspice's tolerance. An operating point from a nodeset on the
+       false state lands on the design tail current at every corner. Every DC bench now takes its
+       first operating point with hold high and hands the floating nodes' values over as nodesets
+       (benches/hold.inc). No circuit change, and no bench keeps the nodeset run.
+     - ``dac``, ``thd`` and ``model`` converging at every corner
+   * - J2
+     - The switch size's written reasons were doubted.
+     - The review's deck gave 81, 81 and 95 mV of drop at W 0.42, 0.5 and 1 um, and about 1 pA
+       of leakage through an off 0.42/0.15 switch at ff, 85 C, 1.9 V.
+     - minor
+     - Our deck at the unit current (0.125 uA, ss_cold) gives 81.6, 103.1 and 64.8 mV, so the
+       drops stand. The leakage agrees with the review: the 30 nA applies to the drivers' pfets,
+       with the supply across them, not to the steering switches. The comments say so. 0.42/0.25
+       is kept because its margin is ample.
+     - row dac_cascode_margin
+   * - J3
+     - dac_cas hung on the CMFB's bias.
+     - A 25% rise of the current behind cmfb_bias would put the sink in triode and dac_cas under
+       its window at ss_hot and ff_hot.
+     - minor
+     - The sink is mirrored from four copies of the DAC unit, so its ratio to the replica is the
+       DAC's own.
+     - row dac_cascode_margin
+   * - K1
+     - The larger CMFB parts slow cmfb_ctrl, and the margin after the change was shown for one case.
+     - The cmfb_ctrl pole falls from 4.4 to 5.0 MHz to 3.4 to 3.8 MHz at 3.8 uA (review deck, ss_cold),
+       which matters most with no load at ff_hot, where the crossover is highest.
+     - moderate
+     - None needed. The cmfb bench prints the lower margin of no load and 10 pF at every corner
+       and at ff_hot 1.7 V: 72.6 degrees at least.
+     - ``cmfb`` pm_deg (rows cmfb_phase_margin and its ff_hot 1.7 V twin)
+   * - K2
+     - The note said the parts' noise current stayed about as degenerated.
+     - One part at ss_hot, 3.8 uA, 1 kHz: 1.22 pA/rtHz before and 1.46 pA/rtHz after (review deck),
+       45% more power, mostly 1/f.
+     - minor
+     - The note now gives these figures. The input noise at ss_hot rose from 9.13 to 9.17 nV/rtHz
+       against the 12 nV/rtHz row.
+     - ``noise`` en_1k_nv

@@ -1383,8 +1383,9 @@ low cmfb_ctrl that costs phase margin ("CMFB phase margin at ss_cold").
 
 The CMFB parts and their diode are now 32/4 (two 16 um fingers, drawn A B B A) with 22.5 kOhm.
 The mirror between the diode and the parts keeps its ratio, so the loop gain does not move to first
-order, and the parts' noise current stays about as degenerated, because gm rises as the resistor
-falls. The same scratch deck at ss_cold then gives:
+order. The parts' noise current rises, mostly its 1/f part: a deck of one part at ss_hot and 3.8 uA
+gives 1.22 pA/rtHz at 1 kHz with 16/4 and 45 kOhm and 1.46 pA/rtHz with 32/4 and 22.5 kOhm, 45% more
+power. The same scratch deck at ss_cold then gives:
 
 | CMFB part and diode | cmfb_ctrl, no skew | skew -5%: output common mode, cmfb_ctrl | skew -8% |
 |---|---|---|---|
