@@ -23,7 +23,7 @@ CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot", "ss_hot_reslow"]
 BEGIN = "<!-- results table: written by make datasheet, do not edit -->"
 END = "<!-- end of results table -->"
 
-# benches whose decks include the parent, and so the extracted core
+# benches that do not simulate the parent with its drawn leaves extracted
 VIEWS = {"latch": "schematic (latch alone)", "model": "model", "logic": "RTL", "flow": "routed layout"}
 
 
@@ -112,7 +112,16 @@ def limit_text(row):
     return f"at most {row['max']:g} {unit}".strip()
 
 
+def drawn_view(config=CONFIG):
+    """'extracted core and fold': the leaves that the configuration simulates from their layouts."""
+    cells = [cell["name"] for cell in tomllib.loads(config.read_text()).get("cell", []) if cell.get("layout")]
+    if not cells:
+        return "schematic"
+    return "extracted " + (cells[0] if len(cells) == 1 else ", ".join(cells[:-1]) + " and " + cells[-1])
+
+
 def results_table(values):
+    drawn = drawn_view()
     lines = ["| row | limit | worst | where | range | view |", "|---|---|---|---|---|---|"]
     for row in rows():
         found = values.get(row["name"])
@@ -122,7 +131,7 @@ def results_table(values):
         value, where = worst(row, found)
         least, greatest = min(found)[0], max(found)[0]
         bench = row["figure"].split(".")[0]
-        view = VIEWS.get(bench, "extracted core")
+        view = VIEWS.get(bench, drawn)
         stretch = " (stretch)" if row.get("stretch") else ""
         lines.append(f"| {row['name']}{stretch} | {limit_text(row)} | {value:.4g} | {where} | "
                      f"{least:.4g} to {greatest:.4g} | {view} |")

@@ -5,7 +5,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 
-from datasheet import BEGIN, END, read_values, worst, write_between_markers  # noqa: E402
+from datasheet import BEGIN, END, drawn_view, read_values, worst, write_between_markers  # noqa: E402
 from measure.checks import MeasureError  # noqa: E402
 
 LOW, HIGH = (39.2, "ss_hot"), (40.9, "tt")
@@ -77,3 +77,14 @@ def test_records_label(tmp_path):
     (tmp_path / "commit").write_text("\n")
     with pytest.raises(MeasureError):
         records_label(tmp_path)
+
+
+def test_drawn_view_names_the_extracted_leaves(tmp_path):
+    config = tmp_path / "config.toml"
+    config.write_text('[[cell]]\nname = "core"\nlayout = "a.gds"\n\n[[cell]]\nname = "fold"\nlayout = "b.gds"\n\n'
+                      '[[cell]]\nname = "bias"\nlayout = ""\n')
+    assert drawn_view(config) == "extracted core and fold"
+    config.write_text('[[cell]]\nname = "core"\nlayout = "a.gds"\n')
+    assert drawn_view(config) == "extracted core"
+    config.write_text('[library]\ncells = ["core"]\n')
+    assert drawn_view(config) == "schematic"
