@@ -20,8 +20,6 @@ estimated wire loads between blocks.
 
 ![fold layout](doc/fold_layout.png)
 
-![fold layout](doc/fold_layout.png)
-
 ## Block diagram
 
 ```

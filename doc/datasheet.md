@@ -15,6 +15,8 @@ clocks, and the code stays until the next reset.
 
 ![core layout](core_layout.png)
 
+![fold layout](fold_layout.png)
+
 The drawn core (input pair as a common-centroid array, load bridge, DAC unit sources) is extracted
 for every bench that includes it: Magic on the flattened layout, capacitance only, with parallel
 fingers merged (layout/extract.tcl), matched against the schematic by signoff/core.toml. The other
