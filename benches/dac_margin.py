@@ -7,9 +7,11 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from measure import MeasureError, emit  # noqa: E402
 from measure.stack import dac_devices, margins, parse_records  # noqa: E402
+from model import SETTLE  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 PARENT = ROOT / "spice" / "baysonde.spice"
@@ -39,18 +41,7 @@ rgaten gaten inn 3k
 .control
 set num_threads=1
 * first operating point with hold high, then hold low
-op
-let settle_tail = v(xdut.xbias.tail_raw)
-let settle_dac_bias = v(xdut.dac_bias)
-let settle_dac_cas = v(xdut.dac_cas)
-let settle_vicm = v(xdut.vicm)
-alterparam settle_tail = $&settle_tail
-alterparam settle_dac_bias = $&settle_dac_bias
-alterparam settle_dac_cas = $&settle_dac_cas
-alterparam settle_vicm = $&settle_vicm
-alterparam hold_level = 0
-reset
-{codes}
+""" + SETTLE + """{codes}
 .endc
 .end
 """

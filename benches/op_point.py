@@ -14,6 +14,10 @@ from collections import defaultdict
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+from model import SETTLE  # noqa: E402
+
 PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
 PAIR_UNITS = 11
 SENSOR_F = 1e-9
@@ -60,18 +64,7 @@ csensor sloss inp 1n
 .control
 set num_threads=1
 * first operating point with hold high, then hold low
-op
-let settle_tail = v(xdut.xbias.tail_raw)
-let settle_dac_bias = v(xdut.dac_bias)
-let settle_dac_cas = v(xdut.dac_cas)
-let settle_vicm = v(xdut.vicm)
-alterparam settle_tail = $&settle_tail
-alterparam settle_dac_bias = $&settle_dac_bias
-alterparam settle_dac_cas = $&settle_dac_cas
-alterparam settle_vicm = $&settle_vicm
-alterparam hold_level = 0
-reset
-op
+""" + SETTLE + f"""op
 {shows}
 print i(vdd) v(xdut.tail) v(xdut.foldp) v(outp) v(outn) v(xdut.vicm) v(xdut.cm_sense) v(xdut.cmfb_ctrl)
 noise v(outp,outn) vsig lin 1 1k 1k 1

@@ -169,6 +169,19 @@ proc to_bus {net x y1 y2} {
     lappend ::bus_runs [list $net $x $y1 $y2]
 }
 
+# the end dummies of a flat resistor row, both ends tied to the ring at 0 and right
+proc tie_dummies {rows row_end right} {
+    global rx middle
+    foreach i $rows {
+        flat_via [expr {$rx + 1.0}] $middle($i)
+        flat_via [expr {$row_end - 1.0}] $middle($i)
+        flat_via 0 $middle($i)
+        flat_via $right $middle($i)
+        rect m2 -0.4 [expr {$middle($i) - 0.4}] [expr {$rx + 1.4}] [expr {$middle($i) + 0.4}]
+        rect m2 [expr {$row_end - 1.4}] [expr {$middle($i) - 0.4}] [expr {$right + 0.4}] [expr {$middle($i) + 0.4}]
+    }
+}
+
 proc widen {x} {
     global right_edge
     set right_edge [expr {max($right_edge, $x)}]
@@ -228,14 +241,7 @@ to_bus outn [expr {$search_end - 1.5}] [expr {$middle(1) - 0.4}] [expr {$middle(
 set block_right [expr {$switch_right + 3.0}]
 set block_top [expr {[dict get $switch top_tap] + 3.0}]
 ring p 0 $base $block_right $block_top
-foreach i {0 5} {
-    flat_via [expr {$rx + 1.0}] $middle($i)
-    flat_via [expr {$search_end - 1.0}] $middle($i)
-    flat_via 0 $middle($i)
-    flat_via $block_right $middle($i)
-    rect m2 -0.4 [expr {$middle($i) - 0.4}] [expr {$rx + 1.4}] [expr {$middle($i) + 0.4}]
-    rect m2 [expr {$search_end - 1.4}] [expr {$middle($i) - 0.4}] [expr {$block_right + 0.4}] [expr {$middle($i) + 0.4}]
-}
+tie_dummies {0 5} $search_end $block_right
 widen $block_right
 set strap_label $block_top
 
@@ -285,14 +291,7 @@ foreach {net i dx} {cdp 2 2.0 cdn 1 4.5} {
 set block_right [expr {max($cmfb_end, $pair_right + 5.5) + 3.0}]
 set block_top [expr {[dict get $pair top_tap] + 3.0}]
 ring p 0 $base $block_right $block_top
-foreach i {0 3} {
-    flat_via [expr {$rx + 1.0}] $middle($i)
-    flat_via [expr {$cmfb_end - 1.0}] $middle($i)
-    flat_via 0 $middle($i)
-    flat_via $block_right $middle($i)
-    rect m2 -0.4 [expr {$middle($i) - 0.4}] [expr {$rx + 1.4}] [expr {$middle($i) + 0.4}]
-    rect m2 [expr {$cmfb_end - 1.4}] [expr {$middle($i) - 0.4}] [expr {$block_right + 0.4}] [expr {$middle($i) + 0.4}]
-}
+tie_dummies {0 3} $cmfb_end $block_right
 widen $block_right
 
 # ---------------------------------------------------------------- top sources
