@@ -600,11 +600,15 @@ two junctions on each gate (the pseudo-resistor's source and the gate switch's d
 figure is those junctions' leakage. r_gohm is the gate node's resistance, which the row
 pseudo_resistance judges, and it can only be lower than the pseudo-resistor's. The bench now also
 prints r_pseudo_gohm, the resistance of a copy of one gate's pseudo-resistor alone between vicm and
-a source of its own, taken from the real part of its admittance at 1 uHz with gmin at 1e-15 S and
-abstol at 1e-18 A: 20,128 GOhm at tt, 946,570 GOhm at ss_cold and 50.35 GOhm at ss_hot, against
-460, 500 and 14.7 GOhm for the gate node (`signoff sim signoff/baysonde.toml pseudo --corner C`,
-core extracted, other blocks schematic). A dc sweep of the copy with the lowered gmin jumped to
-another operating point at ss_cold and read 4 GOhm, so the copy is read from an ac point instead.
+a source of its own, taken from the real part of its admittance at 1 uHz with gmin at 1e-15 S:
+20,128 GOhm at tt, 946,570 GOhm at ss_cold and 50.35 GOhm at ss_hot, against 460, 500 and 14.7
+GOhm for the gate node (`signoff sim signoff/baysonde.toml pseudo --corner C`, core and fold
+extracted, other blocks schematic). A dc sweep of the copy with the lowered gmin jumped to another
+operating point at ss_cold and read 4 GOhm, so the copy is read from an ac point instead. That
+point is taken with hold high: with hold low and the lowered gmin, the operating point at ss_cold
+fell back to ngspice's transient operating point, because the nodes that hang on pseudo-resistors
+then have almost nothing to hold them. The gate sweep itself now starts from the bench's first
+operating point with hold high, as every DC bench does.
 
 ### DAC filter nodes floating in DC
 DC sweeps of the dac bench with hold low took minutes and failed in gmin stepping. With the
