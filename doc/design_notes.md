@@ -293,36 +293,33 @@ command under `/usr/bin/time`.
 
 The row thd_transistors holds the transistors to -60 dB at every corner. The thd bench
 (model/thd.py) drives the stage through the ac bench's sensor with a 1 kHz tone that gives 0.5 Vpp
-differential output at code 32. The figures below are from the fold extracted and every other block
-schematic: the five corners from `signoff sim build/g1/baysonde.toml thd --corner
-tt,ss_cold,ss_hot,ff_hot,ss_hot_reslow -j 3`, and the two crossings from a scratch configuration
-with sf and fs at 1.7 V, 85 C and low resistors (`signoff sim build/g1/thd_cross.toml thd --corner
-sf_hot_reslow_lv` and `fs_hot_reslow_lv`).
+differential output at code 32. The five corners below are from the clean-clone CI run of 196b7fe
+(`signoff run signoff/baysonde.toml`, core and fold extracted, every other block schematic). The
+two crossings come from a scratch configuration with sf and fs at 1.7 V, 85 C and low resistors
+(`signoff sim build/g1/thd_cross.toml thd --corner sf_hot_reslow_lv` and `fs_hot_reslow_lv`, on
+e43c2f6 with the fold extracted and the core from its schematic).
 
-| corner | transistors, THD (dB) | HD2 (dB) | HD3 (dB) | model, THD (dB) | difference (dB) |
-|---|---|---|---|---|---|
-| tt | -82.0 | -93.7 | -82.3 | -80.1 | 1.90 |
-| ss_cold | -83.0 | -96.4 | -83.2 | -79.8 | 3.16 |
-| ss_hot | -75.0 | -84.8 | -75.5 | -74.6 | 0.46 |
-| ff_hot | -80.3 | -90.5 | -80.7 | -79.2 | 1.05 |
-| ss_hot_reslow | -73.2 | -82.7 | -73.8 | -72.9 | 0.31 |
-| sf, 1.7 V, 85 C, low resistors | -73.2 | -82.7 | -73.8 | -72.9 | 0.33 |
-| fs, 1.7 V, 85 C, low resistors | -73.6 | -83.2 | -74.1 | -73.3 | 0.32 |
+| corner | transistors, THD (dB) | HD2 (dB) | HD3 (dB) | model, THD (dB) | HD2 (dB) | HD3 (dB) | difference (dB) |
+|---|---|---|---|---|---|---|---|
+| tt | -80.2 | -86.1 | -81.5 | -80.5 | -95.7 | -80.6 | 0.31 |
+| ss_cold | -81.1 | -93.5 | -81.4 | -79.8 | -96.9 | -79.9 | 1.29 |
+| ss_hot | -74.4 | -82.0 | -75.2 | -74.6 | -85.4 | -74.9 | 0.19 |
+| ff_hot | -79.6 | -88.9 | -80.1 | -79.2 | -91.1 | -79.5 | 0.35 |
+| ss_hot_reslow | -72.7 | -80.4 | -73.5 | -72.9 | -83.4 | -73.3 | 0.23 |
+| sf, 1.7 V, 85 C, low resistors | -73.2 | -82.7 | -73.8 | -72.9 | | | 0.33 |
+| fs, 1.7 V, 85 C, low resistors | -73.6 | -83.2 | -74.1 | -73.3 | | | 0.32 |
 
-HD3 sets the THD everywhere, and HD2 sits 9 to 13 dB below it. With the core's old switches
+HD3 sets the THD everywhere, and HD2 sits 5 to 12 dB below it. With the core's old switches
 (extracted core, before the DAC's unit switches) the rescaled stage read HD2 of -71.3 dB at
 ss_hot_reslow, so the unit switches account for most of that change, though no run isolates
-them.
+them. The model's HD2 reads 3 to 10 dB better than the transistors', which leaves the THD
+agreement within 1.3 dB because HD3 dominates. We have not traced the rest of the transistors' HD2.
 
-The model misses the project's row thd_model_agreement at ss_cold: 3.16 dB against 3 dB. The
-model overstates HD3 there (-79.9 dB against -83.2 dB), and it did so before every change of this
-section too. The same bench with every block schematic (scratch configurations, `signoff sim
-CONFIG thd --corner ss_cold`) reads 2.53 dB with the CMFB parts of 16/4 and 45 kOhm, 2.62 dB with
-16/4 and 22.5 kOhm and 2.71 dB with today's 32/4 and 22.5 kOhm, and the fold's extraction adds
-about 0.4 dB to each (2.92 dB with the old CMFB parts). The transistors' THD at ss_cold improved
-with each step (-82.0, -82.3 and -82.6 dB on the schematic) while the model's moved less. The
-cause of the model's excess HD3 at the cold corner was not traced, and the row stays unmet.
-doc/thd.md is still the record of `make thd` at ca1cb0a, on the first output stage.
+At ss_cold the agreement is the widest. With the core simulated from its schematic (e43c2f6, fold
+extracted) it read 3.16 dB, over the row's 3 dB: the transistors gave -83.0 dB and the model
+-79.8 dB. With the core extracted, as the sign-off simulates it, the transistors give -81.1 dB and
+the agreement is 1.29 dB. The model overstates HD3 at the cold corner in both, and its cause was
+not traced. doc/thd.md is the record of `make thd` at 6e260fe (tt, ss_hot and ss_hot_reslow).
 
 ## Drawn fold
 
