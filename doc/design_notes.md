@@ -309,10 +309,10 @@ e43c2f6 with the fold extracted and the core from its schematic).
 | sf, 1.7 V, 85 C, low resistors | -73.2 | -82.7 | -73.8 | -72.9 | | | 0.33 |
 | fs, 1.7 V, 85 C, low resistors | -73.6 | -83.2 | -74.1 | -73.3 | | | 0.32 |
 
-HD3 sets the THD everywhere, and HD2 sits 5 to 12 dB below it. With the core's old switches
+HD3 sets the THD everywhere, and HD2 sits 4.6 to 12 dB below it. With the core's old switches
 (extracted core, before the DAC's unit switches) the rescaled stage read HD2 of -71.3 dB at
 ss_hot_reslow, so the unit switches account for most of that change, though no run isolates
-them. The model's HD2 reads 3 to 10 dB better than the transistors', which leaves the THD
+them. The model's HD2 reads 2 to 10 dB better than the transistors', which leaves the THD
 agreement within 1.3 dB because HD3 dominates. We have not traced the rest of the transistors' HD2.
 
 At ss_cold the agreement is the widest. With the core simulated from its schematic (e43c2f6, fold
