@@ -77,12 +77,12 @@ def pseudo():
     emit("r_pseudo_gohm", 1 / conductance / 1e9)
 
 
-def loop_gain(load):
+def loop_gain(case):
     """Middlebrook's double injection: T from the voltage and current runs of the probe."""
-    voltage, current = table(f"cmfb_{load}_voltage.dat"), table(f"cmfb_{load}_current.dat")
+    voltage, current = table(f"cmfb_{case}_voltage.dat"), table(f"cmfb_{case}_current.dat")
     frequency = voltage["frequency"].real
     if not np.allclose(frequency, current["frequency"].real):
-        raise MeasureError(f"cmfb {load}: the two probe runs have different frequencies")
+        raise MeasureError(f"cmfb {case}: the two probe runs have different frequencies")
     voltage_ratio = -voltage["vdrive"] / voltage["vctrl"]
     driver_share = current["idrive"]
     current_ratio = driver_share / (1 - driver_share)
@@ -91,10 +91,11 @@ def loop_gain(load):
 
 def cmfb():
     margins = {}
-    for load in ("0p", "10p"):
-        margins[load] = phase_margin(*loop_gain(load))
-        emit(f"pm_{load}f_deg", margins[load])
-    emit("pm_deg", min(margins.values()))
+    for hold in ("high", "low"):
+        for load in ("0p", "10p"):
+            margins[hold, load] = phase_margin(*loop_gain(f"{hold}_{load}"))
+            emit(f"pm_hold_{hold}_{load}f_deg", margins[hold, load])
+    emit("pm_deg", worst(margins.values(), key=lambda margin: -margin))
 
 
 def startup():
