@@ -28,7 +28,7 @@ xpintr vint dr vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2
 xpints nid ds vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 1/16 of the sense side
 xnid nid nid vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 64 um2 for matching
 xnim vint nid vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xcint vint vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70  $ 10 pF
+xcint vint vss sky130_fd_pr__cap_mim_m3_1 w=99 l=99  $ 20 pF, sets the margin with hold high
 xnint cmfb_ctrl vint nis vss sky130_fd_pr__nfet_01v8 w=16 l=8 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ wide, so vint stays low where the PMOS clamp leaks
 xri nis vss vss sky130_fd_pr__res_high_po_1p41 l=65.3  $ 15 kOhm, holds the integrator gain down at cold
 
