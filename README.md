@@ -138,6 +138,14 @@ at tt (`make records` at 700b105, build/model/): DAC step 281.5 uV at the input,
 nV/rtHz at 1 kHz at the sensor. In the CI run the logic bench ran 148 searches of trim_fsm (RTL in
 Icarus) against the model, with no failed check and no unknown output after reset.
 
+The table's CMFB margins were taken with hold low only. The cmfb bench now breaks the loop with
+hold high as well, the state of every trim decision, and pm_deg is the lower of the two. With the
+20 pF integrator of commit 613242e it reads, with 10 pF a side, 69.5 to 78.8 degrees with hold
+high and 82.5 to 90.0 degrees with hold low, and at least 111.5 degrees with no load, over the
+five corners, ff_hot at 1.7 V and ff_hot at 1.7 V and -20 C (`signoff sim signoff/baysonde.toml
+cmfb --corner CORNER`, core and fold extracted). The least is at ff_hot, 1.7 V and -20 C, which
+the row cmfb_phase_margin_fast_cold_low_supply holds.
+
 Planted faults, each caught in that run on a patched copy: no start-up in the bias (the startup row
 gets no value), a pair drain moved in the layout script (LVS), the bias resistor xrb drawn 260.4 um
 long instead of 206.4 um (gain 37.34 to 37.85 dB) and the search's last decision stored with the

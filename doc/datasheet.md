@@ -99,6 +99,23 @@ figure at a static code.
 | cmfb_phase_margin_fast_hot_low_supply | at least 55 deg | 78.46 | ff_hot vdd=1.7 | 78.46 to 78.46 | extracted core |
 <!-- end of results table -->
 
+The CMFB loop is measured in both states of hold, and the row cmfb_phase_margin takes the lower.
+The table's figures for it were taken with hold low only. The margins below are from the cmfb bench
+at commit 613242e with the 20 pF integrator (`signoff sim signoff/baysonde.toml cmfb --corner
+CORNER`, core and fold extracted), with 10 pF on each output.
+
+| corner | hold high (deg) | hold low (deg) |
+|---|---|---|
+| tt | 74.76 | 86.98 |
+| ss_cold | 72.61 | 84.30 |
+| ss_hot | 78.81 | 89.76 |
+| ff_hot | 77.32 | 89.97 |
+| ss_hot_reslow | 75.00 | 87.00 |
+| ff_hot at 1.7 V | 76.50 | 88.41 |
+| ff_hot at 1.7 V and -20 C | 69.52 | 82.51 |
+
+With no load the margin is at least 111.5 degrees in either state.
+
 ## Distortion and the model's records
 
 THD at 1 kHz and 0.5 Vpp differential output. The model's figure is the thd row of the same

@@ -61,7 +61,7 @@ scratch deck at 78289b7). The cascodes carry 43.7 uA a side there.
 | CMFB pair xnsense, xnref | 8/1, split tails of 2.5 uA, 18 kOhm between the sources | 2.5 uA | weak inversion, and the degeneration carries no DC |
 | pair loads xpls, xplr | 16/4 in 1 um fingers | 2.5 uA | long, so that the integrator's copies match them |
 | proportional path xpfast, xnfd, xnfast | half the reference side (8/4), folded by an NMOS mirror | 1.3 uA | a sink into the diode, so cmfb_ctrl never runs to vdd |
-| integral path xpintr, xpints, xnid, xnim, xnint | 1/16 copies of both sides (1/4), 8/8 NMOS mirror, 10 pF, 16/8 with 15 kOhm | 2.6 uA in xnint | balances the pair exactly |
+| integral path xpintr, xpints, xnid, xnim, xnint | 1/16 copies of both sides (1/4), 8/8 NMOS mirror, 20 pF, 16/8 with 15 kOhm | 2.6 uA in xnint | balances the pair exactly; 20 pF for the margin with hold high |
 | clamps xpclamp, xnclamp | PMOS 1/2 with its well on vint, NMOS 0.42/16 from vocm | none | anti-windup |
 
 vocm is 0.53 of the supply (0.901 V at 1.7 V). With ten folding units a side the fold nodes sit
@@ -86,10 +86,16 @@ The common-mode offset under mismatch comes from the integrator's copies against
 loads. Every 1 uA of imbalance between the sides moves the output common mode by about 24 mV,
 because the degenerated pair is slow to correct it. The loads and copies are therefore 4 um long,
 which gives 16 times the area of the first 1/1 copies at the same 1/16 ratio, and the NMOS mirror
-is 8/8. The loop gain is 815 to 2124 at 100 Hz over the five corners. The integral path dominates
-up to some kilohertz, and the phase dips to -136 to -139 degrees at 13 to 16 kHz with the loop gain
-still above 10. The proportional path then carries the crossover: 112 to 200 kHz with no load and
-63 to 89 kHz with 10 pF (the cmfb runs of the table below).
+is 8/8.
+
+The loop behaves differently in the two states of hold, because the fast cascode replica lowers
+the impedance of cas_bias about tenfold while hold is high, and the loop gain between a few and a
+few tens of kilohertz is then higher. The cmfb bench measures both states. With the 20 pF
+integrator, over the five corners with 10 pF a side, the loop gain at 100 Hz is 706 to 1742. The
+integral path dominates up to some kilohertz. With hold low the phase dips to -127 to -132 degrees
+at 10 to 13 kHz and the crossover is 50 to 71 kHz (89 to 158 kHz with no load). With hold high the
+dip is -119 to -126 degrees at 18 to 25 kHz and the crossover 79 to 112 kHz (224 to 398 kHz with no
+load). The figures come from the probe data of the cmfb runs in "CMFB margin with hold high".
 
 With cm_sense forced 100 mV either side of vocm, every device of the CMFB pair, its tails and its
 loads kept at least 141 mV above its vdsat at ss_cold, ss_hot_reslow and ff_hot (operating points
@@ -107,11 +113,12 @@ Figures with the fold extracted and every other block schematic, single benches,
 | gain_db | 39.701 (ss_hot_reslow) to 40.223 (ss_cold) | 39.644 |
 | out_cm_error_mv | 1.224 to 1.693 | 1.261 |
 | f3db_khz | 135.71 (ss_hot) to 180.94 | 179.47 |
-| pm_deg, lower of no load and 10 pF | 72.64 (ss_cold, 10 pF) to 78.39 | 77.20 |
+| pm_deg, lowest of hold high and low, no load and 10 pF (cmfb bench at 613242e, core also extracted) | 72.61 (ss_cold, hold high, 10 pF) to 78.81 | 76.50 |
 | en_1k_nv, worst code | 7.520 (ss_cold) to 9.170 (ss_hot) | |
 
-The crossings (crossings/crossings.toml) were not rerun on this circuit. Their last figures, in
-doc/crossings.md, are from the circuit before the rescaled output stage.
+doc/crossings.md is from `make crossings` at 613242e, the circuit with the 20 pF integrator, on
+the schematics. Every row was met at the 17 crossings, the least CMFB margin (both states of hold)
+being 68.36 degrees at fs_cold_reslow_lv.
 
 The mismatch figures below are from the circuit before the rescaled output stage and were not
 rerun on this one (`signoff sim signoff/baysonde.toml ac --corner CORNER --samples 20 -j 1`):
@@ -1402,3 +1409,55 @@ build/g1/baysonde.toml trim_skew --corner tt,ss_cold,ss_hot,ff_hot,ss_hot_reslow
 CMFB part's share of the output noise rose from 2.3% to 3.3% at tt (`make oppoint`), and the
 input noise at ss_hot from 9.13 to 9.17 nV/rtHz.
 
+### CMFB margin with hold high
+The cmfb bench took its first operating point with hold high and then broke the loop with hold
+low only, so the margin it printed was the hold-low one. With hold high, the state in which every
+trim decision is taken, the margin with 10 pF was 54.50 degrees at ff_hot with 1.7 V and -20 C,
+under the 55 degrees of cmfb_phase_margin. The bench now measures both states and prints the lower
+as pm_deg, and the row cmfb_phase_margin_fast_cold_low_supply holds that corner.
+
+The cause is the fast cascode replica. While hold is high it holds cas_bias at about a tenth of its
+impedance with hold low. At the failing corner the loop gain with 10 pF is then up to 1.8 times
+higher between 3 and 30 kHz (66 against 44 at 10 kHz), the crossover rises from 112 to 141 kHz,
+and there the phase dip of the integral path's hand-over still lags (-125 degrees against -109).
+With the fast replica's switch held open and hold high everywhere else the margin is 70.72 degrees
+(scratch deck).
+
+We doubled the integrator capacitor from 10 to 20 pF (MIM 99 by 99 um). That halves the integral
+path's gain, so the proportional path takes over about an octave lower in both states. These
+attempts ran at the failing corner, hold high, 10 pF, in a scratch copy of the bench's deck:
+
+| change | margin (deg) |
+|---|---|
+| none | 54.50 |
+| xri 15 to 22.5 kOhm | 58.94 |
+| xri 15 to 30 kOhm | 62.66 |
+| 15 pF | 63.37 |
+| 15 pF with 22.5 kOhm | 67.89 |
+| 50 kOhm in series with the fast replica's switch | 61.57 |
+| 100 kOhm in series with the fast replica's switch | 64.87 |
+| 20 pF (kept) | 69.52 |
+
+A resistor after the switch would have slowed cas_bias at start-up, which is what the fast replica
+is for, so we kept the larger capacitor. The lowest margin of no load and 10 pF, hold high and hold
+low, before and after (`signoff sim signoff/baysonde.toml cmfb --corner CORNER`, one corner a run,
+core and fold extracted):
+
+| corner | hold high, before | hold low, before | hold high, 20 pF | hold low, 20 pF |
+|---|---|---|---|---|
+| tt | 59.90 | 75.03 | 74.76 | 86.98 |
+| ss_cold | 57.72 | 72.54 | 72.61 | 84.30 |
+| ss_hot | 64.51 | 78.38 | 78.81 | 89.76 |
+| ff_hot | 62.97 | 78.07 | 77.32 | 89.97 |
+| ss_hot_reslow | 60.36 | 75.70 | 75.00 | 87.00 |
+| ff_hot at 1.7 V | 62.00 | 77.20 | 76.50 | 88.41 |
+| ff_hot at 1.7 V and -20 C | 54.50 | 70.53 | 69.52 | 82.51 |
+
+Every one of these margins is the 10 pF case. The other rows that the slower integral path could
+move were rerun on the 20 pF circuit, each bench at single corners: the whole bench at the seven
+corners of the table and both ramps gives 9 clocks, vod drift of at most 0.00027 step (ss_cold) and
+the output common mode at the first decision within 1.61 mV (ss_hot); trim at ff_hot over 20
+samples leaves at most 0.223 mV (sample 5); trim_skew at ss_cold at most 0.133 mV; and the input
+noise at ss_hot is 9.1925 nV/rtHz, as before (9.19).
+`make crossings` at 613242e met every row at the 17 crossings, the least CMFB margin 68.36
+degrees at fs_cold_reslow_lv (schematic), where the hold-low figure had been 65.66 before.
