@@ -121,18 +121,19 @@ OpenROAD flow on trim_fsm.
 
 The table predates the output stage that was rescaled for linearity (ten folding units a side, a
 196 uA tail, fixed top parts of 360/10 and vocm at 0.53 of the supply; doc/design_notes.md, Output
-stage rescaled for linearity). On that stage, with the fold extracted and the other blocks from
-their schematics (the core's layout does not have the DAC's unit switches yet), the thd bench
-(`signoff sim CONFIG thd --corner CORNER` on a copy of signoff/baysonde.toml without the core's
-layout key) reads -82.0 dB on the transistors at tt and -73.2 dB at ss_hot_reslow, the worst
-corner. The row thd_transistors now holds the transistors to -60 dB. The model lies within 1.9 dB
-of them at every corner but ss_cold, where it overstates HD3 and misses the row
-thd_model_agreement by 0.16 dB (doc/design_notes.md, Transistor THD). The input noise at ss_hot is
-9.17 nV/rtHz, so the stretch noise goal of 8 nV/rtHz is missed by more than the 8.18 of the
-earlier stage. Four attempts at that goal are
-recorded in doc/design_notes.md (Stretch noise at ss_hot). Two of them met it on the earlier stage
-and neither was kept: one made the dac bench lose its DC operating point at tt, and the other
-raised the transistors' THD at ss_hot from -59.3 to -50.2 dB. The model's records
+stage rescaled for linearity). In the clean-clone CI run of a01fefb (core and fold extracted, the
+other blocks schematic) the present stage draws 337.2 uA at tt in the supply bench. The supply
+current is given with hold low, after the trim. While hold is high, for the reset and nine clocks
+after power-up, the fast bias branches draw more. startup is the time for the bias current to
+settle within 1% of its final value. The stage itself settles within the 100 us minimum reset
+(out_cm_first_decision). In the same run the thd bench reads -80.2 dB on the transistors at tt and
+-72.7 dB at ss_hot_reslow, the worst corner, and the row thd_transistors holds the transistors to
+-60 dB. The model lies within 1.3 dB of them at every corner, widest at ss_cold, where it
+overstates HD3 (doc/design_notes.md, Transistor THD). The input noise at ss_hot is 9.19 nV/rtHz,
+so the stretch noise goal of 8 nV/rtHz is missed by more than the 8.18 of the earlier stage.
+Four attempts at that goal are recorded in doc/design_notes.md (Stretch noise at ss_hot). Two of
+them met it on the earlier stage and neither was kept: one made the dac bench lose its DC operating
+point at tt, and the other raised the transistors' THD at ss_hot from -59.3 to -50.2 dB. The model's records
 at tt (`make records` at 700b105, build/model/): DAC step 281.5 uV at the input, DNL 0.004 and INL
 0.023 steps; input noise 4.84 nV/rtHz white with its 1/f corner at 618 Hz at the gates, 6.89
 nV/rtHz at 1 kHz at the sensor. In the CI run the logic bench ran 148 searches of trim_fsm (RTL in

@@ -6,7 +6,7 @@ in weak inversion, sized so that its gate capacitance matches the sensor's for t
 referred to the sensor. The pair's current is folded through resistors and NMOS cascodes into a
 res_high_po load bridge, so the gain is gm times R, and a constant-gm beta multiplier on the same
 resistor holds it at 40 dB over process, supply and temperature. A proportional and integral CMFB
-loop holds the output common mode at 0.57 of the supply.
+loop holds the output common mode at 0.53 of the supply.
 
 At power-up the offset is trimmed once. While hold is high the gates are tied to their bias, a
 search load halves the differential load, and a successive-approximation FSM (trim_fsm, 50 kHz)
@@ -28,7 +28,7 @@ blocks are simulated from their schematics.
 |---|---|---|
 | vdd, vss | supply | 1.7 to 1.9 V |
 | inp, inn | input | sensor across the gates, biased at vicm (0.44 V at tt) through pseudo-resistors, at least 1 GOhm from each gate to vicm |
-| outp, outn | output | differential output, common mode at 0.57 vdd, 10 pF load each |
+| outp, outn | output | differential output, common mode at 0.53 vdd, 10 pF load each |
 | latch_clk | input | latch clock from trim_fsm: precharge while low, decide on the rising edge |
 | cmp | output | latch decision to trim_fsm |
 | hold | input | high from reset until the trim is done |
@@ -99,6 +99,14 @@ figure at a static code.
 | cmfb_phase_margin_fast_hot_low_supply | at least 55 deg | 78.46 | ff_hot vdd=1.7 | 78.46 to 78.46 | extracted core |
 <!-- end of results table -->
 
+The table comes from the sign-off run of commit 93e6263, which predates the output stage that was
+rescaled for linearity (ten folding units a side and a 196 uA tail). Its supply_current figure
+(300 uA) is the earlier stage's. The present stage draws 337.2 uA at tt in the supply bench of the
+clean-clone CI run of a01fefb (core and fold extracted). The supply current is given with hold low,
+after the trim. While hold is high, for the reset and nine clocks after power-up, the fast bias
+branches draw more. startup is the time for the bias current to settle within 1% of its final
+value. The stage itself settles within the 100 us minimum reset (out_cm_first_decision).
+
 The CMFB loop is measured in both states of hold, and the row cmfb_phase_margin takes the lower.
 The table's figures for it were taken with hold low only. The margins below are from the cmfb bench
 at commit 613242e with the 20 pF integrator (`signoff sim signoff/baysonde.toml cmfb --corner
@@ -118,16 +126,19 @@ With no load the margin is at least 111.5 degrees in either state.
 
 ## Distortion and the model's records
 
-THD at 1 kHz and 0.5 Vpp differential output. The model's figure is the thd row of the same
-sign-off run (model bench, parameters fitted at the corner); the transistors' is `make thd` at
-bc81175 (doc/thd.md), core extracted, through the ac bench's sensor. The specification's -60 dB
-applies to the model. At ss_hot the transistors reach -59.3 dB, HD3 the largest, from the fold and
-the outputs at 1.7 V and 85 C, which the model does not describe.
+THD at 1 kHz and 0.5 Vpp differential output, from the thd bench of the clean-clone CI run of
+a01fefb. The transistors (core and fold extracted, the other blocks schematic) are driven through
+the ac bench's sensor, and the model runs the same tone with its parameters fitted at the corner
+in the same run. The specification's -60 dB applies to the model, and the row thd_transistors
+holds the transistors to it as well. HD3 is the largest harmonic at every corner.
 
 | corner | model, THD (dB) | transistors, THD (dB) |
 |---|---|---|
-| tt | -88.4 | -69.8 |
-| ss_hot | -89.9 | -59.3 |
+| tt | -80.5 | -80.2 |
+| ss_cold | -79.8 | -81.1 |
+| ss_hot | -74.6 | -74.4 |
+| ff_hot | -79.2 | -79.6 |
+| ss_hot_reslow | -72.9 | -72.7 |
 
 From the model at tt (`make records` at 700b105): DAC step 281.5 uV at the input over all 64 codes,
 DNL 0.004 and INL 0.023 steps at worst; input noise at the gates 4.84 nV/rtHz white with its 1/f
