@@ -133,9 +133,9 @@ overstates HD3 (doc/design_notes.md, Transistor THD). The input noise at ss_hot 
 so the stretch noise goal of 8 nV/rtHz is missed by more than the 8.18 of the earlier stage.
 Four attempts at that goal are recorded in doc/design_notes.md (Stretch noise at ss_hot). Two of
 them met it on the earlier stage and neither was kept: one made the dac bench lose its DC operating
-point at tt, and the other raised the transistors' THD at ss_hot from -59.3 to -50.2 dB. The model's records
-at tt (`make records` at 700b105, build/model/): DAC step 281.5 uV at the input, DNL 0.004 and INL
-0.023 steps; input noise 4.84 nV/rtHz white with its 1/f corner at 618 Hz at the gates, 6.89
+point at tt, and the other raised the transistors' THD at ss_hot from -59.3 to -50.2 dB. The
+model's records at tt (`make records` at 700b105, build/model/): DAC step 281.5 uV at the input,
+DNL 0.004 and INL 0.023 steps; input noise 4.84 nV/rtHz white with its 1/f corner at 618 Hz at the gates, 6.89
 nV/rtHz at 1 kHz at the sensor. In the CI run the logic bench ran 148 searches of trim_fsm (RTL in
 Icarus) against the model, with no failed check and no unknown output after reset.
 

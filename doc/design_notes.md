@@ -1417,7 +1417,8 @@ under the 55 degrees of cmfb_phase_margin. The bench now measures both states an
 as pm_deg, and the row cmfb_phase_margin_fast_cold_low_supply holds that corner.
 
 The cause is the fast cascode replica. While hold is high it holds cas_bias at about a tenth of its
-impedance with hold low. At the failing corner the loop gain with 10 pF is then up to 1.8 times
+impedance with hold low (13.8 against 143 kOhm at ss_hot, "Switch resistance on cas_bias"; not
+measured at this corner). At the failing corner the loop gain with 10 pF is then up to 1.8 times
 higher between 3 and 30 kHz (66 against 44 at 10 kHz), the crossover rises from 112 to 141 kHz,
 and there the phase dip of the integral path's hand-over still lags (-125 degrees against -109).
 With the fast replica's switch held open and hold high everywhere else the margin is 70.72 degrees
@@ -1454,7 +1455,8 @@ core and fold extracted):
 | ff_hot at 1.7 V and -20 C | 54.50 | 70.53 | 69.52 | 82.51 |
 
 Every one of these margins is the 10 pF case. The other rows that the slower integral path could
-move were rerun on the 20 pF circuit, each bench at single corners: the whole bench at the seven
+move were rerun on the 20 pF circuit, each bench at single corners with the core and fold
+extracted (`signoff sim signoff/baysonde.toml BENCH --corner CORNER`): the whole bench at the seven
 corners of the table and both ramps gives 9 clocks, vod drift of at most 0.00027 step (ss_cold) and
 the output common mode at the first decision within 1.61 mV (ss_hot); trim at ff_hot over 20
 samples leaves at most 0.223 mV (sample 5); trim_skew at ss_cold at most 0.133 mV; and the input
